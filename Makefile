@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist typical test signoff clean
+.PHONY: all netlist typical test signoff check clean
 
 all: netlist
 
@@ -23,3 +23,20 @@ build/netlist/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# tests and sign-off
+test: netlist
+	python3 -m pytest -q tests
+
+typical: netlist
+	signoff sim signoff/quadclk.toml quad --corner tt
+
+# Each configuration runs whole, and the last line of each is its verdict.
+signoff: netlist
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "pending rows:"; cat signoff/pending; exit $$status
+
+check: test signoff

@@ -1,0 +1,40 @@
+quadclk power-down and wake-up
+.param fin=2e9
+.include $ROOT/spice/quadclk.spice
+.include $ROOT/spice/testbench.spice
+
+* supplies
+vcc vcc 0 {vdd}
+vtha vtha 0 {vdd}
+
+* sine from 50 ohm per leg, DC-coupled at VCC
+* It starts at zero phase with a 1 ns amplitude ramp, so the operating point leaves no offset.
+bsp sp 0 v = {vdd} + 0.15*min(time*1e9, 1)*sin({2*pi*fin}*time)
+bsn sn 0 v = {vdd} - 0.15*min(time*1e9, 1)*sin({2*pi*fin}*time)
+rsp sp inp 50
+rsn sn inn 50
+
+* reference current and power-down pin
+iref vcc iref 100u
+rref vcc iref 200k
+* PD rises from the running state, then wakes the macro 30 ns before the end
+vpd pdsrc 0 pulse(0 {vdd} 3n 100p 100p 20n 1)
+rpd pdsrc pd 100
+
+xdut inp inn iref pd ck0p ck0n ck90p ck90n ck180p ck180n ck270p ck270n vcc 0 quadclk
+xload0 ck0p ck0n ld0p ld0n pd vtha 0 clkload
+xload1 ck90p ck90n ld1p ld1n pd vtha 0 clkload
+xload2 ck180p ck180n ld2p ld2n pd vtha 0 clkload
+xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
+
+.tran 2p 53n 0 2p
+
+.control
+save v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n) i(vcc)
+save v(vcc) v(inp) v(inn) v(ck0n) v(ck0p) v(ck180n) v(ck180p) v(ck270n) v(ck270p) v(ck90n) v(ck90p) v(xdut.a0n) v(xdut.a0p) v(xdut.a1n) v(xdut.a1p) v(xdut.a2n) v(xdut.a2p) v(xdut.a3n) v(xdut.a3p) v(xdut.b0n) v(xdut.b0p) v(xdut.b1n) v(xdut.b1p) v(xdut.b2n) v(xdut.b2p) v(xdut.b3n) v(xdut.b3p) v(xdut.e0) v(xdut.e1) v(xdut.e2) v(xdut.e3) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.xin0.tail1) v(xdut.xin1.tail1) v(xdut.xin2.tail1) v(xdut.xin3.tail1) v(xdut.xmid0.tail3) v(xdut.xmid1.tail3) v(xdut.xmid2.tail3) v(xdut.xmid3.tail3) v(xdut.xout0.tail2) v(xdut.xout1.tail2) v(xdut.xout2.tail2) v(xdut.xout3.tail2)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n) i(vcc) v(vcc) v(inp) v(inn) v(ck0n) v(ck0p) v(ck180n) v(ck180p) v(ck270n) v(ck270p) v(ck90n) v(ck90p) v(xdut.a0n) v(xdut.a0p) v(xdut.a1n) v(xdut.a1p) v(xdut.a2n) v(xdut.a2p) v(xdut.a3n) v(xdut.a3p) v(xdut.b0n) v(xdut.b0p) v(xdut.b1n) v(xdut.b1p) v(xdut.b2n) v(xdut.b2p) v(xdut.b3n) v(xdut.b3p) v(xdut.e0) v(xdut.e1) v(xdut.e2) v(xdut.e3) v(xdut.p0) v(xdut.p1) v(xdut.p2) v(xdut.p3) v(xdut.xin0.tail1) v(xdut.xin1.tail1) v(xdut.xin2.tail1) v(xdut.xin3.tail1) v(xdut.xmid0.tail3) v(xdut.xmid1.tail3) v(xdut.xmid2.tail3) v(xdut.xmid3.tail3) v(xdut.xout0.tail2) v(xdut.xout1.tail2) v(xdut.xout2.tail2) v(xdut.xout3.tail2)
+.endc
+.end

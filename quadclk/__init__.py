@@ -1,0 +1,1 @@
+# Quadrature clock macro tools

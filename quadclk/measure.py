@@ -1,0 +1,284 @@
+# Clock waveform measures
+
+from pathlib import Path
+
+import numpy as np
+
+PAIRS = ("01", "12", "23", "30")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Waveform tables
+
+def read_table(path, names):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+    # Reject a last line without its newline, because a file cut inside a
+    # number still parses as a shorter number.
+    if text and not text.endswith("\n"):
+        raise MeasureError(f"{path} ends in a partial line")
+
+    # split non-blank lines into fields
+    rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+
+    # check the header
+    header = [name.lower() for name in rows[0][1]]
+    if header[0] != "time":
+        raise MeasureError(f"{path} does not begin with a time column")
+    wanted = ["time", *names]
+    missing = [name for name in wanted if name.lower() not in header]
+    if missing:
+        raise MeasureError(f"{path} has no column {', '.join(missing)}")
+
+    # parse every row
+    data = []
+    for number, fields in rows[1:]:
+        if len(fields) != len(header):
+            raise MeasureError(f"{path} line {number} has {len(fields)} fields, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path} line {number} does not parse") from None
+        if not all(np.isfinite(values)):
+            raise MeasureError(f"{path} line {number} holds a value that is not finite")
+        data.append(values)
+    if len(data) < 2:
+        raise MeasureError(f"{path} has fewer than two rows")
+    table = np.array(data)
+
+    # check the time axis
+    step = np.diff(table[:, 0])
+    if np.any(step <= 0):
+        number = rows[1 + int(np.argmax(step <= 0)) + 1][0]
+        raise MeasureError(f"{path} line {number}: time does not increase")
+
+    return {name: table[:, header.index(name.lower())].copy() for name in wanted}
+
+
+# Crossings
+
+def crossings(time, value, level, edge):
+    time = np.asarray(time, dtype=float)
+    offset = np.asarray(value, dtype=float) - level
+    above = offset >= 0
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    elif edge == "fall":
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    else:
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    return np.array([_root(time, offset, i) for i in index])
+
+
+def _root(time, offset, i):
+    start, stop = time[i], time[i + 1]
+    linear = start + (stop - start) * offset[i] / (offset[i] - offset[i + 1])
+    if i == 0 or i + 2 >= len(time):
+        return linear
+
+    # fit a cubic through the four nearest points
+    span = slice(i - 1, i + 3)
+    x = (time[span] - start) / (stop - start)
+    coefficients = np.linalg.solve(np.vander(x, 4), offset[span])
+
+    # bisect on the bracketing interval
+    low, high = 0.0, 1.0
+    sign = np.sign(offset[i])
+    for _ in range(48):
+        middle = 0.5 * (low + high)
+        if np.sign(np.polyval(coefficients, middle)) == sign:
+            low = middle
+        else:
+            high = middle
+    return start + (stop - start) * 0.5 * (low + high)
+
+
+def _inside(times, start, stop):
+    return times[(times >= start) & (times <= stop)]
+
+
+# Averages and levels
+
+def _check_window(time, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is outside the data ({time[0]:.4g} to {time[-1]:.4g} s)")
+
+
+def cycle_mean(time, value, start, stop):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    _check_window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (stop - start))
+
+
+def _plateaus(time, value, start, stop):
+    time = np.asarray(time, dtype=float)
+    _check_window(time, start, stop)
+
+    # Resample on an even grid before taking percentiles, because ngspice crowds
+    # its timepoints on the edges and the raw samples would pull both levels inward.
+    grid = np.linspace(start, stop, 20001)
+    level = np.interp(grid, time, value)
+    return float(np.percentile(level, 5)), float(np.percentile(level, 95))
+
+
+def swing(time, value, start, stop):
+    low, high = _plateaus(time, value, start, stop)
+    return high - low
+
+
+def edge_time(time, value, start, stop):
+    low, high = _plateaus(time, value, start, stop)
+    if high <= low:
+        raise MeasureError("waveform is flat in the window")
+    lower = low + 0.2 * (high - low)
+    upper = low + 0.8 * (high - low)
+
+    # pair each edge's first and second level
+    rise = _transitions(crossings(time, value, lower, "rise"), crossings(time, value, upper, "rise"), start, stop)
+    fall = _transitions(crossings(time, value, upper, "fall"), crossings(time, value, lower, "fall"), start, stop)
+    if not rise or not fall:
+        raise MeasureError("no complete rising and falling edge in the window")
+    return max(float(np.mean(rise)), float(np.mean(fall)))
+
+
+def _transitions(begins, ends, start, stop):
+    durations = []
+    for j, begin in enumerate(begins):
+        later = ends[ends > begin]
+        if begin < start or not len(later) or later[0] > stop:
+            continue
+        if j + 1 < len(begins) and begins[j + 1] < later[0]:
+            continue
+        durations.append(later[0] - begin)
+    return durations
+
+
+def worst(values, target):
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to pick the worst from")
+    return max(values, key=lambda value: abs(value - target))
+
+
+# Four-phase timing
+
+def phase_figures(time, clocks, frequency, start, stop):
+    if len(clocks) != 4:
+        raise MeasureError(f"expected four clocks, got {len(clocks)}")
+    degrees = 360.0 * frequency
+
+    # find the edges of every output in the window
+    rises, falls = [], []
+    for k, clock in enumerate(clocks):
+        rise = _inside(crossings(time, clock, 0.0, "rise"), start, stop)
+        fall = _inside(crossings(time, clock, 0.0, "fall"), start, stop)
+        if len(rise) + len(fall) < 2:
+            raise MeasureError(f"output {k} has fewer than two crossings in the window")
+        rises.append(rise)
+        falls.append(fall)
+
+    # chain the four outputs cycle by cycle
+    fall_spacing = _cycles(falls) * degrees
+    rise_spacing = _cycles(rises) * degrees
+    if not len(fall_spacing) or not len(rise_spacing):
+        raise MeasureError("no complete cycle of the four outputs in the window")
+
+    # check toggling and order
+    periods = (stop - start) * frequency
+    toggles = all(abs(len(fall) - periods) <= 1 for fall in falls)
+    ordered = bool(np.all((fall_spacing >= 45) & (fall_spacing <= 135)))
+
+    return {
+        "adjacent_deg": [float(x) for x in np.concatenate((fall_spacing.ravel(), rise_spacing.ravel()))],
+        "spacing_deg": {pair: float(np.mean(fall_spacing[:, j])) for j, pair in enumerate(PAIRS)},
+        "duty_pct": [_duty(rise, fall) for rise, fall in zip(rises, falls)],
+        "function_ok": int(toggles and ordered),
+    }
+
+
+def _cycles(edges):
+    # Take each output's next edge after the previous output's, so that outputs
+    # out of order show up as spacings near 270 degrees rather than being matched.
+    spacings = []
+    for first in edges[0]:
+        chain = [first]
+        for k in (1, 2, 3, 0):
+            later = edges[k][edges[k] > chain[-1]]
+            if not len(later):
+                break
+            chain.append(later[0])
+        if len(chain) == 5:
+            spacings.append(np.diff(chain))
+    return np.array(spacings).reshape(-1, 4)
+
+
+def _duty(rise, fall):
+    ratios = []
+    for begin, end in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > begin) & (fall < end)]
+        if len(inside) == 1:
+            ratios.append((inside[0] - begin) / (end - begin))
+    if not ratios:
+        raise MeasureError("no complete period to take a duty cycle from")
+    return 100.0 * float(np.mean(ratios))
+
+
+# Wake-up
+
+def _wrap(degrees):
+    return (np.asarray(degrees) + 180.0) % 360.0 - 180.0
+
+
+def _phase(edges, marks, frequency):
+    index = np.clip(np.searchsorted(marks, edges, side="right") - 1, 0, None)
+    return ((edges - marks[index]) * frequency * 360.0) % 360.0
+
+
+def wake_time(time, clocks, reference, frequency, pd_fall, limit_deg, lookback=4e-9, drift_limit_deg=0.5):
+    time = np.asarray(time, dtype=float)
+    period = 1.0 / frequency
+    marks = crossings(time, reference, 0.0, "fall")
+    if not len(marks):
+        raise MeasureError("reference has no falling crossing")
+
+    wake = 0.0
+    drift = 0.0
+    for k, clock in enumerate(clocks):
+        edges = crossings(time, clock, 0.0, "fall")
+        edges = edges[edges >= pd_fall]
+        if len(edges) < 4:
+            raise MeasureError(f"output {k} has fewer than four falling crossings after wake")
+
+        # take the final phase as the circular mean of the last four cycles
+        phase = _phase(edges, marks, frequency)
+        final = (phase[-1] + np.mean(_wrap(phase[-4:] - phase[-1]))) % 360.0
+        error = np.abs(_wrap(phase - final))
+
+        # An output that was silent has no edge to judge, so the first edge after
+        # a gap of more than 1.5 periods counts as unsettled.
+        gap = np.diff(np.concatenate(([pd_fall], edges))) > 1.5 * period
+        late = edges[(error > limit_deg) | gap]
+        if len(late):
+            wake = max(wake, float(late[-1] - pd_fall))
+
+        # compare the phase one lookback before the end
+        before = np.flatnonzero(edges <= time[-1] - lookback)
+        if len(before):
+            drift = max(drift, float(error[before[-1]]))
+        else:
+            drift = float("inf")
+
+    return {"wake": wake, "drift_deg": drift, "settled": int(drift <= drift_limit_deg)}

@@ -1,3 +1,0 @@
-.subckt ptop a o
-X1 a 0 o n 0 route
-.ends

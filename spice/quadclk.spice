@@ -1,0 +1,31 @@
+* quadclk top level
+
+.subckt quadclk INP INN IREF PD CK0P CK0N CK90P CK90N CK180P CK180N CK270P CK270N VCC VSS
+
+* polyphase, nodes P0 to P3
+xppf INP INN P0 P1 P2 P3 VCC VSS ppf3
+
+* followers and first pairs
+* Buffer k squares E(k) - E(k+2), so each polyphase node drives exactly one follower.
+xin0 P0 E0 E2 A0P A0N NB HOLDB VCC VSS lim_in
+xin1 P1 E1 E3 A1P A1N NB HOLDB VCC VSS lim_in
+xin2 P2 E2 E0 A2P A2N NB HOLDB VCC VSS lim_in
+xin3 P3 E3 E1 A3P A3N NB HOLDB VCC VSS lim_in
+
+* middle pairs
+xmid0 A0P A0N B0P B0N NB VCC VSS lim_mid
+xmid1 A1P A1N B1P B1N NB VCC VSS lim_mid
+xmid2 A2P A2N B2P B2N NB VCC VSS lim_mid
+xmid3 A3P A3N B3P B3N NB VCC VSS lim_mid
+
+* output pairs
+* P1 - P3 leads P0 - P2 by 90 degrees, so node 3 gives the sampling edge after node 0.
+xout0 B0P B0N CK0P CK0N NB VCC VSS lim_out
+xout3 B3P B3N CK90P CK90N NB VCC VSS lim_out
+xout2 B2P B2N CK180P CK180N NB VCC VSS lim_out
+xout1 B1P B1N CK270P CK270N NB VCC VSS lim_out
+
+* bias and power-down
+xbias IREF PD NB HOLDB VCC VSS bias
+
+.ends quadclk

@@ -1,0 +1,241 @@
+# Clock measure tests
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from quadclk.measure import (
+    MeasureError,
+    crossings,
+    cycle_mean,
+    edge_time,
+    phase_figures,
+    read_table,
+    swing,
+    wake_time,
+    worst,
+)
+
+CASES = Path(__file__).parent / "cases"
+FREQUENCY = 2e9
+PERIOD = 1 / FREQUENCY
+OMEGA = 2 * np.pi * FREQUENCY
+DEGREES_PER_PS = 360 * FREQUENCY * 1e-12
+
+
+def uneven_time(stop, seed=1):
+    rng = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(2e-12, 6e-12, int(stop / 2e-12)))))
+    return time[time <= stop]
+
+
+def clock(time, phase_deg, delay=0.0, offset=0.0):
+    return np.tanh(5 * (np.sin(OMEGA * (time - delay) - np.radians(phase_deg)) - offset))
+
+
+def quad(time, **options):
+    return [clock(time, 90 * k, **options) for k in range(4)]
+
+
+# Waveform tables
+
+def test_read_table_good():
+    print("reading a well-formed table returns time and the asked columns")
+    table = read_table(CASES / "measure_good.dat", ["v(ck0p)", "V(CK0N)"])
+    assert sorted(table) == ["V(CK0N)", "time", "v(ck0p)"]
+    assert np.allclose(table["time"], [0, 2.5e-12, 6e-12, 9e-12])
+    assert np.allclose(table["v(ck0p)"], [2.35, 2.34, 2.30, 2.20])
+    assert np.allclose(table["V(CK0N)"], [2.05, 2.06, 2.10, 2.20])
+
+
+@pytest.mark.parametrize("name, columns", [
+    ("measure_missing.dat", ["v(ck0p)"]),
+    ("measure_good.dat", ["v(ck90p)"]),
+    ("measure_empty.dat", ["v(ck0p)"]),
+    ("measure_truncated.dat", ["v(ck0p)"]),
+    ("measure_short_line.dat", ["v(ck0p)"]),
+    ("measure_text_line.dat", ["v(ck0p)"]),
+    ("measure_one_row.dat", ["v(ck0p)"]),
+    ("measure_time_repeat.dat", ["v(ck0p)"]),
+])
+def test_read_table_rejects(name, columns):
+    print(f"reading {name} for {columns} must raise MeasureError")
+    with pytest.raises(MeasureError):
+        read_table(CASES / name, columns)
+
+
+# Crossings
+
+@pytest.mark.parametrize("level", [0.0, 0.95])
+def test_crossings_sine(level):
+    print(f"sine crossings at level {level} on a 2 to 6 ps grid within 0.05 ps")
+    time = uneven_time(5e-9)
+    delay = 0.1e-9
+    value = np.sin(OMEGA * (time - delay))
+    lag = np.arcsin(level) / OMEGA
+    rise = crossings(time, value, level, "rise")
+    fall = crossings(time, value, level, "fall")
+    expected_rise = delay + lag + np.arange(len(rise)) * PERIOD
+    expected_fall = delay + PERIOD / 2 - lag + np.arange(len(fall)) * PERIOD
+    assert len(rise) == len(fall) == 10
+    print(f"  worst error rise {np.max(abs(rise - expected_rise)) * 1e12:.5f} ps, fall {np.max(abs(fall - expected_fall)) * 1e12:.5f} ps")
+    assert np.max(abs(rise - expected_rise)) < 0.05e-12
+    assert np.max(abs(fall - expected_fall)) < 0.05e-12
+
+
+def test_crossings_bad_edge():
+    print("an edge other than rise or fall must raise")
+    with pytest.raises(MeasureError):
+        crossings([0, 1, 2], [0, 1, 0], 0.5, "both")
+
+
+# Averages and levels
+
+def test_cycle_mean():
+    print("trapezoid mean of a ramp and of an offset sine, window ends interpolated")
+    time = uneven_time(3e-9)
+    assert cycle_mean(time, time * 1e9, 0.3e-9, 2.3e-9) == pytest.approx(1.3, abs=1e-9)
+    assert cycle_mean(time, 0.25 + np.sin(OMEGA * time), 0.3e-9, 2.3e-9) == pytest.approx(0.25, abs=1e-3)
+    with pytest.raises(MeasureError):
+        cycle_mean(time, time, 1e-9, 4e-9)
+
+
+def trapezoid(time, rise, fall, low=0.9, high=1.3):
+    knots, levels = [], []
+    for n in range(int(time[-1] / PERIOD) + 2):
+        begin = n * PERIOD
+        knots += [begin, begin + rise, begin + 230e-12, begin + 230e-12 + fall]
+        levels += [low, high, high, low]
+    return np.interp(time, knots, levels)
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(30e-12, 50e-12, 30e-12), (60e-12, 20e-12, 36e-12)])
+def test_edge_time_and_swing(rise, fall, expected):
+    print(f"ramps of {rise * 1e12:.0f} ps up and {fall * 1e12:.0f} ps down give a slower 20 to 80% edge of {expected * 1e12:.0f} ps and 400 mV swing")
+    time = uneven_time(6e-9, seed=3)
+    value = trapezoid(time, rise, fall)
+    assert edge_time(time, value, 0.5e-9, 5.5e-9) == pytest.approx(expected, abs=0.3e-12)
+    assert swing(time, value, 0.5e-9, 5.5e-9) == pytest.approx(0.4, abs=1e-3)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([88.0, 91.0], 88.0),
+    ([91.0, 88.0], 88.0),
+    ([92.5, 89.0], 92.5),
+    ([89.0, 92.5], 92.5),
+    ([90.4, 89.7, 90.1], 90.4),
+])
+def test_worst(values, expected):
+    print(f"worst of {values} against 90 is {expected}")
+    assert worst(values, 90) == expected
+
+
+# Four-phase timing
+
+def test_phase_skew():
+    print("a 1 ps delay on CK90 moves spacing 01 up and 12 down by 0.72 degrees within 0.05 ps")
+    time = uneven_time(6e-9)
+    clocks = quad(time)
+    clocks[1] = clock(time, 90, delay=1e-12)
+    figures = phase_figures(time, clocks, FREQUENCY, 1e-9, 5e-9)
+    skew = DEGREES_PER_PS
+    expected = np.array([90 + skew, 90 - skew, 90, 90])
+    spacings = np.reshape(figures["adjacent_deg"], (-1, 4))
+    print(f"  {len(spacings)} cycles, spacing {figures['spacing_deg']}")
+    assert len(spacings) >= 12
+    assert np.max(abs(spacings - expected)) < 0.05 * DEGREES_PER_PS
+    for j, pair in enumerate(("01", "12", "23", "30")):
+        assert figures["spacing_deg"][pair] == pytest.approx(expected[j], abs=0.05 * DEGREES_PER_PS)
+    assert figures["function_ok"] == 1
+
+
+def test_phase_duty():
+    print("clocks sliced 47% high read a duty cycle of 47 within 0.1")
+    time = uneven_time(6e-9)
+    offset = np.sin(0.03 * np.pi)
+    figures = phase_figures(time, quad(time, offset=offset), FREQUENCY, 1e-9, 5e-9)
+    print(f"  duty {figures['duty_pct']}")
+    assert figures["duty_pct"] == pytest.approx([47.0] * 4, abs=0.1)
+    assert figures["function_ok"] == 1
+
+
+def test_phase_swapped():
+    print("CK90 and CK270 exchanged give function_ok 0")
+    time = uneven_time(6e-9)
+    clocks = quad(time)
+    clocks[1], clocks[3] = clocks[3], clocks[1]
+    figures = phase_figures(time, clocks, FREQUENCY, 1e-9, 5e-9)
+    print(f"  spacing {figures['spacing_deg']}")
+    assert figures["function_ok"] == 0
+
+
+def test_phase_double_rate():
+    print("an output toggling at twice the input rate gives function_ok 0")
+    time = uneven_time(6e-9)
+    clocks = quad(time)
+    clocks[2] = np.tanh(5 * np.sin(2 * OMEGA * time - np.pi))
+    assert phase_figures(time, clocks, FREQUENCY, 1e-9, 5e-9)["function_ok"] == 0
+
+
+def test_phase_stopped_output():
+    print("an output with no crossings in the window must raise")
+    time = uneven_time(6e-9)
+    clocks = quad(time)
+    clocks[3] = np.full_like(time, -0.3)
+    with pytest.raises(MeasureError):
+        phase_figures(time, clocks, FREQUENCY, 1e-9, 5e-9)
+
+
+# Wake-up
+
+PD_FALL = 2e-9
+START = 4e-9 + 20 / 360 * PERIOD
+STEP = 7e-9 + 60 / 360 * PERIOD
+
+
+def waking(time, step_deg):
+    # Output 0 sits just below 360 degrees and alternates by 0.2 degrees from
+    # cycle to cycle, so its phases straddle the wrap.
+    clocks = []
+    for k in range(4):
+        phase = 90 * k + np.where(time < STEP, step_deg, 0.0)
+        if k == 0:
+            phase = phase - 0.1 + 0.2 * np.sin(np.pi * FREQUENCY * time)
+        clocks.append(np.where(time < START, -0.3, clock(time, phase)))
+    return clocks
+
+
+def test_wake_step():
+    print("a 30 degree phase step ends with CK180's edge at 5.042 ns after PD falls, settled")
+    time = uneven_time(16e-9)
+    reference = np.sin(OMEGA * time)
+    result = wake_time(time, waking(time, 30.0), reference, FREQUENCY, PD_FALL, 5.0)
+    expected = 7e-9 + 30 / 360 * PERIOD - PD_FALL
+    print(f"  {result}")
+    assert result["wake"] == pytest.approx(expected, abs=1e-12)
+    assert result["drift_deg"] < 0.3
+    assert result["settled"] == 1
+
+
+def test_wake_silent_start():
+    print("outputs silent until 2.5 ns after PD falls, then in phase, wake at CK180's first edge")
+    time = uneven_time(16e-9)
+    reference = np.sin(OMEGA * time)
+    result = wake_time(time, waking(time, 0.0), reference, FREQUENCY, PD_FALL, 5.0)
+    print(f"  {result}")
+    assert result["wake"] == pytest.approx(4.5e-9 - PD_FALL, abs=1e-12)
+    assert result["settled"] == 1
+
+
+def test_wake_drift():
+    print("a phase still drifting 1.5 degrees per ns at the end is flagged not settled")
+    time = uneven_time(16e-9)
+    reference = np.sin(OMEGA * time)
+    drift = 1.5 * (time[-1] - time) * 1e9
+    clocks = [clock(time, 90 * k + drift) for k in range(4)]
+    result = wake_time(time, clocks, reference, FREQUENCY, PD_FALL, 5.0)
+    print(f"  {result}")
+    assert result["drift_deg"] > 3.0
+    assert result["settled"] == 0
+    assert result["wake"] > 8e-9
