@@ -30,15 +30,19 @@ op
 * base-emitter drops of buffer 0
 let vbe_follower = 1000*(v(xdut.p0) - v(xdut.e0))
 let vbe_cml1 = 1000*(v(xdut.e0) - v(xdut.xin0.tail1))
+let vbe_mid = 1000*(v(xdut.a0p) - v(xdut.xmid0.tail3))
 let vbe_cml2 = 1000*(v(xdut.b0p) - v(xdut.xout0.tail2))
 echo "vbe_follower_mv = $&vbe_follower"
 echo "vbe_cml1_mv = $&vbe_cml1"
+echo "vbe_mid_mv = $&vbe_mid"
 echo "vbe_cml2_mv = $&vbe_cml2"
 
 * rail drops and tail nodes
 let drop1 = 1000*(v(vcc) - v(xdut.xin0.rail1))
+let drop3 = 1000*(v(vcc) - v(xdut.xmid0.rail3))
 let drop2 = 1000*(v(vcc) - v(xdut.xout0.rail2))
 echo "rail1_drop_mv = $&drop1"
+echo "rail3_drop_mv = $&drop3"
 echo "rail2_drop_mv = $&drop2"
 let tail1 = v(xdut.xin0.tail1)
 let tail2 = v(xdut.xout0.tail2)
@@ -48,13 +52,17 @@ echo "tail2_v = $&tail2"
 * collector-emitter and collector-base of each device at balance
 let vce_follower = v(vcc) - v(xdut.e0)
 let vce_cml1 = v(xdut.a0n) - v(xdut.xin0.tail1)
+let vce_mid = v(xdut.b0n) - v(xdut.xmid0.tail3)
 let vce_cml2 = v(ck0n) - v(xdut.xout0.tail2)
 let vbc_cml1 = v(xdut.e0) - v(xdut.a0n)
-let vbc_cml2 = v(xdut.a0p) - v(ck0n)
+let vbc_mid = v(xdut.a0p) - v(xdut.b0n)
+let vbc_cml2 = v(xdut.b0p) - v(ck0n)
 echo "vce_follower_v = $&vce_follower"
 echo "vce_cml1_v = $&vce_cml1"
+echo "vce_mid_v = $&vce_mid"
 echo "vce_cml2_v = $&vce_cml2"
 echo "vbc_cml1_v = $&vbc_cml1"
+echo "vbc_mid_v = $&vbc_mid"
 echo "vbc_cml2_v = $&vbc_cml2"
 
 * supply current at balance

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan added four more cases (S1 to S4). The table keeps each case, what was done about it, and the run or row that covers it. Rows named here are rows of ``signoff/quadclk.toml`` and its locked limits, and runs are ``signoff run`` or ``signoff sim`` runs of that configuration. Cases found while building the first cut are D1 to D3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - R1
+     - Two followers of 32 units per polyphase node would leave 75 to 87 mV at each buffer input, under the planned 120 mV.
+     - blocks the design
+     - One follower per node, shared by buffers k and k+2, four Nx=1 units per device, stage impedances rising 200, 400 and 500 ohm. About 130 mV arrives at every CML1 input at typical.
+     - ``ppf_signal`` row (``ppf_ac`` bench, every corner and band edge)
+   * - R2
+     - A bench source that starts as a cosine charges its DC blocks at the operating point and leaves up to 250 mV of decaying offset.
+     - blocks the benches
+     - The source is DC-coupled at VCC through 50 ohm per leg, starts at zero phase and ramps its amplitude over 1 ns. The quad window starts 4 ns after time zero (D3).
+     - ``cml1_offset`` and ``cml1_offset_wake`` rows, under 0.3 mV
+   * - R3
+     - The skew budget left out the real signal, CML2's offset and the 13% standard error of a 30-sample sigma.
+     - costs a requirement
+     - Not fixed in the first cut. Every device is four repeated units, which gives 2.2 to 2.7 degrees of sigma. The unit counts are to be set from the measured time per simulated nanosecond.
+     - ``skew_sigma_*`` rows, pending
+   * - R4
+     - At the plan's run lengths a wake run took about 27 minutes and CI passed its 30-minute aim.
+     - blocks the CI aim
+     - The whole macro simulates at about 2 s of CPU time per nanosecond at typical. The quad window is 4 ns of settling and four cycles, and wake runs 53 ns.
+     - Time per nanosecond in the README, and the CI log
+   * - R5
+     - HBT tails would see 1.8 to 2.6 V of Vce in power-down, and the Vce rows ran only in a bench that never powers down.
+     - costs a requirement
+     - Every tail is an hv NMOS. The Vce rows come from the wake bench, which runs, powers down and wakes.
+     - ``vce_max_cold``, ``vce_max_hot``
+   * - R6
+     - 100 µA alone recharges 3 pF of tail lines in 20 to 33 ns.
+     - costs a requirement
+     - A 1 mA reference branch drives the line, and a cap_cmim kick from a strong inverter lifts it at wake. The line settles in 1.2 to 2.4 ns in the bias block testbench.
+     - ``wake_time`` at every corner
+   * - R7
+     - Opening IREF in power-down leaves a current-source reference with no DC path.
+     - blocks ``wake``
+     - An hv PMOS ties IREF to VCC while down, and an NMOS series switch opens the mirror.
+     - wake bench operating point and the ``pd_current`` row
+   * - R8
+     - A powered THA pair at rest draws its base current through the output loads, 5 to 8 µA at fast and 85 C.
+     - costs a requirement
+     - The THA clock input powers down with PD. The testbench cell switches its tail off with PD.
+     - ``pd_current``
+   * - R9
+     - A polyphase model loaded on two nodes by one buffer shifts I against Q by about 2.6 degrees.
+     - costs ``model_agreement``
+     - The model is not built yet. Its bench must load ppf3 with all four lim_in cells and use the simulated follower input admittance.
+     - ``model_agreement``, pending
+   * - R10
+     - A 0.55 V CML1 rail drop forward-biases the on device by 0.28 to 0.39 V at slow and 85 C.
+     - costs ``edge_time``
+     - Rail drops are set from simulated base-emitter drops. Each pair's drop plus swing exceeds its driver's drop by no more than 0.2 V (D1).
+     - ``vbc_running`` and ``vce_running`` rows, ``levels`` bench at every corner
+   * - R11
+     - At 87 mV of signal the noise gives about 229 fs of jitter.
+     - costs a stretch row
+     - The signal fix of R1. The estimate from ``.noise`` still reads about 810 fs at typical, so the stretch row is unmet.
+     - ``jitter`` (stretch)
+   * - S1
+     - With the tails at 10% during wake or power-down, the CML1 rail drop collapses while each Vbe falls only 46 mV per decade, so the off device reaches about 1.6 V of Vce at fast and -40 C.
+     - costs a requirement
+     - An hv PMOS per follower holds its emitter, which is a CML1 base, at VCC while PD is high. The bias block releases it about 5 ns after PD falls, once the tails carry their current.
+     - ``vce_max_cold``, ``vce_max_hot`` (wake bench)
+   * - S2
+     - A bootstrapped follower has no headroom, current or stability row, and adds a positive feedback loop through the collector-base capacitance.
+     - costs a requirement
+     - Not built. The first cut uses plain followers. A bootstrap, if the skew rows need one, must bring its current and headroom into the budget and a stability row at every corner.
+     - ``bootstrap`` pending row
+   * - S3
+     - Buffer k pairs followers from two ``lim_in`` cells, so the pair cannot be common-centroid, and the wires from ppf3 to the followers lie in neither extraction.
+     - costs a requirement
+     - Not built. The drawn core is to be one cell holding ppf3, the four followers and the four CML1 pairs with their wiring, with E0/E2 and E1/E3 as common-centroid pairs.
+     - ``core_layout`` pending row
+   * - S4
+     - A bench that starts in power-down never shows the turn-off, so a floating mirror gate would pass.
+     - costs a requirement
+     - The wake bench starts running, raises PD at 3 ns, holds it for 20 ns, reads the supply current over the last 5 ns of that, and wakes the macro for 30 ns.
+     - ``pd_current``, ``pd_rest``, ``wake_time``
+   * - D1
+     - CML1 alone cannot square 90 mV at 1.6 GHz at slow. The edge at the THA input was 39 to 46 ps, because the level window caps the CML1 swing and so its gain.
+     - costs ``edge_time``
+     - A third pair, ``lim_mid``, sits between CML1 and CML2. The follower current fell to 0.75 mA and CML2's to 2.75 mA to keep the power budget.
+     - ``edge_time``, ``power``
+   * - D2
+     - The tail line of 104 hv NMOS units settled in 5.6 ns with the 1 mA branch alone.
+     - costs ``wake_time``
+     - A 1.25 pF cap_cmim kick on NB and a 0.09 pF kick on the reference gate. With MOS and capacitor corners crossed the line still takes up to 3.8 ns, which stays inside the 20 ns wake limit.
+     - ``wake_time`` at every corner
+   * - D3
+     - The CML1 inputs carried a start-up offset that decayed with about 0.6 ns, 0.75 mV at 1.6 GHz with 1.5 ns of settling.
+     - costs a project row
+     - The quad window starts after 4 ns.
+     - ``cml1_offset``
