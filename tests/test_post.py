@@ -1,0 +1,103 @@
+# Bench post-step tests
+
+import numpy as np
+import pytest
+
+from quadclk import post
+from quadclk.measure import MeasureError
+
+FREQUENCY = 2e9
+
+
+def write_quad(folder, time, columns):
+    names = ["time"] + list(columns)
+    rows = np.column_stack([time] + [columns[name] for name in columns])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    (folder / "quad.dat").write_text("\n".join(lines) + "\n")
+
+
+def quad_columns(time, swapped=False):
+    # ideal loads: CK0, CK90, CK180, CK270 fall a quarter period apart
+    columns = {}
+    order = [0, 3, 2, 1] if swapped else [0, 1, 2, 3]
+    for k, clock in enumerate(post.CLOCKS):
+        wave = 0.15 * np.tanh(8 * np.sin(2 * np.pi * FREQUENCY * time - np.radians(90 * order[k])))
+        columns[f"v({clock}p)"] = 2.3 + wave
+        columns[f"v({clock}n)"] = 2.3 - wave
+    columns["i(vcc)"] = np.full_like(time, -0.0276)
+    for name in post.level_names():
+        columns[name] = np.full_like(time, 1.0)
+    columns["v(vcc)"] = np.full_like(time, 2.5)
+    return columns
+
+
+def run_quad(tmp_path, monkeypatch, capsys, columns, time):
+    write_quad(tmp_path, time, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FIN", str(FREQUENCY))
+    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
+    status = post.main(["post", "quad"])
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures.setdefault(name, []).append(float(value))
+    return status, figures
+
+
+def test_hbt_groups():
+    print("checking the HBT groups of the macro")
+    devices = post.hbt_nodes()
+    assert len(devices) == 4 + 8 + 8 + 8
+    assert ("ck90n", "xdut.b3p", "xdut.xout3.tail2") in devices
+    assert ("xdut.a0p", "xdut.e2", "xdut.xin0.tail1") in devices
+
+
+def test_quad_figures(tmp_path, monkeypatch, capsys):
+    print("checking quad figures on ideal quadrature clocks")
+    time = np.arange(0, 4e-9 + 4 / FREQUENCY, 1e-12)
+    status, figures = run_quad(tmp_path, monkeypatch, capsys, quad_columns(time), time)
+    assert status == 0
+    assert figures["function_ok"] == [1]
+    assert all(abs(value - 90) < 0.05 for value in figures["adj_phase_deg"])
+    assert figures["power_mw"][0] == pytest.approx(69.0, rel=1e-6)
+    assert figures["swing_mv"][0] == pytest.approx(300, rel=0.01)
+    assert figures["vce_max_v"] == [pytest.approx(1.5)]
+
+
+def test_quad_swapped_phase(tmp_path, monkeypatch, capsys):
+    print("checking that swapped CK90 and CK270 fail the function figure")
+    time = np.arange(0, 4e-9 + 4 / FREQUENCY, 1e-12)
+    status, figures = run_quad(tmp_path, monkeypatch, capsys, quad_columns(time, swapped=True), time)
+    assert status == 0
+    assert figures["function_ok"] == [0]
+
+
+def test_levels_pick_worst():
+    print("checking the worst Vce and Vbc in both orders")
+    time = np.arange(3)
+    for high, low in ((1.4, 1.1), (1.1, 1.4)):
+        table = {f"v({name})": np.zeros(3) for name in [n for d in post.hbt_nodes() for n in d]}
+        table["v(xdut.xout0.tail2)"] = np.array([0.0, -high, 0.0])
+        table["v(xdut.xout1.tail2)"] = np.array([-low, 0.0, 0.0])
+        table["v(xdut.p0)"] = np.array([0.0, 0.0, 0.3])
+        vce, vbc = post.transistor_levels(table)
+        assert vce == pytest.approx(1.4)
+        assert vbc == pytest.approx(0.3)
+
+
+def test_missing_data_fails(tmp_path, monkeypatch, capsys):
+    print("checking that a missing or garbled quad.dat fails the post step")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FIN", str(FREQUENCY))
+    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
+    assert post.main(["post", "quad"]) == 1
+    (tmp_path / "quad.dat").write_text("time v(ld0p)\n0 1\n1e-12 oops\n")
+    assert post.main(["post", "quad"]) == 1
+
+
+def test_unset_corner_fails(monkeypatch):
+    print("checking that a missing run folder fails")
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(MeasureError):
+        post.run_folder()
