@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist typical test signoff check clean
+.PHONY: all netlist typical test signoff check plots clean
 
 all: netlist
 
@@ -40,3 +40,7 @@ signoff: netlist
 	echo "pending rows:"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# datasheet plots from the last whole run
+plots:
+	PYTHONPATH=. python3 doc/plots.py build/signoff/quadclk/spec/quad/tt_fin_2000000000.0 build/signoff/quadclk/spec/wake/tt

@@ -1,0 +1,101 @@
+# quadclk
+
+`quadclk` is a hard macro on IHP SG13G2 that turns a differential 2 GHz sine into four CML clocks spaced 90 degrees apart. The clocks drive the track-and-hold inputs of a four-channel, 8 GS/s time-interleaved ADC. A three-stage staggered RC polyphase filter of rppd resistors and cap_cmim capacitors splits the sine into four phases, and four npn13G2 limiting buffers square them up. The macro runs from one 2.375 to 2.625 V supply over -40 to 85 C, and a PD pin powers it down.
+
+This is the first cut. Every block is a transistor-level schematic, nothing is drawn yet, and the rows that are not met stand in `signoff/pending`.
+
+```
+ INP ─┬─[5k to VCC]                    ┌─ P0 ─ EF0 ─┬─ CML1 ─ MID ─ CML2 ─ CK0P/N
+      └─ ppf3: 3 staggered RC stages ──┼─ P1 ─ EF1 ─┼─ CML1 ─ MID ─ CML2 ─ CK270P/N
+ INN ─┬─  (rppd + cap_cmim)            ├─ P2 ─ EF2 ─┼─ CML1 ─ MID ─ CML2 ─ CK180P/N
+      └─[5k to VCC]                    └─ P3 ─ EF3 ─┴─ CML1 ─ MID ─ CML2 ─ CK90P/N
+ IREF, PD ── bias: 1 mA tail line with wake kick, hold release, power-down switches ── every tail
+```
+
+Buffer k squares the difference of followers k and k+2, so each polyphase node drives exactly one follower. P1 minus P3 leads P0 minus P2 by 90 degrees, so the buffer on node 3 gives CK90 and the buffer on node 1 gives CK270.
+
+## Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| INP, INN | input | biased to VCC on chip | Differential sine, 1.6 to 2.4 GHz, 600 mV peak-to-peak open circuit from 50 ohm per leg |
+| IREF | input | about 0.86 V running, VCC when down | 100 µA reference current sunk by the macro from a source referred to VCC |
+| PD | input | CMOS, 0 to VCC | High powers the macro down |
+| CK0P/N, CK90P/N, CK180P/N, CK270P/N | output | CML, common mode about VCC - 0.22 V, 285 mV single-ended swing at slow | Clocks to the four track-and-hold clock inputs. Each samples at its falling crossing of P minus N |
+| VCC, VSS | supply | 2.375 to 2.625 V | Single supply |
+
+While PD is high every tail is off, both legs of every output rest at VCC, and IREF is tied to VCC. The track-and-hold clock inputs must power down with PD, because a powered pair would draw base current through the output loads.
+
+## Results
+
+Figures come from the whole macro simulated as transistors from its schematics, with estimated wire loads and no extracted layout. Each figure is from the whole sign-off run, `signoff run signoff/quadclk.toml`, and its table `build/signoff/quadclk/spec/table.md`. Where the specification names no corner, the worst corner is given.
+
+| Row | Limit | Typical | Worst (corner) | Status |
+|---|---|---|---|---|
+| Four ordered phases at 2 GHz | 1 | 1 | 1 (every corner) | met |
+| Adjacent phase error, 1.6 to 2.4 GHz | 87 to 93 deg | 89.62 to 90.36 deg | 89.62 deg (tt, 1.6 GHz) | met |
+| Duty cycle | 47 to 53% | 49.99 to 50.00% | 49.99% (slow, 1.6 GHz) | met |
+| 20 to 80% edge at the load, slow | 25 ps max | | 18.7 ps (slow, 1.6 GHz) | met |
+| Single-ended swing at the load, slow | 250 mV min | | 285 mV (slow, 1.6 GHz) | met |
+| Adjacent skew sigma, 30 fixed-seed samples | 0.7 deg max | 2.14 to 2.63 deg | 2.63 deg (outputs 0 to 90) | pending |
+| Wake-up to within 5 deg | 20 ns max | 5.3 ns | 6.5 ns (slow) | met |
+| Power-down current, fast, 85 C | 5 µA max | | 1.15 µA | met |
+| Power at typical | 80 mW max | 69.0 mW | | met |
+| Largest HBT Vce, fast, -40 C and 85 C | 1.5 V max | | 1.36 V (fast, -40 C) | met |
+| Model against transistors | 0.5 deg max | | | pending, not built |
+| Model SNDR, stretch | 40 dB min | | | not built |
+| Additive jitter from .noise, stretch | 200 fs max | 811 fs | 1158 fs (fast) | unmet, stretch |
+
+The project adds its own rows. The loaded signal at the CML1 inputs is 126 to 142 mV peak differential (at least 90 mV), the mean differential at the CML1 inputs stays under 0.004 mV (at most 0.3 mV), both output legs rest within 0.02 mV of VCC while down (at most 20 mV), and while running every HBT stays under 1.29 V of Vce and 0.18 V of forward collector-base bias.
+
+The jitter figure is an estimate, because ngspice has no periodic noise analysis. The `jitter` bench integrates the output noise at the balanced point from 1 MHz to 100 GHz with `.noise`, and divides it by the slope of the output at its falling crossing in a short transient.
+
+Phase error is the spacing of every adjacent pair on both edges for every cycle of the window. Skew sigma uses the falling edges. The edge time is taken on P minus N at the load, because the track-and-hold pair switches on the difference.
+
+## Tools
+
+The project needs these tools on the machine:
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list |
+| ngspice 45 | Every bench |
+| xschem | Netlists the leaf cells from their schematics |
+| IHP SG13G2 kit under `$PDK_ROOT` | Device models, corners and mismatch |
+| Python 3 with numpy, pytest and matplotlib | Measurement, tests and plots (`requirements.txt`) |
+
+## Commands
+
+Run the macro at the typical corner and print its phases:
+
+```
+python3 -m pip install -r requirements.txt && make typical
+```
+
+Pass the tests, which run the Python tests and then `signoff run` whole on each configuration in `signoff/`, and print the pending list:
+
+```
+python3 -m pip install -r requirements.txt && make check
+```
+
+`.ci/run` runs the second command. A whole run takes about 6 minutes on 8 cores.
+
+## Simulation time
+
+The whole macro with its four routes and track-and-hold inputs simulates at about 2.3 s of CPU time per simulated nanosecond at typical, on one thread (a 6 ns `quad` run took 14 s). A `quad` run settles for 4 ns and measures four cycles, and a `wake` run covers 53 ns (running, 20 ns powered down, 30 ns after wake) in about 2 minutes.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | Leaf cells as xschem schematics: `ppf3`, `lim_in`, `lim_mid`, `lim_out`, `bias`, and the testbench cells `route` and `tha_clk` |
+| `spice/` | Hand-written top level `quadclk.spice` and the testbench load `testbench.spice` |
+| `benches/` | ngspice decks `quad`, `wake`, `jitter`, `ppf_ac` and `levels` |
+| `quadclk/` | Crossing measurement (`measure.py`) and the bench post steps (`post.py`) |
+| `signoff/` | Configuration, locked limits and the pending list |
+| `tests/` | Python tests, their input cases and the planted faults |
+| `doc/` | Datasheet, design review, design notes and plots |
+
+## Known warnings
+
+Every rppd instance prints `V(i1,c) voltage is greater than specified by vmax` from the kit's compiled resistor model, where its body sits near VCC above the substrate. The kit's model card for rppd sets no vmax, and the warning was not investigated further.
