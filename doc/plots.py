@@ -6,8 +6,6 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
-
 from quadclk import measure
 from quadclk.post import CLOCKS, PD_FALL
 
@@ -20,30 +18,18 @@ def clocks(path):
     return table["time"], [table[f"v({c}p)"] - table[f"v({c}n)"] for c in CLOCKS]
 
 
-def plot_quad(path, output):
+def plot_clocks(path, output, title, start=None, marker=None):
     time, waves = clocks(path)
     figure, axis = plt.subplots(figsize=(7, 3.2))
     for label, wave in zip(LABELS, waves):
         axis.plot(time * 1e9, wave * 1e3, label=label, linewidth=1)
-    axis.set_xlim(4, time[-1] * 1e9)
+    if start is not None:
+        axis.set_xlim(start * 1e9, time[-1] * 1e9)
+    if marker is not None:
+        axis.axvline(marker * 1e9, color="black", linestyle="--", linewidth=0.8)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("P minus N at the load (mV)")
-    axis.set_title("Four phases at 2 GHz, typical corner, schematic")
-    axis.grid(True, alpha=0.3)
-    axis.legend(loc="upper right", ncol=4, fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-
-
-def plot_wake(path, output):
-    time, waves = clocks(path)
-    figure, axis = plt.subplots(figsize=(7, 3.2))
-    for label, wave in zip(LABELS, waves):
-        axis.plot(time * 1e9, wave * 1e3, label=label, linewidth=0.8)
-    axis.axvline(PD_FALL * 1e9, color="black", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("time (ns)")
-    axis.set_ylabel("P minus N at the load (mV)")
-    axis.set_title("Running, power-down from 3 ns, wake at 23 ns, typical corner")
+    axis.set_title(title)
     axis.grid(True, alpha=0.3)
     axis.legend(loc="upper right", ncol=4, fontsize=8)
     figure.tight_layout()
@@ -57,6 +43,8 @@ if __name__ == "__main__":
         sys.exit(2)
     here = Path(__file__).parent
     print("plotting quad")
-    plot_quad(Path(sys.argv[1]) / "quad.dat", here / "quad_tt.png")
+    plot_clocks(Path(sys.argv[1]) / "quad.dat", here / "quad_tt.png",
+                "Four phases at 2 GHz, typical corner, schematic", start=4e-9)
     print("plotting wake")
-    plot_wake(Path(sys.argv[2]) / "wake.dat", here / "wake_tt.png")
+    plot_clocks(Path(sys.argv[2]) / "wake.dat", here / "wake_tt.png",
+                "Running, power-down from 3 ns, wake at 23 ns, typical corner", marker=PD_FALL)
