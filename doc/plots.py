@@ -7,15 +7,14 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from quadclk import measure
-from quadclk.post import CLOCKS, PD_FALL
+from quadclk.post import CLOCKS, PD_FALL, differential, load_names
 
 LABELS = ["CK0", "CK90", "CK180", "CK270"]
 
 
 def clocks(path):
-    names = [f"v({clock}{leg})" for clock in CLOCKS for leg in "pn"]
-    table = measure.read_table(path, names)
-    return table["time"], [table[f"v({c}p)"] - table[f"v({c}n)"] for c in CLOCKS]
+    table = measure.read_table(path, load_names())
+    return table["time"], [differential(table, clock) for clock in CLOCKS]
 
 
 def plot_clocks(path, output, title, start=None, marker=None):

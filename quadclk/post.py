@@ -36,6 +36,10 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def load_names():
+    return [f"v({clock}{leg})" for clock in CLOCKS for leg in "pn"]
+
+
 def differential(table, prefix):
     return table[f"v({prefix}p)"] - table[f"v({prefix}n)"]
 
@@ -88,7 +92,7 @@ def quad():
     folder = run_folder()
     frequency = corner_value("fin")
     vdd = corner_value("vdd")
-    names = [f"v({c}{leg})" for c in CLOCKS for leg in "pn"]
+    names = load_names()
     names += ["i(vcc)"] + level_names()
     table = measure.read_table(os.path.join(folder, "quad.dat"), names)
     time = table["time"]
@@ -132,7 +136,7 @@ def wake():
     folder = run_folder()
     frequency = corner_value("fin", DECK_FIN)
     vdd = corner_value("vdd")
-    names = [f"v({c}{leg})" for c in CLOCKS for leg in "pn"]
+    names = load_names()
     names += ["i(vcc)", "v(inp)", "v(inn)"] + level_names()
     table = measure.read_table(os.path.join(folder, "wake.dat"), names)
     time = table["time"]
@@ -169,7 +173,7 @@ def wake():
 
 def jitter():
     folder = run_folder()
-    names = [f"v({c}{leg})" for c in CLOCKS for leg in "pn"]
+    names = load_names()
     table = measure.read_table(os.path.join(folder, "jitter.dat"), names)
     time = table["time"]
 
