@@ -7,7 +7,7 @@ E {}
 T {lim_out output pair} 0 -400 0 0 0.4 0.4 {}
 T {4 units per side at 340 uA balanced} 760 -50 0 0 0.2 0.2 {}
 T {11 tail units, 2.75 mA} 610 200 0 0 0.2 0.2 {}
-T {100 ohm, 0.28 V swing into the line} 780 -250 0 0 0.2 0.2 {}
+T {100 ohm, 0.28 V swing into the line. 72 um2 bodies, because the servo nulls the output mean and a load mismatch shifts that null.} 780 -250 0 0 0.2 0.2 {}
 T {30 ohm rail drop, 0.08 V at 2.75 mA. Drop plus swing exceeds the middle pair's rail drop by about 0.1 V for the same reason.} 630 -450 0 0 0.2 0.2 {}
 T {wire estimates, removed once the cell is drawn} 1260 -250 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=INP}
@@ -32,10 +32,10 @@ C {lab_pin.sym} 570 220 0 0 {name=l9 lab=TAIL2}
 C {lab_pin.sym} 530 250 0 0 {name=l10 lab=NB}
 C {lab_pin.sym} 570 280 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 570 250 2 0 {name=l12 lab=VSS}
-C {sg13g2_pr/rppd.sym} 420 -200 0 0 {name=RLN w=4e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 -200 0 0 {name=RLN w=14e-6 l=5.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -230 0 0 {name=l13 lab=RAIL2}
 C {lab_pin.sym} 420 -170 0 0 {name=l14 lab=OUTN}
-C {sg13g2_pr/rppd.sym} 720 -200 0 0 {name=RLP w=4e-6 l=1.27e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 -200 0 0 {name=RLP w=14e-6 l=5.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -230 0 0 {name=l15 lab=RAIL2}
 C {lab_pin.sym} 720 -170 0 0 {name=l16 lab=OUTP}
 C {sg13g2_pr/rppd.sym} 570 -400 0 0 {name=RD w=10e-6 l=0.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

@@ -48,17 +48,16 @@ def hbt_nodes():
     # collector, base and emitter of each HBT group of the macro
     devices = []
     for k in range(4):
-        devices.append(("vcc", f"xdut.p{k}", f"xdut.e{k}"))
-        tail = f"xdut.xin{k}.tail1"
-        devices.append((f"xdut.a{k}n", f"xdut.e{k}", tail))
-        devices.append((f"xdut.a{k}p", f"xdut.e{(k + 2) % 4}", tail))
-        tail = f"xdut.xmid{k}.tail3"
-        devices.append((f"xdut.b{k}n", f"xdut.a{k}p", tail))
-        devices.append((f"xdut.b{k}p", f"xdut.a{k}n", tail))
+        devices.append(("vcc", f"xdut.xloops.p{k}", f"xdut.xloops.e{k}"))
+        devices.append((f"xdut.xloops.a{k}n", f"xdut.xloops.e{k}", f"xdut.xloops.xin{k}.ta"))
+        devices.append((f"xdut.xloops.a{k}p", f"xdut.xloops.e{(k + 2) % 4}", f"xdut.xloops.xin{k}.tb"))
+        tail = f"xdut.xloops.xmid{k}.tail3"
+        devices.append((f"xdut.xloops.b{k}n", f"xdut.xloops.a{k}p", tail))
+        devices.append((f"xdut.xloops.b{k}p", f"xdut.xloops.a{k}n", tail))
     for k, phase in zip((0, 3, 2, 1), (0, 90, 180, 270)):
-        tail = f"xdut.xout{k}.tail2"
-        devices.append((f"ck{phase}n", f"xdut.b{k}p", tail))
-        devices.append((f"ck{phase}p", f"xdut.b{k}n", tail))
+        tail = f"xdut.xloops.xout{k}.tail2"
+        devices.append((f"ck{phase}n", f"xdut.xloops.b{k}p", tail))
+        devices.append((f"ck{phase}p", f"xdut.xloops.b{k}n", tail))
     return devices
 
 
@@ -83,7 +82,7 @@ def transistor_levels(table):
 def cml1_offset(table, time, start, stop):
     offsets = []
     for k in (0, 1):
-        pair = table[f"v(xdut.e{k})"] - table[f"v(xdut.e{k + 2})"]
+        pair = table[f"v(xdut.xloops.e{k})"] - table[f"v(xdut.xloops.e{k + 2})"]
         offsets.append(abs(measure.cycle_mean(time, pair, start, stop)))
     return max(offsets)
 

@@ -1,16 +1,24 @@
 * quadclk top level
 
+* macro with its four servo loops closed
 .subckt quadclk INP INN IREF PD CK0P CK0N CK90P CK90N CK180P CK180N CK270P CK270N VCC VSS
+xloops INP INN IREF PD CK0P CK0N CK90P CK90N CK180P CK180N CK270P CK270N
++ CA0 CA1 CA2 CA3 CA0 CA1 CA2 CA3 VCC VSS quadclk_loops
+.ends quadclk
+
+* The servo bench opens each loop between the servo's CS(k) and the first pair's CL(k).
+.subckt quadclk_loops INP INN IREF PD CK0P CK0N CK90P CK90N CK180P CK180N CK270P CK270N
++ CS0 CS1 CS2 CS3 CL0 CL1 CL2 CL3 VCC VSS
 
 * polyphase, nodes P0 to P3
 xppf INP INN P0 P1 P2 P3 VCC VSS ppf3
 
 * followers and first pairs
 * Buffer k squares E(k) - E(k+2), so each polyphase node drives exactly one follower.
-xin0 P0 E0 E2 A0P A0N NB HOLDB VCC VSS lim_in
-xin1 P1 E1 E3 A1P A1N NB HOLDB VCC VSS lim_in
-xin2 P2 E2 E0 A2P A2N NB HOLDB VCC VSS lim_in
-xin3 P3 E3 E1 A3P A3N NB HOLDB VCC VSS lim_in
+xin0 P0 E0 E2 A0P A0N NB HOLDB CL0 CB0 PB0 VCC VSS lim_in
+xin1 P1 E1 E3 A1P A1N NB HOLDB CL1 CB1 PB1 VCC VSS lim_in
+xin2 P2 E2 E0 A2P A2N NB HOLDB CL2 CB2 PB2 VCC VSS lim_in
+xin3 P3 E3 E1 A3P A3N NB HOLDB CL3 CB3 PB3 VCC VSS lim_in
 
 * middle pairs
 xmid0 A0P A0N B0P B0N NB VCC VSS lim_mid
@@ -25,7 +33,13 @@ xout3 B3P B3N CK90P CK90N NB VCC VSS lim_out
 xout2 B2P B2N CK180P CK180N NB VCC VSS lim_out
 xout1 B1P B1N CK270P CK270N NB VCC VSS lim_out
 
+* offset servos, each from its buffer's output back to its first pair
+xservo0 CK0P CK0N CS0 CB0 PB0 NB HOLDB VCC VSS servo
+xservo3 CK90P CK90N CS3 CB3 PB3 NB HOLDB VCC VSS servo
+xservo2 CK180P CK180N CS2 CB2 PB2 NB HOLDB VCC VSS servo
+xservo1 CK270P CK270N CS1 CB1 PB1 NB HOLDB VCC VSS servo
+
 * bias and power-down
 xbias IREF PD NB HOLDB VCC VSS bias
 
-.ends quadclk
+.ends quadclk_loops
