@@ -28,8 +28,12 @@ clean:
 test: netlist
 	python3 -m pytest -q tests
 
+# One quad run at tt and 2 GHz. signoff sim exits 1 for a missed row as well
+# as for a failed run, so the summary decides, and fails only on a run that
+# left no figures.
 typical: netlist
-	signoff sim signoff/quadclk.toml quad --corner tt
+	signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 0 -j 1 --out build/signoff/typical || true
+	python3 -m quadclk.typical build/signoff/typical 2e9
 
 # Each configuration runs whole, and the last line of each is its verdict.
 signoff: netlist

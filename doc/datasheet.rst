@@ -55,16 +55,51 @@ Every figure below is from the whole run ``signoff run signoff/quadclk.toml`` ov
      - 126 to 142 mV peak differential
      - 90 mV min
    * - Additive jitter, estimate from .noise
-     - every corner
-     - 668 to 1158 fs
+     - every corner, one ``signoff sim`` run each
+     - 251 to 326 fs
      - 200 fs max (stretch, not met)
+
+Jitter
+------
+
+ngspice has no periodic noise analysis, so the additive jitter is an estimate from ``.noise`` at the balanced point, integrated from 1 MHz to 100 GHz, over the slope at the falling crossing in a short transient. All noise ahead of CML1 is taken at the CML1 input, and the own noise of CML1, of the middle pair and of CML2 with its line and load is each taken at that stage's output, where the chain is still linear. Each output's figure is the root sum of squares of the four terms and leaves out the noise of the 50 ohm source. Noise at the load over the load's slope would read about 810 fs at typical, because the limiting stages amplify noise by their small-signal gain and the slope much less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term at typical, 2 GHz
+     - Noise
+     - Slope
+     - Jitter
+   * - Ahead of CML1, at the CML1 input (followers 56 to 58%, polyphase 40 to 42% of the power)
+     - 409 to 417 µV
+     - 1.62 mV/ps
+     - 252 to 257 fs
+   * - CML1, at its output
+     - 874 to 875 µV
+     - 6.32 mV/ps
+     - 138 fs
+   * - Middle pair, at its output
+     - 732 µV
+     - 19.8 mV/ps
+     - 37 fs
+   * - CML2 with line and load, at the load
+     - 611 µV
+     - 26.5 mV/ps
+     - 23 fs
+   * - Root sum of squares
+     -
+     -
+     - 291 to 295 fs
+
+The 50 ohm source alone would add 51 fs at the CML1 input. The figures come from ``signoff sim signoff/quadclk.toml jitter --corner tt``, and the corner range above from the same command at each corner. The slow corner gives the most, 322 to 326 fs.
 
 Power-down and wake-up
 ----------------------
 
 Drive PD high to power the macro down. Within about 0.3 ns the bias block pulls the tail line to VSS, ties IREF to VCC and turns on four hv PMOS switches that hold the follower outputs at VCC. Both legs of every output then rest at VCC, and the supply draws 1.15 µA at fast and 85 C, 20 ns after PD rose (limit 5 µA). Power down the track-and-hold clock inputs with the same PD.
 
-When PD falls, a capacitor kick brings the tail line up within about 2.4 ns, and the hold switches release about 5 ns later, once the tails carry their current. The hold keeps every HBT under 1.5 V of Vce while the currents ramp. The outputs reach their final phase within 5 degrees after 4.1 to 6.5 ns (limit 20 ns), and every HBT stays under 1.36 V of Vce at fast, -40 C, over running, power-down and wake (run ``wake``).
+When PD falls, a capacitor kick brings the tail line up within about 2.4 ns, and the hold switches release about 5 ns later, once the tails carry their current. The hold keeps every HBT under 1.5 V of Vce while the currents ramp. The first sampling edge after which every sampling edge stays within 5 degrees of its final phase comes 4.6 to 7.1 ns after PD falls (limit 20 ns, ``signoff sim`` of ``wake`` at each corner), and every HBT stays under 1.36 V of Vce at fast, -40 C, over running, power-down and wake (run ``wake``).
 
 .. image:: wake_tt.png
 

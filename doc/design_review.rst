@@ -65,7 +65,7 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - R11
      - At 87 mV of signal the noise gives about 229 fs of jitter.
      - costs a stretch row
-     - The signal fix of R1. The estimate from ``.noise`` still reads about 810 fs at typical, so the stretch row is unmet.
+     - The signal fix of R1. The estimate from ``.noise``, taken stage by stage where the chain is still linear, reads 291 to 295 fs at typical, so the stretch row is unmet.
      - ``jitter`` (stretch)
    * - S1
      - With the tails at 10% during wake or power-down, the CML1 rail drop collapses while each Vbe falls only 46 mV per decade, so the off device reaches about 1.6 V of Vce at fast and -40 C.

@@ -249,6 +249,7 @@ def _phase(edges, marks, frequency):
 
 def wake_time(time, clocks, reference, frequency, pd_fall, limit_deg, lookback=4e-9, drift_limit_deg=0.5):
     time = np.asarray(time, dtype=float)
+    _check_signal(time, reference, "reference")
     period = 1.0 / frequency
     marks = crossings(time, reference, 0.0, "fall")
     if not len(marks):
@@ -256,7 +257,9 @@ def wake_time(time, clocks, reference, frequency, pd_fall, limit_deg, lookback=4
 
     wake = 0.0
     drift = 0.0
+    settled = True
     for k, clock in enumerate(clocks):
+        _check_signal(time, clock, f"output {k}")
         edges = crossings(time, clock, 0.0, "fall")
         edges = edges[edges >= pd_fall]
         if len(edges) < 4:
@@ -267,12 +270,21 @@ def wake_time(time, clocks, reference, frequency, pd_fall, limit_deg, lookback=4
         final = (phase[-1] + np.mean(_wrap(phase[-4:] - phase[-1]))) % 360.0
         error = np.abs(_wrap(phase - final))
 
-        # An output that was silent has no edge to judge, so the first edge after
-        # a gap of more than 1.5 periods counts as unsettled.
-        gap = np.diff(np.concatenate(([pd_fall], edges))) > 1.5 * period
-        late = edges[(error > limit_deg) | gap]
-        if len(late):
-            wake = max(wake, float(late[-1] - pd_fall))
+        # The settled run starts after the last edge outside the limit, and no
+        # earlier than an edge that follows a missing one (a gap of more than
+        # 1.5 periods). A gap before the first edge is a silent start, not a miss.
+        first = 0
+        outside = np.flatnonzero(error > limit_deg)
+        if len(outside):
+            first = int(outside[-1]) + 1
+        gaps = np.flatnonzero(np.diff(edges) > 1.5 * period) + 1
+        if len(gaps):
+            first = max(first, int(gaps[-1]))
+        if first < len(edges):
+            wake = max(wake, float(edges[first] - pd_fall))
+        else:
+            wake = max(wake, float(time[-1] - pd_fall))
+            settled = False
 
         # compare the phase one lookback before the end
         before = np.flatnonzero(edges <= time[-1] - lookback)
@@ -281,4 +293,15 @@ def wake_time(time, clocks, reference, frequency, pd_fall, limit_deg, lookback=4
         else:
             drift = float("inf")
 
-    return {"wake": wake, "drift_deg": drift, "settled": int(drift <= drift_limit_deg)}
+    settled = settled and drift <= drift_limit_deg
+    return {"wake": wake, "drift_deg": drift, "settled": int(settled)}
+
+
+def _check_signal(time, value, name):
+    value = np.asarray(value, dtype=float)
+    if value.shape != time.shape:
+        raise MeasureError(f"{name} has {value.size} points, time has {time.size}")
+    if not np.all(np.isfinite(value)):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")

@@ -2,6 +2,7 @@
 import os
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -171,26 +172,139 @@ def wake():
     report("cml1_mean_mv", cml1_offset(table, time, stop - 4 / frequency, stop) * 1e3)
 
 
+# buffer that feeds each load
+BUFFERS = [0, 3, 2, 1]
+FOLLOWER = ("xqf", "xmf", "xmh")
+STAGES = ("input", "cml1", "mid", "cml2")
+
+
+def noise_generators(path):
+    # integrated output noise of every generator of a .noise run, in V rms
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    rows = []
+    for line in lines:
+        match = re.match(r"^onoise_total(?:_(.+?))?\s*=\s*(\S+)\s*$", line)
+        if match:
+            rows.append((match.group(1) or "", float(match.group(2))))
+    totals = [value for name, value in rows if not name]
+    if len(totals) != 1:
+        raise measure.MeasureError(f"{path} holds {len(totals)} total noise values, expected 1")
+
+    # Keep the generators and drop the device sums, because the sums that
+    # ngspice gives for compiled (OSDI) devices do not match their generators.
+    names = {name for name, _ in rows if name}
+    generators = [(name, value) for name, value in rows if name and _device_of(name, names)]
+    if not generators or not all(np.isfinite(value) for _, value in generators):
+        raise measure.MeasureError(f"{path} has no generator list or a value that is not finite")
+    power = sum(value ** 2 for _, value in generators)
+    if not np.isclose(np.sqrt(power), totals[0], rtol=1e-3):
+        raise measure.MeasureError(f"{path}: generators add up to {np.sqrt(power):.4g} V, total is {totals[0]:.4g} V")
+    return generators
+
+
+def _device_of(name, names):
+    parts = name.split("_")
+    return any("_".join(parts[:i]) in names for i in range(1, len(parts)))
+
+
+def stage_of(name, buffer, load):
+    # stage of a generator for one buffer; "input" also holds every other buffer
+    path = name.split(".")
+    if len(path) == 1:
+        return "source" if re.match(r"^rs[pn]_", name) else "input"
+    path = path[1:]
+    if path[0] == f"xload{load}":
+        return "cml2"
+    if path[0] != "xdut" or len(path) < 3:
+        return "input"
+    block = path[1]
+    if block == f"xin{buffer}":
+        return "input" if path[2].startswith(FOLLOWER) else "cml1"
+    if block == f"xmid{buffer}":
+        return "mid"
+    if block == f"xout{buffer}":
+        return "cml2"
+
+    # Any other per-buffer block (the offset servo) acts ahead of CML1's limiting.
+    if re.match(rf"^x[a-z]+{buffer}$", block) and not re.match(r"^x(in|mid|out)\d$", block):
+        return "cml1"
+    return "input"
+
+
+def stage_noise(generators, buffer, load):
+    power = {}
+    for name, value in generators:
+        stage = stage_of(name, buffer, load)
+        power[stage] = power.get(stage, 0.0) + value ** 2
+    return power
+
+
+def input_split(generators, buffer, load):
+    # polyphase, followers and the rest of the input term, as shares of its power
+    parts = {"polyphase": 0.0, "followers": 0.0, "other": 0.0}
+    for name, value in generators:
+        if stage_of(name, buffer, load) != "input":
+            continue
+        path = name.split(".")[1:]
+        if len(path) > 2 and path[1] == "xppf":
+            parts["polyphase"] += value ** 2
+        elif len(path) > 2 and path[1].startswith("xin") and path[2].startswith(FOLLOWER):
+            parts["followers"] += value ** 2
+        else:
+            parts["other"] += value ** 2
+    total = sum(parts.values())
+    return {part: power / total for part, power in parts.items()}
+
+
+def crossing_slope(time, wave, name):
+    edges = measure.crossings(time, wave, 0.0, "fall")
+    if not len(edges):
+        raise measure.MeasureError(f"{name} has no falling crossing")
+    return abs(float(np.interp(edges[-1], time, np.gradient(wave, time))))
+
+
 def jitter():
-    folder = run_folder()
-    names = load_names()
-    table = measure.read_table(os.path.join(folder, "jitter.dat"), names)
+    folder = Path(run_folder())
+    nodes = [f"v(xdut.e{k})" for k in range(4)]
+    nodes += [f"v(xdut.{stage}{k}{leg})" for stage in "ab" for k in range(4) for leg in "pn"]
+    table = measure.read_table(folder / "jitter.dat", nodes + load_names())
     time = table["time"]
 
-    # output noise of each clock, in the order the deck printed them
-    with open(os.path.join(folder, "run.log")) as log:
-        noise = [float(value) for value in re.findall(r"^onoise_total\s*=\s*(\S+)", log.read(), re.M)]
-    if len(noise) != len(CLOCKS):
-        raise measure.MeasureError(f"expected {len(CLOCKS)} noise results in run.log, found {len(noise)}")
+    # Noise at the CML1 input over its slope covers everything ahead of CML1.
+    # Each later stage adds its own generators at its own output over the slope
+    # there, because the limiting stages amplify noise more than slope.
+    for load, buffer in enumerate(BUFFERS):
+        pair = "e02" if buffer % 2 == 0 else "e13"
+        runs = {
+            "input": (noise_generators(folder / f"noise_{pair}.txt"),
+                      table[f"v(xdut.e{buffer})"] - table[f"v(xdut.e{(buffer + 2) % 4})"]),
+            "cml1": (noise_generators(folder / f"noise_a{buffer}.txt"), differential(table, f"xdut.a{buffer}")),
+            "mid": (noise_generators(folder / f"noise_b{buffer}.txt"), differential(table, f"xdut.b{buffer}")),
+            "cml2": (noise_generators(folder / f"noise_ld{load}.txt"), differential(table, CLOCKS[load])),
+        }
+        parts = {}
+        for stage, (generators, wave) in runs.items():
+            power = stage_noise(generators, buffer, load).get(stage, 0.0)
+            if power <= 0:
+                raise measure.MeasureError(f"no noise generator of stage {stage} of buffer {buffer}")
+            parts[stage] = np.sqrt(power) / crossing_slope(time, wave, f"{stage} of buffer {buffer}")
+        generators = runs["input"][0]
+        source = np.sqrt(stage_noise(generators, buffer, load).get("source", 0.0))
+        source /= crossing_slope(time, runs["input"][1], f"input of buffer {buffer}")
+        split = input_split(generators, buffer, load)
 
-    # divide by the slope at the last falling crossing
-    for k, clock in enumerate(CLOCKS):
-        wave = differential(table, clock)
-        edge = measure.crossings(time, wave, 0.0, "fall")
-        if not len(edge):
-            raise measure.MeasureError(f"{clock} has no falling crossing")
-        slope = abs(np.interp(edge[-1], time, np.gradient(wave, time)))
-        report("jitter_fs", noise[k] / slope * 1e15)
+        # report the stages, then their root sum of squares
+        print(f"CK{90 * load} from buffer {buffer}: input {parts['input'] * 1e15:.1f} fs "
+              f"(polyphase {split['polyphase']:.0%}, followers {split['followers']:.0%}, other {split['other']:.0%}), "
+              f"CML1 {parts['cml1'] * 1e15:.1f} fs, middle pair {parts['mid'] * 1e15:.1f} fs, "
+              f"CML2 and load {parts['cml2'] * 1e15:.1f} fs; the 50 ohm source, left out, gives {source * 1e15:.1f} fs",
+              flush=True)
+        for stage in STAGES:
+            report(f"jitter_{stage}_fs", parts[stage] * 1e15)
+        report("jitter_fs", np.sqrt(sum(value ** 2 for value in parts.values())) * 1e15)
 
 
 def main(argv):

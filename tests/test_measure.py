@@ -194,12 +194,13 @@ START = 4e-9 + 20 / 360 * PERIOD
 STEP = 7e-9 + 60 / 360 * PERIOD
 
 
-def waking(time, step_deg):
+def waking(time, step_deg, steps=None):
     # Output 0 sits just below 360 degrees and alternates by 0.2 degrees from
     # cycle to cycle, so its phases straddle the wrap.
+    steps = steps or [STEP] * 4
     clocks = []
     for k in range(4):
-        phase = 90 * k + np.where(time < STEP, step_deg, 0.0)
+        phase = 90 * k + np.where(time < steps[k], step_deg, 0.0)
         if k == 0:
             phase = phase - 0.1 + 0.2 * np.sin(np.pi * FREQUENCY * time)
         clocks.append(np.where(time < START, -0.3, clock(time, phase)))
@@ -207,14 +208,27 @@ def waking(time, step_deg):
 
 
 def test_wake_step():
-    print("a 30 degree phase step ends with CK180's edge at 5.042 ns after PD falls, settled")
+    print("a 30 degree step ending at 7.083 ns: CK180's first edge on its final phase, 7.5 ns, sets the wake")
     time = uneven_time(16e-9)
     reference = np.sin(OMEGA * time)
     result = wake_time(time, waking(time, 30.0), reference, FREQUENCY, PD_FALL, 5.0)
-    expected = 7e-9 + 30 / 360 * PERIOD - PD_FALL
+
+    # The last late edge of CK180 is at 7.042 ns and the edge after the first
+    # good one at 8.0 ns, so either neighbour misses by a whole period.
+    expected = 7.5e-9 - PD_FALL
     print(f"  {result}")
     assert result["wake"] == pytest.approx(expected, abs=1e-12)
     assert result["drift_deg"] < 0.3
+    assert result["settled"] == 1
+
+
+def test_wake_small_step():
+    print("a 4 degree step stays inside the 5 degree limit, so CK180's first edge after the silent start sets the wake")
+    time = uneven_time(16e-9)
+    reference = np.sin(OMEGA * time)
+    result = wake_time(time, waking(time, 4.0), reference, FREQUENCY, PD_FALL, 5.0)
+    print(f"  {result}")
+    assert result["wake"] == pytest.approx(4.5e-9 + 4 / 360 * PERIOD - PD_FALL, abs=1e-12)
     assert result["settled"] == 1
 
 
@@ -228,6 +242,35 @@ def test_wake_silent_start():
     assert result["settled"] == 1
 
 
+@pytest.mark.parametrize("late, early, expected", [
+    (1, 3, 9.375e-9),
+    (3, 1, 9.625e-9),
+])
+def test_wake_latest_output(late, early, expected):
+    print(f"CK{90 * late} settles after CK{90 * early}, so its first good edge at {expected * 1e9:.3f} ns sets the wake")
+    time = uneven_time(16e-9)
+    reference = np.sin(OMEGA * time)
+    steps = [0.0] * 4
+    steps[late] = 9.2e-9
+    steps[early] = 6.2e-9
+    result = wake_time(time, waking(time, 30.0, steps), reference, FREQUENCY, PD_FALL, 5.0)
+    print(f"  {result}")
+    assert result["wake"] == pytest.approx(expected - PD_FALL, abs=1e-12)
+    assert result["settled"] == 1
+
+
+def test_wake_missing_edge():
+    print("CK90 skips one falling edge at 9.375 ns, so its run restarts at the next edge, 9.875 ns")
+    time = uneven_time(16e-9)
+    reference = np.sin(OMEGA * time)
+    clocks = waking(time, 0.0)
+    skipped = (time > 9.1e-9) & (time < 9.6e-9)
+    clocks[1] = np.where(skipped, 0.3, clocks[1])
+    result = wake_time(time, clocks, reference, FREQUENCY, PD_FALL, 5.0)
+    print(f"  {result}")
+    assert result["wake"] == pytest.approx(9.875e-9 - PD_FALL, abs=1e-12)
+
+
 def test_wake_drift():
     print("a phase still drifting 1.5 degrees per ns at the end is flagged not settled")
     time = uneven_time(16e-9)
@@ -239,3 +282,25 @@ def test_wake_drift():
     assert result["drift_deg"] > 3.0
     assert result["settled"] == 0
     assert result["wake"] > 8e-9
+
+
+def test_wake_rejects():
+    print("a flat reference, a stopped output, a short output and a NaN must raise")
+    time = uneven_time(16e-9)
+    reference = np.sin(OMEGA * time)
+    clocks = waking(time, 0.0)
+    with pytest.raises(MeasureError):
+        wake_time(time, clocks, np.zeros_like(time), FREQUENCY, PD_FALL, 5.0)
+    stopped = list(clocks)
+    stopped[2] = np.where(time > 5e-9, -0.3, clocks[2])
+    with pytest.raises(MeasureError):
+        wake_time(time, stopped, reference, FREQUENCY, PD_FALL, 5.0)
+    short = list(clocks)
+    short[3] = clocks[3][:-10]
+    with pytest.raises(MeasureError):
+        wake_time(time, short, reference, FREQUENCY, PD_FALL, 5.0)
+    garbled = list(clocks)
+    garbled[0] = clocks[0].copy()
+    garbled[0][len(time) // 2] = np.nan
+    with pytest.raises(MeasureError):
+        wake_time(time, garbled, reference, FREQUENCY, PD_FALL, 5.0)

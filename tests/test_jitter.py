@@ -1,0 +1,185 @@
+# Jitter post-step tests
+
+import numpy as np
+import pytest
+
+from quadclk import post
+from quadclk.measure import MeasureError
+
+FREQUENCY = 2e9
+OMEGA = 2 * np.pi * FREQUENCY
+
+# peak differential at each node, V
+AMPLITUDE = {"e": 0.1, "a": 0.3, "b": 0.32, "ld": 0.25}
+
+
+def write_noise(path, generators):
+    # Every generator gets a device sum line, as ngspice prints them, and each
+    # sum is twice its generator so that a sum counted by mistake shows.
+    total = np.sqrt(sum(value ** 2 for value in generators.values()))
+    lines = [f"inoise_total = {total * 3:.10e}", f"onoise_total = {total:.10e}"]
+    for name, value in generators.items():
+        lines.append(f"onoise_total_{name.rsplit('_', 1)[0]} = {2 * value:.10e}")
+        lines.append(f"onoise_total_{name} = {value:.10e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_waves(folder):
+    time = np.arange(0, 2.5e-9, 1e-12)
+    columns = {}
+    for k in range(4):
+        phase = np.radians(90 * k)
+        columns[f"v(xdut.e{k})"] = 2.0 + AMPLITUDE["e"] / 2 * np.sin(OMEGA * time - phase)
+        for stage in "ab":
+            wave = AMPLITUDE[stage] / 2 * np.sin(OMEGA * time - phase - 0.2)
+            columns[f"v(xdut.{stage}{k}p)"] = 2.2 + wave
+            columns[f"v(xdut.{stage}{k}n)"] = 2.2 - wave
+    for load, buffer in enumerate(post.BUFFERS):
+        wave = AMPLITUDE["ld"] / 2 * np.sin(OMEGA * time - np.radians(90 * buffer) - 0.4)
+        columns[f"v(ld{load}p)"] = 2.3 + wave
+        columns[f"v(ld{load}n)"] = 2.3 - wave
+    names = ["time"] + list(columns)
+    rows = np.column_stack([time] + list(columns.values()))
+    text = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    (folder / "jitter.dat").write_text("\n".join(text) + "\n")
+
+
+# own noise of each buffer's stages, V rms, unequal so that a swapped buffer shows
+POLYPHASE = 300e-6
+FOLLOWER = 250e-6
+SOURCE = 80e-6
+CML1 = [800e-6, 900e-6, 1000e-6, 1100e-6]
+MIDDLE = [700e-6, 600e-6, 500e-6, 400e-6]
+CML2 = [500e-6, 520e-6, 540e-6, 560e-6]
+LINE = 200e-6
+
+
+def write_runs(folder):
+    upstream = {
+        "rsp_thermal": SOURCE,
+        "n.xdut.xppf.xr10.nr1_body thermal noise": POLYPHASE,
+        "q.xdut.xin0.xqf[0].qnpn13g2_ic": FOLLOWER,
+    }
+    for pair, buffers in (("e02", (0, 2)), ("e13", (1, 3))):
+        generators = dict(upstream)
+        for buffer in buffers:
+            generators[f"q.xdut.xin{buffer}.xqa[0].qnpn13g2_ic"] = CML1[buffer] / 5
+        write_noise(folder / f"noise_{pair}.txt", generators)
+    for buffer in range(4):
+        generators = dict(upstream)
+        generators[f"q.xdut.xin{buffer}.xqa[0].qnpn13g2_ic"] = CML1[buffer]
+        write_noise(folder / f"noise_a{buffer}.txt", generators)
+        generators[f"q.xdut.xmid{buffer}.xqb[2].qnpn13g2_rb"] = MIDDLE[buffer]
+        write_noise(folder / f"noise_b{buffer}.txt", generators)
+    for load, buffer in enumerate(post.BUFFERS):
+        generators = dict(upstream)
+        generators[f"q.xdut.xmid{buffer}.xqb[2].qnpn13g2_rb"] = MIDDLE[buffer]
+        generators[f"n.xdut.xout{buffer}.xrlp.nr1_body thermal noise"] = CML2[buffer]
+        generators[f"r.xload{load}.xroute.xr1.r1_thermal"] = LINE
+        write_noise(folder / f"noise_ld{load}.txt", generators)
+
+
+def expected_jitter(load):
+    buffer = post.BUFFERS[load]
+    other = (buffer + 2) % 4
+    parts = {
+        "input": np.sqrt(POLYPHASE ** 2 + FOLLOWER ** 2 + (CML1[other] / 5) ** 2) / (AMPLITUDE["e"] * OMEGA),
+        "cml1": CML1[buffer] / (AMPLITUDE["a"] * OMEGA),
+        "mid": MIDDLE[buffer] / (AMPLITUDE["b"] * OMEGA),
+        "cml2": np.sqrt(CML2[buffer] ** 2 + LINE ** 2) / (AMPLITUDE["ld"] * OMEGA),
+    }
+    return parts, np.sqrt(sum(value ** 2 for value in parts.values()))
+
+
+def run_jitter(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    status = post.main(["post", "jitter"])
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures.setdefault(name, []).append(float(value))
+    return status, figures
+
+
+def test_jitter_stages(tmp_path, monkeypatch, capsys):
+    print("checking each stage's noise over its own slope, and their root sum, for every output")
+    write_waves(tmp_path)
+    write_runs(tmp_path)
+    status, figures = run_jitter(tmp_path, monkeypatch, capsys)
+    assert status == 0
+    for load in range(4):
+        parts, total = expected_jitter(load)
+        print(f"  CK{90 * load}: {figures['jitter_fs'][load]:.2f} fs against {total * 1e15:.2f} fs")
+        for stage, value in parts.items():
+            assert figures[f"jitter_{stage}_fs"][load] == pytest.approx(value * 1e15, rel=2e-3)
+        assert figures["jitter_fs"][load] == pytest.approx(total * 1e15, rel=2e-3)
+
+
+def test_stage_of():
+    print("checking the stage of generators for buffer 3, which feeds CK90")
+    cases = {
+        "rsn_thermal": "source",
+        "rref_thermal": "input",
+        "n.xdut.xppf.xr21.nr1_end 1 resistance thermal noise": "input",
+        "q.xdut.xin3.xqf[1].qnpn13g2_ib": "input",
+        "n.xdut.xin3.xmh.nsg13_hv_pmos_idid": "input",
+        "q.xdut.xin3.xqa[0].qnpn13g2_ic": "cml1",
+        "n.xdut.xin3.xrd.nr1_body thermal noise": "cml1",
+        "q.xdut.xin1.xqa[0].qnpn13g2_ic": "input",
+        "n.xdut.xservo3.xm1.nsg13_hv_nmos_idid": "cml1",
+        "n.xdut.xservo1.xm1.nsg13_hv_nmos_idid": "input",
+        "q.xdut.xmid3.xqb[3].qnpn13g2_rb": "mid",
+        "q.xdut.xmid1.xqb[3].qnpn13g2_rb": "input",
+        "q.xdut.xout3.xqa[0].qnpn13g2_ic": "cml2",
+        "q.xdut.xout1.xqa[0].qnpn13g2_ic": "input",
+        "q.xload1.xtha.xqa[0].qnpn13g2_ic": "cml2",
+        "q.xload3.xtha.xqa[0].qnpn13g2_ic": "input",
+        "n.xdut.xbias.xsis.nsg13_hv_nmos_idid": "input",
+    }
+    for name, stage in cases.items():
+        assert post.stage_of(name, 3, 1) == stage, name
+
+
+def test_noise_generators_drop_sums(tmp_path):
+    print("checking that device sums are dropped and generators kept")
+    path = tmp_path / "noise.txt"
+    generators = {"rsp_thermal": 3e-5, "rsp_1overf": 0.0, "q.xdut.xin0.xqa[0].qnpn13g2_ic": 4e-5}
+    write_noise(path, generators)
+    found = post.noise_generators(path)
+    assert sorted(found) == sorted(generators.items())
+
+
+def test_noise_generators_reject(tmp_path):
+    print("checking that a missing run, a wrong total and a NaN generator fail")
+    path = tmp_path / "noise.txt"
+    with pytest.raises(MeasureError):
+        post.noise_generators(path)
+    write_noise(path, {"rsp_thermal": 3e-5, "rsn_thermal": 4e-5})
+    path.write_text(path.read_text().replace("onoise_total = 5.0", "onoise_total = 7.0"))
+    with pytest.raises(MeasureError):
+        post.noise_generators(path)
+    path.write_text("onoise_total = 5e-5\nonoise_total_rsp = 5e-5\nonoise_total_rsp_thermal = nan\nonoise_total_rsn = 5e-5\nonoise_total_rsn_thermal = 5e-5\n")
+    with pytest.raises(MeasureError):
+        post.noise_generators(path)
+    path.write_text("onoise_total = 5e-5\n")
+    with pytest.raises(MeasureError):
+        post.noise_generators(path)
+
+
+def test_jitter_missing_run(tmp_path, monkeypatch, capsys):
+    print("checking that a missing noise run fails the post step")
+    write_waves(tmp_path)
+    write_runs(tmp_path)
+    (tmp_path / "noise_b2.txt").unlink()
+    status, _ = run_jitter(tmp_path, monkeypatch, capsys)
+    assert status == 1
+
+
+def test_jitter_stage_without_noise(tmp_path, monkeypatch, capsys):
+    print("checking that a run with no generator of its own stage fails rather than reading zero")
+    write_waves(tmp_path)
+    write_runs(tmp_path)
+    write_noise(tmp_path / "noise_b2.txt", {"n.xdut.xppf.xr10.nr1_body thermal noise": POLYPHASE})
+    status, _ = run_jitter(tmp_path, monkeypatch, capsys)
+    assert status == 1

@@ -1,0 +1,19 @@
+# Time step of the quad testbench
+
+The quad testbench limits the transient step to 2 ps. To see whether the systematic phase error comes from that step, the typical run was repeated with a 0.5 ps limit on a copy of its deck, with every other line unchanged, and both decks went through the same post step.
+
+| Figure | 2 GHz, 2 ps | 2 GHz, 0.5 ps | 1.6 GHz, 2 ps | 1.6 GHz, 0.5 ps |
+|---|---|---|---|---|
+| Spacing 0 to 90 | 90.0577 deg | 90.0589 deg | 89.6535 deg | 89.6535 deg |
+| Spacing 90 to 180 | 89.9408 deg | 89.9397 deg | 90.3584 deg | 90.3593 deg |
+| Spacing 180 to 270 | 90.0635 deg | 90.0647 deg | 89.6412 deg | 89.6403 deg |
+| Spacing 270 to 0 | 89.9377 deg | 89.9365 deg | 90.3505 deg | 90.3510 deg |
+| Adjacent phase, lowest and highest | 89.9374, 90.0649 deg | 89.9362, 90.0661 deg | 89.6195, 90.3614 deg | 89.6203, 90.3613 deg |
+| 20 to 80% edge | 14.67 ps | 14.39 ps | 15.06 ps | 14.77 ps |
+| CPU time | 14 s | 54 s | 15 s | 60 s |
+
+The four spacings and the adjacent extremes move by at most 0.0012 degrees (1.7 fs), so the phase figures do not depend on the time step, because the crossing code interpolates between timepoints. The edge reads about 0.3 ps (2%) slower with the 2 ps step, which leaves the slow-corner edge row well inside its limit.
+
+The systematic error of 0.38, 0.06 and 0.36 degrees at 1.6, 2.0 and 2.4 GHz is therefore not a time-step effect. The spacings alternate in sign around the four outputs, which is a quadrature error between the I and Q pairs, and the `ppf_ac` testbench at tt reads the small-signal quadrature at the CML1 inputs as 269.65, 270.06 and 270.33 degrees at the same three frequencies. The polyphase filter's own quadrature error away from its pole frequencies accounts for the systematic error, within 0.03 degrees, and the 2 ps step stays.
+
+Runs: `signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 0` for the deck as signoff writes it, then ngspice on copies of that deck at 2.0 and 1.6 GHz with the `.tran` step limit at 2 ps and 0.5 ps, and `signoff sim signoff/quadclk.toml ppf_ac --corner tt --at fin=1.6e9,2e9,2.4e9`.
