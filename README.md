@@ -28,7 +28,7 @@ While PD is high every tail is off, both legs of every output rest at VCC, and I
 
 ## Results
 
-Figures come from the whole macro simulated as transistors from its schematics, with estimated wire loads and no extracted layout. Each figure is from the whole sign-off run, `signoff run signoff/quadclk.toml`, and its table `build/signoff/quadclk/spec/table.md`. Where the specification names no corner, the worst corner is given.
+Figures come from the whole macro simulated as transistors from its schematics, with estimated wire loads and no extracted layout. Each figure except the wake-up time and the jitter is from the whole sign-off run, `signoff run signoff/quadclk.toml`, and its table `build/signoff/quadclk/spec/table.md`. Where the specification names no corner, the worst corner is given.
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
@@ -38,17 +38,19 @@ Figures come from the whole macro simulated as transistors from its schematics, 
 | 20 to 80% edge at the load, slow | 25 ps max | | 18.7 ps (slow, 1.6 GHz) | met |
 | Single-ended swing at the load, slow | 250 mV min | | 285 mV (slow, 1.6 GHz) | met |
 | Adjacent skew sigma, 30 fixed-seed samples | 0.7 deg max | 2.14 to 2.63 deg | 2.63 deg (outputs 0 to 90) | pending |
-| Wake-up to within 5 deg | 20 ns max | 5.3 ns | 6.5 ns (slow) | met |
+| Wake-up to within 5 deg | 20 ns max | 5.8 ns | 7.1 ns (slow) | met |
 | Power-down current, fast, 85 C | 5 µA max | | 1.15 µA | met |
 | Power at typical | 80 mW max | 69.0 mW | | met |
 | Largest HBT Vce, fast, -40 C and 85 C | 1.5 V max | | 1.36 V (fast, -40 C) | met |
 | Model against transistors | 0.5 deg max | | | pending, not built |
 | Model SNDR, stretch | 40 dB min | | | not built |
-| Additive jitter from .noise, stretch | 200 fs max | 811 fs | 1158 fs (fast) | unmet, stretch |
+| Additive jitter from .noise, stretch | 200 fs max | 291 to 295 fs | 326 fs (slow) | unmet, stretch |
 
 The project adds its own rows. The loaded signal at the CML1 inputs is 126 to 142 mV peak differential (at least 90 mV), the mean differential at the CML1 inputs stays under 0.004 mV (at most 0.3 mV), both output legs rest within 0.02 mV of VCC while down (at most 20 mV), and while running every HBT stays under 1.29 V of Vce and 0.18 V of forward collector-base bias.
 
-The jitter figure is an estimate, because ngspice has no periodic noise analysis. The `jitter` bench integrates the output noise at the balanced point from 1 MHz to 100 GHz with `.noise`, and divides it by the slope of the output at its falling crossing in a short transient.
+The jitter figure is an estimate, because ngspice has no periodic noise analysis. The `jitter` testbench integrates noise at the balanced point from 1 MHz to 100 GHz with `.noise` and divides it by the slope at the falling crossing in a short transient, at nodes where the chain is still linear: all noise ahead of CML1 at the CML1 input, then the own noise of CML1, of the middle pair and of CML2 with its load, each at that stage's output. Each output's figure is the root sum of squares of the four terms, without the 50 ohm source's own noise.
+
+Wake-up time runs from PD falling to the first sampling edge after which every sampling edge of every output stays within 5 degrees of its final phase. The jitter and wake-up figures come from `signoff sim signoff/quadclk.toml BENCH --corner CORNER` at each corner, not yet from a whole run.
 
 Phase error is the spacing of every adjacent pair on both edges for every cycle of the window. Skew sigma uses the falling edges. The edge time is taken on P minus N at the load, because the track-and-hold pair switches on the difference.
 
@@ -72,6 +74,8 @@ Run the macro at the typical corner and print its phases:
 python3 -m pip install -r requirements.txt && make typical
 ```
 
+`make typical` runs `quad` once at tt and 2 GHz with no mismatch samples, into `build/signoff/typical`, and prints every row that the run judges. It then prints the phase of each output's falling edge against CK0, the spacing to the next output and the duty cycle. It exits with 0 whenever the run gives its figures, even if a row is missed or pending, and fails only when the simulation or the measurement fails. From a fresh clone it took 18 s, netlisting included, and leaves the clone clean.
+
 Pass the tests, which run the Python tests and then `signoff run` whole on each configuration in `signoff/`, and print the pending list:
 
 ```
@@ -79,6 +83,12 @@ python3 -m pip install -r requirements.txt && make check
 ```
 
 `.ci/run` runs the second command. A whole run takes about 6 minutes on 8 cores.
+
+Redraw the two datasheet plots from the waveforms that the last `make check` left in `build/signoff/quadclk/spec/quad/tt_fin_2000000000.0` and `build/signoff/quadclk/spec/wake/tt`:
+
+```
+make plots
+```
 
 ## Simulation time
 
@@ -91,7 +101,7 @@ The whole macro with its four routes and track-and-hold inputs simulates at abou
 | `cells/` | Leaf cells as xschem schematics: `ppf3`, `lim_in`, `lim_mid`, `lim_out`, `bias`, and the testbench cells `route` and `tha_clk` |
 | `spice/` | Hand-written top level `quadclk.spice` and the testbench load `testbench.spice` |
 | `benches/` | ngspice decks `quad`, `wake`, `jitter`, `ppf_ac` and `levels` |
-| `quadclk/` | Crossing measurement (`measure.py`) and the bench post steps (`post.py`) |
+| `quadclk/` | Crossing measurement (`measure.py`), the bench post steps (`post.py`) and the summary of `make typical` (`typical.py`) |
 | `signoff/` | Configuration, locked limits and the pending list |
 | `tests/` | Python tests, their input cases and the planted faults |
 | `doc/` | Datasheet, design review, design notes and plots |
@@ -99,3 +109,5 @@ The whole macro with its four routes and track-and-hold inputs simulates at abou
 ## Known warnings
 
 Every rppd instance prints `V(i1,c) voltage is greater than specified by vmax` from the kit's compiled resistor model, where its body sits near VCC above the substrate. The kit's model card for rppd sets no vmax, and the warning was not investigated further.
+
+Every run also prints `The temperature limiting function received NaN` once. It comes from the self-heating node of the HBTs while ngspice searches for the first operating point, and no figure depends on it (design notes, HBT temperature limiting message).
