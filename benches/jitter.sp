@@ -37,29 +37,29 @@ xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 op
 
 * CML1 inputs, E0 - E2 for buffers 0 and 2, E1 - E3 for buffers 1 and 3
-noise v(xdut.e0, xdut.e2) vnoise dec 20 1e6 1e11 1
+noise v(xdut.xloops.e0, xdut.xloops.e2) vnoise dec 20 1e6 1e11 1
 print all > noise_e02.txt
-noise v(xdut.e1, xdut.e3) vnoise dec 20 1e6 1e11 1
+noise v(xdut.xloops.e1, xdut.xloops.e3) vnoise dec 20 1e6 1e11 1
 print all > noise_e13.txt
 
 * CML1 outputs
-noise v(xdut.a0p, xdut.a0n) vnoise dec 20 1e6 1e11 1
+noise v(xdut.xloops.a0p, xdut.xloops.a0n) vnoise dec 20 1e6 1e11 1
 print all > noise_a0.txt
-noise v(xdut.a1p, xdut.a1n) vnoise dec 20 1e6 1e11 1
+noise v(xdut.xloops.a1p, xdut.xloops.a1n) vnoise dec 20 1e6 1e11 1
 print all > noise_a1.txt
-noise v(xdut.a2p, xdut.a2n) vnoise dec 20 1e6 1e11 1
+noise v(xdut.xloops.a2p, xdut.xloops.a2n) vnoise dec 20 1e6 1e11 1
 print all > noise_a2.txt
-noise v(xdut.a3p, xdut.a3n) vnoise dec 20 1e6 1e11 1
+noise v(xdut.xloops.a3p, xdut.xloops.a3n) vnoise dec 20 1e6 1e11 1
 print all > noise_a3.txt
 
 * middle pair outputs
-noise v(xdut.b0p, xdut.b0n) vnoise dec 20 1e6 1e11 1
+noise v(xdut.xloops.b0p, xdut.xloops.b0n) vnoise dec 20 1e6 1e11 1
 print all > noise_b0.txt
-noise v(xdut.b1p, xdut.b1n) vnoise dec 20 1e6 1e11 1
+noise v(xdut.xloops.b1p, xdut.xloops.b1n) vnoise dec 20 1e6 1e11 1
 print all > noise_b1.txt
-noise v(xdut.b2p, xdut.b2n) vnoise dec 20 1e6 1e11 1
+noise v(xdut.xloops.b2p, xdut.xloops.b2n) vnoise dec 20 1e6 1e11 1
 print all > noise_b2.txt
-noise v(xdut.b3p, xdut.b3n) vnoise dec 20 1e6 1e11 1
+noise v(xdut.xloops.b3p, xdut.xloops.b3n) vnoise dec 20 1e6 1e11 1
 print all > noise_b3.txt
 
 * loads, fed by buffers 0, 3, 2 and 1
@@ -73,10 +73,10 @@ noise v(ld3p, ld3n) vnoise dec 20 1e6 1e11 1
 print all > noise_ld3.txt
 
 * take the crossing slopes at the same nodes from a short run
-save v(xdut.e0) v(xdut.e1) v(xdut.e2) v(xdut.e3) v(xdut.a0p) v(xdut.a0n) v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n) v(xdut.a3p) v(xdut.a3n) v(xdut.b0p) v(xdut.b0n) v(xdut.b1p) v(xdut.b1n) v(xdut.b2p) v(xdut.b2n) v(xdut.b3p) v(xdut.b3n) v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n)
+save v(xdut.xloops.e0) v(xdut.xloops.e1) v(xdut.xloops.e2) v(xdut.xloops.e3) v(xdut.xloops.a0p) v(xdut.xloops.a0n) v(xdut.xloops.a1p) v(xdut.xloops.a1n) v(xdut.xloops.a2p) v(xdut.xloops.a2n) v(xdut.xloops.a3p) v(xdut.xloops.a3n) v(xdut.xloops.b0p) v(xdut.xloops.b0n) v(xdut.xloops.b1p) v(xdut.xloops.b1n) v(xdut.xloops.b2p) v(xdut.xloops.b2n) v(xdut.xloops.b3p) v(xdut.xloops.b3n) v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata jitter.dat v(xdut.e0) v(xdut.e1) v(xdut.e2) v(xdut.e3) v(xdut.a0p) v(xdut.a0n) v(xdut.a1p) v(xdut.a1n) v(xdut.a2p) v(xdut.a2n) v(xdut.a3p) v(xdut.a3n) v(xdut.b0p) v(xdut.b0n) v(xdut.b1p) v(xdut.b1n) v(xdut.b2p) v(xdut.b2n) v(xdut.b3p) v(xdut.b3n) v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n)
+wrdata jitter.dat v(xdut.xloops.e0) v(xdut.xloops.e1) v(xdut.xloops.e2) v(xdut.xloops.e3) v(xdut.xloops.a0p) v(xdut.xloops.a0n) v(xdut.xloops.a1p) v(xdut.xloops.a1n) v(xdut.xloops.a2p) v(xdut.xloops.a2n) v(xdut.xloops.a3p) v(xdut.xloops.a3n) v(xdut.xloops.b0p) v(xdut.xloops.b0n) v(xdut.xloops.b1p) v(xdut.xloops.b1n) v(xdut.xloops.b2p) v(xdut.xloops.b2n) v(xdut.xloops.b3p) v(xdut.xloops.b3n) v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n)
 .endc
 .end

@@ -28,10 +28,10 @@ C {iopin.sym} -400 -200 0 0 {name=p6 lab=NB}
 C {iopin.sym} -400 -180 0 0 {name=p7 lab=HOLDB}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=VCC}
 C {iopin.sym} -400 -140 0 0 {name=p9 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RSP w=1e-6 l=3.58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RSP w=1e-6 l=22.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=OUTP}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=SP}
-C {sg13g2_pr/rppd.sym} 150 -300 0 0 {name=RSN w=1e-6 l=3.58e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 150 -300 0 0 {name=RSN w=1e-6 l=22.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 -330 0 0 {name=l3 lab=OUTN}
 C {lab_pin.sym} 150 -270 0 0 {name=l4 lab=SN}
 C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=CLP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 1070 -180 0 0 {name=l27 lab=INTO}
 C {lab_pin.sym} 1100 -220 0 0 {name=l28 lab=HOLD}
 C {lab_pin.sym} 1130 -180 2 0 {name=l29 lab=INT}
 C {lab_pin.sym} 1100 -180 0 0 {name=l30 lab=VCC}
-C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=CINT model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 -300 0 0 {name=CINT model=cap_cmim w=78e-6 l=78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 0 {name=l31 lab=VCC}
 C {lab_pin.sym} 1100 -270 0 0 {name=l32 lab=INT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 0 0 0 {name=MIP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -247,6 +247,26 @@ def _phase(edges, marks, frequency):
     return ((edges - marks[index]) * frequency * 360.0) % 360.0
 
 
+def edge_drift(time, clocks, reference, frequency, start, stop):
+    # largest change of any output's sampling-edge phase from its first to its last cycle
+    time = np.asarray(time, dtype=float)
+    _check_signal(time, reference, "reference")
+    _check_window(time, start, stop)
+    marks = crossings(time, reference, 0.0, "fall")
+    if not len(marks) or marks[0] > start:
+        raise MeasureError("reference has no falling crossing before the window")
+
+    drift = 0.0
+    for k, clock in enumerate(clocks):
+        _check_signal(time, clock, f"output {k}")
+        edges = _inside(crossings(time, clock, 0.0, "fall"), start, stop)
+        if len(edges) < 2:
+            raise MeasureError(f"output {k} has fewer than two falling crossings in the window")
+        phase = _phase(edges, marks, frequency)
+        drift = max(drift, abs(float(_wrap(phase[-1] - phase[0]))))
+    return drift
+
+
 def wake_time(time, clocks, reference, frequency, pd_fall, limit_deg, lookback=4e-9, drift_limit_deg=0.5):
     time = np.asarray(time, dtype=float)
     _check_signal(time, reference, "reference")

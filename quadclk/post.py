@@ -9,6 +9,7 @@ import numpy as np
 from quadclk import measure
 
 CLOCKS = ["ld0", "ld1", "ld2", "ld3"]
+DUT = "xdut.xloops"
 SETTLE = 4e-9
 PD_RISE = 3.05e-9
 PD_FALL = 23.15e-9
@@ -49,16 +50,16 @@ def hbt_nodes():
     # collector, base and emitter of each HBT group of the macro
     devices = []
     for k in range(4):
-        devices.append(("vcc", f"xdut.xloops.p{k}", f"xdut.xloops.e{k}"))
-        devices.append((f"xdut.xloops.a{k}n", f"xdut.xloops.e{k}", f"xdut.xloops.xin{k}.ta"))
-        devices.append((f"xdut.xloops.a{k}p", f"xdut.xloops.e{(k + 2) % 4}", f"xdut.xloops.xin{k}.tb"))
-        tail = f"xdut.xloops.xmid{k}.tail3"
-        devices.append((f"xdut.xloops.b{k}n", f"xdut.xloops.a{k}p", tail))
-        devices.append((f"xdut.xloops.b{k}p", f"xdut.xloops.a{k}n", tail))
+        devices.append(("vcc", f"{DUT}.p{k}", f"{DUT}.e{k}"))
+        devices.append((f"{DUT}.a{k}n", f"{DUT}.e{k}", f"{DUT}.xin{k}.ta"))
+        devices.append((f"{DUT}.a{k}p", f"{DUT}.e{(k + 2) % 4}", f"{DUT}.xin{k}.tb"))
+        tail = f"{DUT}.xmid{k}.tail3"
+        devices.append((f"{DUT}.b{k}n", f"{DUT}.a{k}p", tail))
+        devices.append((f"{DUT}.b{k}p", f"{DUT}.a{k}n", tail))
     for k, phase in zip((0, 3, 2, 1), (0, 90, 180, 270)):
-        tail = f"xdut.xloops.xout{k}.tail2"
-        devices.append((f"ck{phase}n", f"xdut.xloops.b{k}p", tail))
-        devices.append((f"ck{phase}p", f"xdut.xloops.b{k}n", tail))
+        tail = f"{DUT}.xout{k}.tail2"
+        devices.append((f"ck{phase}n", f"{DUT}.b{k}p", tail))
+        devices.append((f"ck{phase}p", f"{DUT}.b{k}n", tail))
     return devices
 
 
@@ -83,7 +84,7 @@ def transistor_levels(table):
 def cml1_offset(table, time, start, stop):
     offsets = []
     for k in (0, 1):
-        pair = table[f"v(xdut.xloops.e{k})"] - table[f"v(xdut.xloops.e{k + 2})"]
+        pair = table[f"v({DUT}.e{k})"] - table[f"v({DUT}.e{k + 2})"]
         offsets.append(abs(measure.cycle_mean(time, pair, start, stop)))
     return max(offsets)
 
@@ -93,7 +94,7 @@ def quad():
     frequency = corner_value("fin")
     vdd = corner_value("vdd")
     names = load_names()
-    names += ["i(vcc)"] + level_names()
+    names += ["i(vcc)", "v(inp)", "v(inn)"] + level_names()
     table = measure.read_table(os.path.join(folder, "quad.dat"), names)
     time = table["time"]
     stop = time[-1]
@@ -111,6 +112,10 @@ def quad():
     report("duty_pct", max(duty))
     for pair, value in figures["spacing_deg"].items():
         report(f"spacing_{pair}_deg", value)
+
+    # The servos settle far slower while switching, so a moving edge means the window reads an unsettled loop.
+    reference = table["v(inp)"] - table["v(inn)"]
+    report("drift_deg", measure.edge_drift(time, clocks, reference, frequency, SETTLE, stop))
 
     # differential edge and single-ended swing at each load
     # The track-and-hold pair switches on P minus N, so the edge is taken on the difference.
@@ -217,11 +222,12 @@ def stage_of(name, buffer, load):
     path = path[1:]
     if path[0] == f"xload{load}":
         return "cml2"
-    if path[0] != "xdut" or len(path) < 3:
+    inside = DUT.split(".")
+    if path[:len(inside)] != inside or len(path) < len(inside) + 2:
         return "input"
-    block = path[1]
+    block, device = path[len(inside):len(inside) + 2]
     if block == f"xin{buffer}":
-        return "input" if path[2].startswith(FOLLOWER) else "cml1"
+        return "input" if device.startswith(FOLLOWER) else "cml1"
     if block == f"xmid{buffer}":
         return "mid"
     if block == f"xout{buffer}":
@@ -247,7 +253,8 @@ def input_split(generators, buffer, load):
     for name, value in generators:
         if stage_of(name, buffer, load) != "input":
             continue
-        path = name.split(".")[1:]
+        # path from the macro level down: block, then device
+        path = name.split(".")[len(DUT.split(".")):]
         if len(path) > 2 and path[1] == "xppf":
             parts["polyphase"] += value ** 2
         elif len(path) > 2 and path[1].startswith("xin") and path[2].startswith(FOLLOWER):
@@ -267,8 +274,8 @@ def crossing_slope(time, wave, name):
 
 def jitter():
     folder = Path(run_folder())
-    nodes = [f"v(xdut.e{k})" for k in range(4)]
-    nodes += [f"v(xdut.{stage}{k}{leg})" for stage in "ab" for k in range(4) for leg in "pn"]
+    nodes = [f"v({DUT}.e{k})" for k in range(4)]
+    nodes += [f"v({DUT}.{stage}{k}{leg})" for stage in "ab" for k in range(4) for leg in "pn"]
     table = measure.read_table(folder / "jitter.dat", nodes + load_names())
     time = table["time"]
 
@@ -279,9 +286,9 @@ def jitter():
         pair = "e02" if buffer % 2 == 0 else "e13"
         runs = {
             "input": (noise_generators(folder / f"noise_{pair}.txt"),
-                      table[f"v(xdut.e{buffer})"] - table[f"v(xdut.e{(buffer + 2) % 4})"]),
-            "cml1": (noise_generators(folder / f"noise_a{buffer}.txt"), differential(table, f"xdut.a{buffer}")),
-            "mid": (noise_generators(folder / f"noise_b{buffer}.txt"), differential(table, f"xdut.b{buffer}")),
+                      table[f"v({DUT}.e{buffer})"] - table[f"v({DUT}.e{(buffer + 2) % 4})"]),
+            "cml1": (noise_generators(folder / f"noise_a{buffer}.txt"), differential(table, f"{DUT}.a{buffer}")),
+            "mid": (noise_generators(folder / f"noise_b{buffer}.txt"), differential(table, f"{DUT}.b{buffer}")),
             "cml2": (noise_generators(folder / f"noise_ld{load}.txt"), differential(table, CLOCKS[load])),
         }
         parts = {}

@@ -29,11 +29,11 @@ def write_waves(folder):
     columns = {}
     for k in range(4):
         phase = np.radians(90 * k)
-        columns[f"v(xdut.e{k})"] = 2.0 + AMPLITUDE["e"] / 2 * np.sin(OMEGA * time - phase)
+        columns[f"v(xdut.xloops.e{k})"] = 2.0 + AMPLITUDE["e"] / 2 * np.sin(OMEGA * time - phase)
         for stage in "ab":
             wave = AMPLITUDE[stage] / 2 * np.sin(OMEGA * time - phase - 0.2)
-            columns[f"v(xdut.{stage}{k}p)"] = 2.2 + wave
-            columns[f"v(xdut.{stage}{k}n)"] = 2.2 - wave
+            columns[f"v(xdut.xloops.{stage}{k}p)"] = 2.2 + wave
+            columns[f"v(xdut.xloops.{stage}{k}n)"] = 2.2 - wave
     for load, buffer in enumerate(post.BUFFERS):
         wave = AMPLITUDE["ld"] / 2 * np.sin(OMEGA * time - np.radians(90 * buffer) - 0.4)
         columns[f"v(ld{load}p)"] = 2.3 + wave
@@ -57,24 +57,24 @@ LINE = 200e-6
 def write_runs(folder):
     upstream = {
         "rsp_thermal": SOURCE,
-        "n.xdut.xppf.xr10.nr1_body thermal noise": POLYPHASE,
-        "q.xdut.xin0.xqf[0].qnpn13g2_ic": FOLLOWER,
+        "n.xdut.xloops.xppf.xr10.nr1_body thermal noise": POLYPHASE,
+        "q.xdut.xloops.xin0.xqf[0].qnpn13g2_ic": FOLLOWER,
     }
     for pair, buffers in (("e02", (0, 2)), ("e13", (1, 3))):
         generators = dict(upstream)
         for buffer in buffers:
-            generators[f"q.xdut.xin{buffer}.xqa[0].qnpn13g2_ic"] = CML1[buffer] / 5
+            generators[f"q.xdut.xloops.xin{buffer}.xqa[0].qnpn13g2_ic"] = CML1[buffer] / 5
         write_noise(folder / f"noise_{pair}.txt", generators)
     for buffer in range(4):
         generators = dict(upstream)
-        generators[f"q.xdut.xin{buffer}.xqa[0].qnpn13g2_ic"] = CML1[buffer]
+        generators[f"q.xdut.xloops.xin{buffer}.xqa[0].qnpn13g2_ic"] = CML1[buffer]
         write_noise(folder / f"noise_a{buffer}.txt", generators)
-        generators[f"q.xdut.xmid{buffer}.xqb[2].qnpn13g2_rb"] = MIDDLE[buffer]
+        generators[f"q.xdut.xloops.xmid{buffer}.xqb[2].qnpn13g2_rb"] = MIDDLE[buffer]
         write_noise(folder / f"noise_b{buffer}.txt", generators)
     for load, buffer in enumerate(post.BUFFERS):
         generators = dict(upstream)
-        generators[f"q.xdut.xmid{buffer}.xqb[2].qnpn13g2_rb"] = MIDDLE[buffer]
-        generators[f"n.xdut.xout{buffer}.xrlp.nr1_body thermal noise"] = CML2[buffer]
+        generators[f"q.xdut.xloops.xmid{buffer}.xqb[2].qnpn13g2_rb"] = MIDDLE[buffer]
+        generators[f"n.xdut.xloops.xout{buffer}.xrlp.nr1_body thermal noise"] = CML2[buffer]
         generators[f"r.xload{load}.xroute.xr1.r1_thermal"] = LINE
         write_noise(folder / f"noise_ld{load}.txt", generators)
 
@@ -121,21 +121,21 @@ def test_stage_of():
     cases = {
         "rsn_thermal": "source",
         "rref_thermal": "input",
-        "n.xdut.xppf.xr21.nr1_end 1 resistance thermal noise": "input",
-        "q.xdut.xin3.xqf[1].qnpn13g2_ib": "input",
-        "n.xdut.xin3.xmh.nsg13_hv_pmos_idid": "input",
-        "q.xdut.xin3.xqa[0].qnpn13g2_ic": "cml1",
-        "n.xdut.xin3.xrd.nr1_body thermal noise": "cml1",
-        "q.xdut.xin1.xqa[0].qnpn13g2_ic": "input",
-        "n.xdut.xservo3.xm1.nsg13_hv_nmos_idid": "cml1",
-        "n.xdut.xservo1.xm1.nsg13_hv_nmos_idid": "input",
-        "q.xdut.xmid3.xqb[3].qnpn13g2_rb": "mid",
-        "q.xdut.xmid1.xqb[3].qnpn13g2_rb": "input",
-        "q.xdut.xout3.xqa[0].qnpn13g2_ic": "cml2",
-        "q.xdut.xout1.xqa[0].qnpn13g2_ic": "input",
+        "n.xdut.xloops.xppf.xr21.nr1_end 1 resistance thermal noise": "input",
+        "q.xdut.xloops.xin3.xqf[1].qnpn13g2_ib": "input",
+        "n.xdut.xloops.xin3.xmh.nsg13_hv_pmos_idid": "input",
+        "q.xdut.xloops.xin3.xqa[0].qnpn13g2_ic": "cml1",
+        "n.xdut.xloops.xin3.xrd.nr1_body thermal noise": "cml1",
+        "q.xdut.xloops.xin1.xqa[0].qnpn13g2_ic": "input",
+        "n.xdut.xloops.xservo3.xm1.nsg13_hv_nmos_idid": "cml1",
+        "n.xdut.xloops.xservo1.xm1.nsg13_hv_nmos_idid": "input",
+        "q.xdut.xloops.xmid3.xqb[3].qnpn13g2_rb": "mid",
+        "q.xdut.xloops.xmid1.xqb[3].qnpn13g2_rb": "input",
+        "q.xdut.xloops.xout3.xqa[0].qnpn13g2_ic": "cml2",
+        "q.xdut.xloops.xout1.xqa[0].qnpn13g2_ic": "input",
         "q.xload1.xtha.xqa[0].qnpn13g2_ic": "cml2",
         "q.xload3.xtha.xqa[0].qnpn13g2_ic": "input",
-        "n.xdut.xbias.xsis.nsg13_hv_nmos_idid": "input",
+        "n.xdut.xloops.xbias.xsis.nsg13_hv_nmos_idid": "input",
     }
     for name, stage in cases.items():
         assert post.stage_of(name, 3, 1) == stage, name
@@ -144,7 +144,7 @@ def test_stage_of():
 def test_noise_generators_drop_sums(tmp_path):
     print("checking that device sums are dropped and generators kept")
     path = tmp_path / "noise.txt"
-    generators = {"rsp_thermal": 3e-5, "rsp_1overf": 0.0, "q.xdut.xin0.xqa[0].qnpn13g2_ic": 4e-5}
+    generators = {"rsp_thermal": 3e-5, "rsp_1overf": 0.0, "q.xdut.xloops.xin0.xqa[0].qnpn13g2_ic": 4e-5}
     write_noise(path, generators)
     found = post.noise_generators(path)
     assert sorted(found) == sorted(generators.items())
@@ -180,6 +180,6 @@ def test_jitter_stage_without_noise(tmp_path, monkeypatch, capsys):
     print("checking that a run with no generator of its own stage fails rather than reading zero")
     write_waves(tmp_path)
     write_runs(tmp_path)
-    write_noise(tmp_path / "noise_b2.txt", {"n.xdut.xppf.xr10.nr1_body thermal noise": POLYPHASE})
+    write_noise(tmp_path / "noise_b2.txt", {"n.xdut.xloops.xppf.xr10.nr1_body thermal noise": POLYPHASE})
     status, _ = run_jitter(tmp_path, monkeypatch, capsys)
     assert status == 1

@@ -9,6 +9,7 @@ from quadclk.measure import (
     MeasureError,
     crossings,
     cycle_mean,
+    edge_drift,
     edge_time,
     phase_figures,
     read_table,
@@ -135,7 +136,7 @@ def test_worst(values, expected):
 
 def test_phase_skew():
     print("a 1 ps delay on CK90 moves spacing 01 up and 12 down by 0.72 degrees within 0.05 ps")
-    time = uneven_time(6e-9)
+    time = uneven_time(6.2e-9)
     clocks = quad(time)
     clocks[1] = clock(time, 90, delay=1e-12)
     figures = phase_figures(time, clocks, FREQUENCY, 1e-9, 5e-9)
@@ -152,7 +153,7 @@ def test_phase_skew():
 
 def test_phase_duty():
     print("clocks sliced 47% high read a duty cycle of 47 within 0.1")
-    time = uneven_time(6e-9)
+    time = uneven_time(6.2e-9)
     offset = np.sin(0.03 * np.pi)
     figures = phase_figures(time, quad(time, offset=offset), FREQUENCY, 1e-9, 5e-9)
     print(f"  duty {figures['duty_pct']}")
@@ -162,7 +163,7 @@ def test_phase_duty():
 
 def test_phase_swapped():
     print("CK90 and CK270 exchanged give function_ok 0")
-    time = uneven_time(6e-9)
+    time = uneven_time(6.2e-9)
     clocks = quad(time)
     clocks[1], clocks[3] = clocks[3], clocks[1]
     figures = phase_figures(time, clocks, FREQUENCY, 1e-9, 5e-9)
@@ -172,7 +173,7 @@ def test_phase_swapped():
 
 def test_phase_double_rate():
     print("an output toggling at twice the input rate gives function_ok 0")
-    time = uneven_time(6e-9)
+    time = uneven_time(6.2e-9)
     clocks = quad(time)
     clocks[2] = np.tanh(5 * np.sin(2 * OMEGA * time - np.pi))
     assert phase_figures(time, clocks, FREQUENCY, 1e-9, 5e-9)["function_ok"] == 0
@@ -180,7 +181,7 @@ def test_phase_double_rate():
 
 def test_phase_stopped_output():
     print("an output with no crossings in the window must raise")
-    time = uneven_time(6e-9)
+    time = uneven_time(6.2e-9)
     clocks = quad(time)
     clocks[3] = np.full_like(time, -0.3)
     with pytest.raises(MeasureError):
@@ -304,3 +305,47 @@ def test_wake_rejects():
     garbled[0][len(time) // 2] = np.nan
     with pytest.raises(MeasureError):
         wake_time(time, garbled, reference, FREQUENCY, PD_FALL, 5.0)
+
+
+def test_drift_known():
+    print("an output whose phase moves 0.02 degrees per ns drifts by that times its edge span")
+    time = uneven_time(6.2e-9)
+    reference = np.sin(OMEGA * time)
+    moving = 0.02 * time * 1e9
+    clocks = [clock(time, 90 * k + (moving if k == 2 else 0.0)) for k in range(4)]
+    drift = edge_drift(time, clocks, reference, FREQUENCY, 4e-9, 6e-9)
+    print(f"  drift {drift:.5f} deg")
+    edges = crossings(time, clocks[2], 0.0, "fall")
+    edges = edges[(edges >= 4e-9) & (edges <= 6e-9)]
+    assert drift == pytest.approx(0.02 * (edges[-1] - edges[0]) * 1e9, rel=0.05)
+    assert edge_drift(time, quad(time), reference, FREQUENCY, 4e-9, 6e-9) < 0.005
+
+
+@pytest.mark.parametrize("first, second", [(0.01, 0.05), (0.05, 0.01)])
+def test_drift_worst(first, second):
+    print(f"the larger drift wins with {first} and {second} deg/ns on outputs 0 and 3")
+    time = uneven_time(6.2e-9)
+    reference = np.sin(OMEGA * time)
+    clocks = quad(time)
+    clocks[0] = clock(time, first * time * 1e9)
+    clocks[3] = clock(time, 270 - second * time * 1e9)
+    drift = edge_drift(time, clocks, reference, FREQUENCY, 4e-9, 6e-9)
+    assert drift == pytest.approx(0.05 * 1.5, rel=0.05)
+
+
+def test_drift_rejects():
+    print("a reference that starts late, a silent output and a NaN must raise")
+    time = uneven_time(6.2e-9)
+    reference = np.sin(OMEGA * time)
+    clocks = quad(time)
+    with pytest.raises(MeasureError):
+        edge_drift(time, clocks, np.where(time < 4.5e-9, 1.0, reference), FREQUENCY, 4e-9, 6e-9)
+    silent = list(clocks)
+    silent[1] = np.full_like(time, -0.5)
+    with pytest.raises(MeasureError):
+        edge_drift(time, silent, reference, FREQUENCY, 4e-9, 6e-9)
+    broken = list(clocks)
+    broken[2] = clocks[2].copy()
+    broken[2][100] = np.nan
+    with pytest.raises(MeasureError):
+        edge_drift(time, broken, reference, FREQUENCY, 4e-9, 6e-9)

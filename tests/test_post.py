@@ -25,6 +25,8 @@ def quad_columns(time, swapped=False):
         columns[f"v({clock}p)"] = 2.3 + wave
         columns[f"v({clock}n)"] = 2.3 - wave
     columns["i(vcc)"] = np.full_like(time, -0.0276)
+    columns["v(inp)"] = 2.5 + 0.15 * np.sin(2 * np.pi * FREQUENCY * time)
+    columns["v(inn)"] = 2.5 - 0.15 * np.sin(2 * np.pi * FREQUENCY * time)
     for name in post.level_names():
         columns[name] = np.full_like(time, 1.0)
     columns["v(vcc)"] = np.full_like(time, 2.5)
@@ -49,8 +51,8 @@ def test_hbt_groups():
     print("checking the HBT groups of the macro")
     devices = post.hbt_nodes()
     assert len(devices) == 4 + 8 + 8 + 8
-    assert ("ck90n", "xdut.b3p", "xdut.xout3.tail2") in devices
-    assert ("xdut.a0p", "xdut.e2", "xdut.xin0.tail1") in devices
+    assert ("ck90n", "xdut.xloops.b3p", "xdut.xloops.xout3.tail2") in devices
+    assert ("xdut.xloops.a0p", "xdut.xloops.e2", "xdut.xloops.xin0.tb") in devices
 
 
 def test_quad_figures(tmp_path, monkeypatch, capsys):
@@ -63,6 +65,7 @@ def test_quad_figures(tmp_path, monkeypatch, capsys):
     assert figures["power_mw"][0] == pytest.approx(69.0, rel=1e-6)
     assert figures["swing_mv"][0] == pytest.approx(300, rel=0.01)
     assert figures["vce_max_v"] == [pytest.approx(1.5)]
+    assert figures["drift_deg"][0] < 0.005
 
 
 def test_quad_swapped_phase(tmp_path, monkeypatch, capsys):
@@ -78,9 +81,9 @@ def test_levels_pick_worst():
     time = np.arange(3)
     for high, low in ((1.4, 1.1), (1.1, 1.4)):
         table = {f"v({name})": np.zeros(3) for name in [n for d in post.hbt_nodes() for n in d]}
-        table["v(xdut.xout0.tail2)"] = np.array([0.0, -high, 0.0])
-        table["v(xdut.xout1.tail2)"] = np.array([-low, 0.0, 0.0])
-        table["v(xdut.p0)"] = np.array([0.0, 0.0, 0.3])
+        table["v(xdut.xloops.xout0.tail2)"] = np.array([0.0, -high, 0.0])
+        table["v(xdut.xloops.xout1.tail2)"] = np.array([-low, 0.0, 0.0])
+        table["v(xdut.xloops.p0)"] = np.array([0.0, 0.0, 0.3])
         vce, vbc = post.transistor_levels(table)
         assert vce == pytest.approx(1.4)
         assert vbc == pytest.approx(0.3)
