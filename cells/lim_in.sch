@@ -57,6 +57,9 @@ C {lab_pin.sym} 720 0 2 0 {name=l20 lab=VSS}
 C {sg13g2_pr/rppd.sym} 570 150 1 0 {name=RE w=4e-6 l=1.89e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 540 150 0 0 {name=l21 lab=TA}
 C {lab_pin.sym} 600 150 2 0 {name=l22 lab=TB}
+C {sg13g2_pr/cap_cmim.sym} 570 60 1 0 {name=CE model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 540 60 0 0 {name=l55 lab=TA}
+C {lab_pin.sym} 600 60 2 0 {name=l56 lab=TB}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 250 0 0 {name=MTA[2:0] l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 220 0 0 {name=l23 lab=TA}
 C {lab_pin.sym} 380 250 0 0 {name=l24 lab=NB}
