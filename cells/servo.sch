@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {servo: output mean to the CML1 offset correction} 0 -500 0 0 0.4 0.4 {}
-T {sense low-pass, pole near 100 MHz with the input pair's gates} 0 -420 0 0 0.3 0.3 {}
-T {4 kohm, no DC current, so their mismatch adds no offset} 60 -330 0 0 0.2 0.2 {}
+T {sense low-pass, pole near 15 MHz with the input pair's gates} 0 -420 0 0 0.3 0.3 {}
+T {6 kohm, 1.6% of the output swing. No DC current, so their mismatch adds no offset.} 60 -330 0 0 0.2 0.2 {}
 T {integrator} 600 -420 0 0 0.3 0.3 {}
-T {400 um2 each, 0.5 mV of pair offset in weak inversion} 660 -130 0 0 0.2 0.2 {}
-T {400 um2 each. Weak inversion keeps the input pair's drain 0.2 V above its source at slow and -40 C.} 660 -330 0 0 0.2 0.2 {}
+T {405 um2 each for 0.5 mV of pair offset. Short channels keep their transit frequency well above the loop's crossover.} 660 -130 0 0 0.2 0.2 {}
+T {1600 um2 each. Their doublet sits a decade below crossover, and weak inversion keeps the input pair's drain 0.17 V above its source at slow.} 660 -330 0 0 0.2 0.2 {}
 T {about 4 uA from NB} 660 120 0 0 0.2 0.2 {}
-T {3 pF to VCC, so the held level tracks the mirror's diode through supply steps} 1100 -330 0 0 0.2 0.2 {}
+T {9 pF to VCC, so the held level tracks the mirror's diode through supply steps. Sets crossover at 1.8 to 6.4 MHz.} 1100 -330 0 0 0.2 0.2 {}
 T {opens while HOLDB is low, so the correction is held through power-down and the first 5 ns of wake} 1100 -130 0 0 0.2 0.2 {}
 T {level shift} 1600 -420 0 0 0.3 0.3 {}
 T {gain about 5 and a shift to 0.7 V. The CB side copies the CA side from a static copy of the mirror's diode (XR, half the sense tail), so CA = CB near the integrator's own balance and the loop reaches the steering pair through CA alone.} 1660 -450 0 0 0.2 0.2 {}
-T {about 20 uA per side, 5 kohm and 35 kohm} 1860 -200 0 0 0.2 0.2 {}
+T {about 40 uA per side, 2.5 kohm and 17.4 kohm} 1860 -200 0 0 0.2 0.2 {}
 T {open each leg while NB is down} 1660 0 0 0 0.2 0.2 {}
 T {steering tail bias, 50 uA mirrored 1 to 5 in lim_in} 1660 120 0 0 0.2 0.2 {}
 T {wire estimates to the core} 2300 -330 0 0 0.2 0.2 {}
