@@ -10,11 +10,11 @@ T {3 tail units, 0.75 mA} 60 200 0 0 0.2 0.2 {}
 T {holds EF at VCC while the tail is off} 60 -300 0 0 0.2 0.2 {}
 T {4 units per side at 156 uA balanced} 760 -50 0 0 0.2 0.2 {}
 T {split tail, 3 units per side, 0.75 mA each: 1.25 mA for the pair plus the 0.25 mA that the steering pair returns} 430 330 0 0 0.2 0.2 {}
-T {140 ohm between the emitters. The 0.25 mA steering current through it moves the input null by up to 17.5 mV, about 4.5 sigma of the buffer's offset.} 430 110 0 0 0.2 0.2 {}
+T {140 ohm between the emitters. The 0.25 mA steering current through it moves the input null by up to 20 mV, over 5 sigma of the buffer's offset. 1 pF across it restores the pair's gain at the signal frequency.} 430 110 0 0 0.2 0.2 {}
 T {290 ohm, 0.36 V swing} 780 -250 0 0 0.2 0.2 {}
 T {380 ohm rail drop, 0.48 V at 1.25 mA. With the 0.36 V swing it keeps the on device under 0.2 V forward Vbc at slow and 85 C, and it sets the high level that the middle pair is sized against.} 630 -450 0 0 0.2 0.2 {}
 T {offset correction: steers 0.25 mA between the two emitters, so the pair's total current, and the level at its loads, stays the same at every setting} 1000 50 0 0 0.2 0.2 {}
-T {Vov about 0.25 V, full steering at about 0.35 V of CA - CB} 1060 230 0 0 0.2 0.2 {}
+T {Vov about 0.45 V with the body at VCC, full steering at about 0.65 V of CA - CB} 1060 230 0 0 0.2 0.2 {}
 T {0.25 mA from PB, 0.4 V of headroom at 2.375 V} 1060 30 0 0 0.2 0.2 {}
 T {wire estimates, removed once the cell is drawn} 1260 -250 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=IN}
