@@ -8,11 +8,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist typical test signoff check plots clean
+.PHONY: all netlist layout layout-png typical test signoff check plots clean
 
-all: netlist
+all: netlist layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/core.spice
 
 # netlist each leaf cell as a subcircuit
 build/netlist/%.spice: cells/%.sch
@@ -20,6 +20,21 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(notdir $@) $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat build/netlist/$*.log; exit 1; }
+
+# the drawn core's schematic: its own level with the leaf cells it holds
+build/netlist/core.spice: spice/core.spice build/netlist/ppf3.spice build/netlist/lim_in.spice
+	cat $^ > $@
+
+# the drawn core
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=$@ -r layout/core.py
+
+# picture of the drawn core for the documents
+layout-png: build/layout/core.gds
+	klayout -zz -rd gds=$< -rd png=doc/core_layout.png -r layout/png.py
 
 clean:
 	rm -rf build
@@ -36,7 +51,7 @@ typical: netlist
 	python3 -m quadclk.typical build/signoff/typical 2e9
 
 # Each configuration runs whole, and the last line of each is its verdict.
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \

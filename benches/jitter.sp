@@ -37,9 +37,9 @@ xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 op
 
 * CML1 inputs, E0 - E2 for buffers 0 and 2, E1 - E3 for buffers 1 and 3
-noise v(xdut.xloops.e0, xdut.xloops.e2) vnoise dec 20 1e6 1e11 1
+noise v(xdut.xloops.xcore.e0, xdut.xloops.xcore.e2) vnoise dec 20 1e6 1e11 1
 print all > noise_e02.txt
-noise v(xdut.xloops.e1, xdut.xloops.e3) vnoise dec 20 1e6 1e11 1
+noise v(xdut.xloops.xcore.e1, xdut.xloops.xcore.e3) vnoise dec 20 1e6 1e11 1
 print all > noise_e13.txt
 
 * CML1 outputs
@@ -73,10 +73,10 @@ noise v(ld3p, ld3n) vnoise dec 20 1e6 1e11 1
 print all > noise_ld3.txt
 
 * take the crossing slopes at the same nodes from a short run
-save v(xdut.xloops.e0) v(xdut.xloops.e1) v(xdut.xloops.e2) v(xdut.xloops.e3) v(xdut.xloops.a0p) v(xdut.xloops.a0n) v(xdut.xloops.a1p) v(xdut.xloops.a1n) v(xdut.xloops.a2p) v(xdut.xloops.a2n) v(xdut.xloops.a3p) v(xdut.xloops.a3n) v(xdut.xloops.b0p) v(xdut.xloops.b0n) v(xdut.xloops.b1p) v(xdut.xloops.b1n) v(xdut.xloops.b2p) v(xdut.xloops.b2n) v(xdut.xloops.b3p) v(xdut.xloops.b3n) v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n)
+save v(xdut.xloops.xcore.e0) v(xdut.xloops.xcore.e1) v(xdut.xloops.xcore.e2) v(xdut.xloops.xcore.e3) v(xdut.xloops.a0p) v(xdut.xloops.a0n) v(xdut.xloops.a1p) v(xdut.xloops.a1n) v(xdut.xloops.a2p) v(xdut.xloops.a2n) v(xdut.xloops.a3p) v(xdut.xloops.a3n) v(xdut.xloops.b0p) v(xdut.xloops.b0n) v(xdut.xloops.b1p) v(xdut.xloops.b1n) v(xdut.xloops.b2p) v(xdut.xloops.b2n) v(xdut.xloops.b3p) v(xdut.xloops.b3n) v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata jitter.dat v(xdut.xloops.e0) v(xdut.xloops.e1) v(xdut.xloops.e2) v(xdut.xloops.e3) v(xdut.xloops.a0p) v(xdut.xloops.a0n) v(xdut.xloops.a1p) v(xdut.xloops.a1n) v(xdut.xloops.a2p) v(xdut.xloops.a2n) v(xdut.xloops.a3p) v(xdut.xloops.a3n) v(xdut.xloops.b0p) v(xdut.xloops.b0n) v(xdut.xloops.b1p) v(xdut.xloops.b1n) v(xdut.xloops.b2p) v(xdut.xloops.b2n) v(xdut.xloops.b3p) v(xdut.xloops.b3n) v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n)
+wrdata jitter.dat v(xdut.xloops.xcore.e0) v(xdut.xloops.xcore.e1) v(xdut.xloops.xcore.e2) v(xdut.xloops.xcore.e3) v(xdut.xloops.a0p) v(xdut.xloops.a0n) v(xdut.xloops.a1p) v(xdut.xloops.a1n) v(xdut.xloops.a2p) v(xdut.xloops.a2n) v(xdut.xloops.a3p) v(xdut.xloops.a3n) v(xdut.xloops.b0p) v(xdut.xloops.b0n) v(xdut.xloops.b1p) v(xdut.xloops.b1n) v(xdut.xloops.b2p) v(xdut.xloops.b2n) v(xdut.xloops.b3p) v(xdut.xloops.b3n) v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n)
 .endc
 .end

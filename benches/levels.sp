@@ -30,8 +30,8 @@ xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 op
 
 * base-emitter drops of buffer 0
-let vbe_follower = 1000*(v(xdut.xloops.p0) - v(xdut.xloops.e0))
-let vbe_cml1 = 1000*(v(xdut.xloops.e0) - v(xdut.xloops.xin0.ta))
+let vbe_follower = 1000*(v(xdut.xloops.xcore.p0) - v(xdut.xloops.xcore.e0))
+let vbe_cml1 = 1000*(v(xdut.xloops.xcore.e0) - v(xdut.xloops.xcore.ta0))
 let vbe_mid = 1000*(v(xdut.xloops.a0p) - v(xdut.xloops.xmid0.tail3))
 let vbe_cml2 = 1000*(v(xdut.xloops.b0p) - v(xdut.xloops.xout0.tail2))
 echo "vbe_follower_mv = $&vbe_follower"
@@ -40,23 +40,23 @@ echo "vbe_mid_mv = $&vbe_mid"
 echo "vbe_cml2_mv = $&vbe_cml2"
 
 * rail drops and tail nodes
-let drop1 = 1000*(v(vcc) - v(xdut.xloops.xin0.rail1))
+let drop1 = 1000*(v(vcc) - v(xdut.xloops.xcore.rail0))
 let drop3 = 1000*(v(vcc) - v(xdut.xloops.xmid0.rail3))
 let drop2 = 1000*(v(vcc) - v(xdut.xloops.xout0.rail2))
 echo "rail1_drop_mv = $&drop1"
 echo "rail3_drop_mv = $&drop3"
 echo "rail2_drop_mv = $&drop2"
-let tail1 = v(xdut.xloops.xin0.ta)
+let tail1 = v(xdut.xloops.xcore.ta0)
 let tail2 = v(xdut.xloops.xout0.tail2)
 echo "tail1_v = $&tail1"
 echo "tail2_v = $&tail2"
 
 * collector-emitter and collector-base of each device at balance
-let vce_follower = v(vcc) - v(xdut.xloops.e0)
-let vce_cml1 = v(xdut.xloops.a0n) - v(xdut.xloops.xin0.ta)
+let vce_follower = v(vcc) - v(xdut.xloops.xcore.e0)
+let vce_cml1 = v(xdut.xloops.a0n) - v(xdut.xloops.xcore.ta0)
 let vce_mid = v(xdut.xloops.b0n) - v(xdut.xloops.xmid0.tail3)
 let vce_cml2 = v(ck0n) - v(xdut.xloops.xout0.tail2)
-let vbc_cml1 = v(xdut.xloops.e0) - v(xdut.xloops.a0n)
+let vbc_cml1 = v(xdut.xloops.xcore.e0) - v(xdut.xloops.a0n)
 let vbc_mid = v(xdut.xloops.a0p) - v(xdut.xloops.b0n)
 let vbc_cml2 = v(xdut.xloops.b0p) - v(ck0n)
 echo "vce_follower_v = $&vce_follower"
@@ -68,7 +68,7 @@ echo "vbc_mid_v = $&vbc_mid"
 echo "vbc_cml2_v = $&vbc_cml2"
 
 * servo levels at balance
-let steer_tail = v(vcc) - v(xdut.xloops.xin0.cs)
+let steer_tail = v(vcc) - v(xdut.xloops.xcore.steer0)
 let sense_drain = v(xdut.xloops.xservo0.x1) - v(xdut.xloops.xservo0.st)
 echo "steer_tail_v = $&steer_tail"
 echo "sense_drain_v = $&sense_drain"
@@ -102,8 +102,8 @@ echo "correction_mv = $&range2"
 echo "correction_mv = $&range3"
 
 * every first pair at either end of the sweep, its servo at full correction
-let vce_full = max(vecmax(v(xdut.xloops.a0n) - v(xdut.xloops.xin0.ta)), vecmax(v(xdut.xloops.a0p) - v(xdut.xloops.xin0.tb)))
-let vbc_full = max(vecmax(v(xdut.xloops.e0) - v(xdut.xloops.a0n)), vecmax(v(xdut.xloops.e2) - v(xdut.xloops.a0p)))
+let vce_full = max(vecmax(v(xdut.xloops.a0n) - v(xdut.xloops.xcore.ta0)), vecmax(v(xdut.xloops.a0p) - v(xdut.xloops.xcore.tb0)))
+let vbc_full = max(vecmax(v(xdut.xloops.xcore.e0) - v(xdut.xloops.a0n)), vecmax(v(xdut.xloops.xcore.e2) - v(xdut.xloops.a0p)))
 echo "vce_cml1_v = $&vce_full"
 echo "vbc_cml1_full_v = $&vbc_full"
 .endc

@@ -31,9 +31,9 @@ xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 run
 
 * peak differential at each CML1 input
-let in02 = 1000*mag(v(xdut.xloops.e0) - v(xdut.xloops.e2))
-let in13 = 1000*mag(v(xdut.xloops.e1) - v(xdut.xloops.e3))
-let quad = 180/pi*(cph(v(xdut.xloops.e1) - v(xdut.xloops.e3)) - cph(v(xdut.xloops.e0) - v(xdut.xloops.e2)))
+let in02 = 1000*mag(v(xdut.xloops.xcore.e0) - v(xdut.xloops.xcore.e2))
+let in13 = 1000*mag(v(xdut.xloops.xcore.e1) - v(xdut.xloops.xcore.e3))
+let quad = 180/pi*(cph(v(xdut.xloops.xcore.e1) - v(xdut.xloops.xcore.e3)) - cph(v(xdut.xloops.xcore.e0) - v(xdut.xloops.xcore.e2)))
 echo "cml1_in_mv = $&in02"
 echo "cml1_in_mv = $&in13"
 echo "ppf_quadrature_deg = $&quad"

@@ -16,7 +16,6 @@ T {380 ohm rail drop, 0.48 V at 1.25 mA. With the 0.36 V swing it keeps the on d
 T {offset correction: steers 0.25 mA between the two emitters, so the pair's total current, and the level at its loads, stays the same at every setting} 1000 50 0 0 0.2 0.2 {}
 T {Vov about 0.25 V, full steering at about 0.35 V of CA - CB} 1060 230 0 0 0.2 0.2 {}
 T {0.25 mA from PB, 0.4 V of headroom at 2.375 V} 1060 30 0 0 0.2 0.2 {}
-T {wire estimates, removed once the cell is drawn} 1260 -250 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=IN}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=EF}
 C {iopin.sym} -400 -260 0 0 {name=p3 lab=EFX}
@@ -29,6 +28,10 @@ C {iopin.sym} -400 -140 0 0 {name=p9 lab=CB}
 C {iopin.sym} -400 -120 0 0 {name=p10 lab=PB}
 C {iopin.sym} -400 -100 0 0 {name=p11 lab=VCC}
 C {iopin.sym} -400 -80 0 0 {name=p12 lab=VSS}
+C {iopin.sym} -400 -40 0 0 {name=p13 lab=TA}
+C {iopin.sym} -400 -20 0 0 {name=p14 lab=TB}
+C {iopin.sym} -400 0 0 0 {name=p15 lab=RAIL1}
+C {iopin.sym} -400 20 0 0 {name=p16 lab=CS}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=QF[3:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VCC}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IN}
@@ -94,12 +97,3 @@ C {lab_pin.sym} 1120 170 0 0 {name=l45 lab=CS}
 C {lab_pin.sym} 1080 200 0 0 {name=l46 lab=CB}
 C {lab_pin.sym} 1120 230 0 0 {name=l47 lab=TB}
 C {lab_pin.sym} 1120 200 2 0 {name=l48 lab=VCC}
-C {capa.sym} 1300 -200 0 0 {name=CWE value=8f m=1}
-C {lab_pin.sym} 1300 -230 0 0 {name=l49 lab=EF}
-C {lab_pin.sym} 1300 -170 0 0 {name=l50 lab=VSS}
-C {capa.sym} 1400 -200 0 0 {name=CWN value=8f m=1}
-C {lab_pin.sym} 1400 -230 0 0 {name=l51 lab=OUTN}
-C {lab_pin.sym} 1400 -170 0 0 {name=l52 lab=VSS}
-C {capa.sym} 1500 -200 0 0 {name=CWP value=8f m=1}
-C {lab_pin.sym} 1500 -230 0 0 {name=l53 lab=OUTP}
-C {lab_pin.sym} 1500 -170 0 0 {name=l54 lab=VSS}

@@ -11,7 +11,6 @@ T {Stage 1: 200 ohm (w 5 um, 17.9 um2) and 274 fF, pole 2.90 GHz} 0 -120 0 0 0.3
 T {Stage 2: 400 ohm (w 3 um, 13.1 um2) and 306 fF, pole 1.30 GHz} 600 -120 0 0 0.3 0.3 {}
 T {Stage 3: 500 ohm (w 3 um, 16.5 um2) and 164 fF, pole 1.94 GHz} 1200 -120 0 0 0.3 0.3 {}
 T {Input bias to VCC, 5 kohm, about 1% of the source's load} 0 420 0 0 0.3 0.3 {}
-T {Wire estimate to the follower bases, 5 fF each} 600 420 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -250 0 0 {name=p1 lab=INP}
 C {iopin.sym} -300 -230 0 0 {name=p2 lab=INN}
 C {iopin.sym} -300 -210 0 0 {name=p3 lab=P0}
@@ -98,15 +97,3 @@ C {lab_pin.sym} 0 530 0 0 {name=l102 lab=INP}
 C {sg13g2_pr/rppd.sym} 140 500 0 0 {name=RBN w=1e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 140 470 0 0 {name=l103 lab=VCC}
 C {lab_pin.sym} 140 530 0 0 {name=l104 lab=INN}
-C {capa.sym} 600 500 0 0 {name=CW0 value=5f m=1}
-C {lab_pin.sym} 600 470 0 0 {name=l105 lab=P0}
-C {lab_pin.sym} 600 530 0 0 {name=l106 lab=VSS}
-C {capa.sym} 740 500 0 0 {name=CW1 value=5f m=1}
-C {lab_pin.sym} 740 470 0 0 {name=l107 lab=P1}
-C {lab_pin.sym} 740 530 0 0 {name=l108 lab=VSS}
-C {capa.sym} 880 500 0 0 {name=CW2 value=5f m=1}
-C {lab_pin.sym} 880 470 0 0 {name=l109 lab=P2}
-C {lab_pin.sym} 880 530 0 0 {name=l110 lab=VSS}
-C {capa.sym} 1020 500 0 0 {name=CW3 value=5f m=1}
-C {lab_pin.sym} 1020 470 0 0 {name=l111 lab=P3}
-C {lab_pin.sym} 1020 530 0 0 {name=l112 lab=VSS}

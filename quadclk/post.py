@@ -10,6 +10,7 @@ from quadclk import measure
 
 CLOCKS = ["ld0", "ld1", "ld2", "ld3"]
 DUT = "xdut.xloops"
+CORE = DUT + ".xcore"
 SETTLE = 4e-9
 PD_RISE = 3.05e-9
 PD_FALL = 23.15e-9
@@ -50,9 +51,9 @@ def hbt_nodes():
     # collector, base and emitter of each HBT group of the macro
     devices = []
     for k in range(4):
-        devices.append(("vcc", f"{DUT}.p{k}", f"{DUT}.e{k}"))
-        devices.append((f"{DUT}.a{k}n", f"{DUT}.e{k}", f"{DUT}.xin{k}.ta"))
-        devices.append((f"{DUT}.a{k}p", f"{DUT}.e{(k + 2) % 4}", f"{DUT}.xin{k}.tb"))
+        devices.append(("vcc", f"{CORE}.p{k}", f"{CORE}.e{k}"))
+        devices.append((f"{DUT}.a{k}n", f"{CORE}.e{k}", f"{CORE}.ta{k}"))
+        devices.append((f"{DUT}.a{k}p", f"{CORE}.e{(k + 2) % 4}", f"{CORE}.tb{k}"))
         tail = f"{DUT}.xmid{k}.tail3"
         devices.append((f"{DUT}.b{k}n", f"{DUT}.a{k}p", tail))
         devices.append((f"{DUT}.b{k}p", f"{DUT}.a{k}n", tail))
@@ -84,7 +85,7 @@ def transistor_levels(table):
 def cml1_offset(table, time, start, stop):
     offsets = []
     for k in (0, 1):
-        pair = table[f"v({DUT}.e{k})"] - table[f"v({DUT}.e{k + 2})"]
+        pair = table[f"v({CORE}.e{k})"] - table[f"v({CORE}.e{k + 2})"]
         offsets.append(abs(measure.cycle_mean(time, pair, start, stop)))
     return max(offsets)
 
@@ -214,7 +215,49 @@ def _device_of(name, names):
     return any("_".join(parts[:i]) in names for i in range(1, len(parts)))
 
 
-def stage_of(name, buffer, load):
+def core_devices(path):
+    # device name to model and nets, for the flat netlist of an extracted core
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    devices = {}
+    inside = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            terminals = [word.lower() for word in words[1:] if "=" not in word]
+            devices[words[0].lower()] = (terminals[-1], set(terminals[:-1]))
+    return devices
+
+
+def pair_nets(buffer):
+    return {f"ta{buffer}", f"tb{buffer}", f"rail{buffer}", f"steer{buffer}", f"a{buffer}p", f"a{buffer}n"}
+
+
+def core_block(path, core):
+    # lim_in instance and role of a core device: by name in the schematic, by its nets once extracted
+    if path[0] == "xppf":
+        return "xppf", None
+    if re.match(r"^xin\d$", path[0]) and len(path) > 1:
+        return path[0], "follower" if path[1].startswith(FOLLOWER) else "pair"
+    model, nets = core.get(path[0], ("", set()))
+    for buffer in range(4):
+        if nets & pair_nets(buffer):
+            return f"xin{buffer}", "pair"
+    for buffer in range(4):
+        if f"e{buffer}" in nets:
+            return f"xin{buffer}", "follower"
+    return ("xppf" if model in ("rppd", "cap_cmim") else "", None)
+
+
+def stage_of(name, buffer, load, core=None):
     # stage of a generator for one buffer; "input" also holds every other buffer
     path = name.split(".")
     if len(path) == 1:
@@ -226,8 +269,9 @@ def stage_of(name, buffer, load):
     if path[:len(inside)] != inside or len(path) < len(inside) + 2:
         return "input"
     block, device = path[len(inside):len(inside) + 2]
-    if block == f"xin{buffer}":
-        return "input" if device.startswith(FOLLOWER) else "cml1"
+    if block == "xcore":
+        block, role = core_block(path[len(inside) + 1:], core or {})
+        return "cml1" if block == f"xin{buffer}" and role == "pair" else "input"
     if block == f"xmid{buffer}":
         return "mid"
     if block == f"xout{buffer}":
@@ -239,25 +283,26 @@ def stage_of(name, buffer, load):
     return "input"
 
 
-def stage_noise(generators, buffer, load):
+def stage_noise(generators, buffer, load, core=None):
     power = {}
     for name, value in generators:
-        stage = stage_of(name, buffer, load)
+        stage = stage_of(name, buffer, load, core)
         power[stage] = power.get(stage, 0.0) + value ** 2
     return power
 
 
-def input_split(generators, buffer, load):
+def input_split(generators, buffer, load, core=None):
     # polyphase, followers and the rest of the input term, as shares of its power
     parts = {"polyphase": 0.0, "followers": 0.0, "other": 0.0}
+    inside = CORE.split(".")
     for name, value in generators:
-        if stage_of(name, buffer, load) != "input":
+        if stage_of(name, buffer, load, core) != "input":
             continue
-        # path from the macro level down: block, then device
-        path = name.split(".")[len(DUT.split(".")):]
-        if len(path) > 2 and path[1] == "xppf":
+        path = name.split(".")[1:]
+        block, role = core_block(path[len(inside):], core or {}) if path[:len(inside)] == inside else ("", None)
+        if block == "xppf":
             parts["polyphase"] += value ** 2
-        elif len(path) > 2 and path[1].startswith("xin") and path[2].startswith(FOLLOWER):
+        elif role == "follower":
             parts["followers"] += value ** 2
         else:
             parts["other"] += value ** 2
@@ -274,10 +319,11 @@ def crossing_slope(time, wave, name):
 
 def jitter():
     folder = Path(run_folder())
-    nodes = [f"v({DUT}.e{k})" for k in range(4)]
+    nodes = [f"v({CORE}.e{k})" for k in range(4)]
     nodes += [f"v({DUT}.{stage}{k}{leg})" for stage in "ab" for k in range(4) for leg in "pn"]
     table = measure.read_table(folder / "jitter.dat", nodes + load_names())
     time = table["time"]
+    core = core_devices(folder / "cells.spice")
 
     # Noise at the CML1 input over its slope covers everything ahead of CML1.
     # Each later stage adds its own generators at its own output over the slope
@@ -286,21 +332,21 @@ def jitter():
         pair = "e02" if buffer % 2 == 0 else "e13"
         runs = {
             "input": (noise_generators(folder / f"noise_{pair}.txt"),
-                      table[f"v({DUT}.e{buffer})"] - table[f"v({DUT}.e{(buffer + 2) % 4})"]),
+                      table[f"v({CORE}.e{buffer})"] - table[f"v({CORE}.e{(buffer + 2) % 4})"]),
             "cml1": (noise_generators(folder / f"noise_a{buffer}.txt"), differential(table, f"{DUT}.a{buffer}")),
             "mid": (noise_generators(folder / f"noise_b{buffer}.txt"), differential(table, f"{DUT}.b{buffer}")),
             "cml2": (noise_generators(folder / f"noise_ld{load}.txt"), differential(table, CLOCKS[load])),
         }
         parts = {}
         for stage, (generators, wave) in runs.items():
-            power = stage_noise(generators, buffer, load).get(stage, 0.0)
+            power = stage_noise(generators, buffer, load, core).get(stage, 0.0)
             if power <= 0:
                 raise measure.MeasureError(f"no noise generator of stage {stage} of buffer {buffer}")
             parts[stage] = np.sqrt(power) / crossing_slope(time, wave, f"{stage} of buffer {buffer}")
         generators = runs["input"][0]
-        source = np.sqrt(stage_noise(generators, buffer, load).get("source", 0.0))
+        source = np.sqrt(stage_noise(generators, buffer, load, core).get("source", 0.0))
         source /= crossing_slope(time, runs["input"][1], f"input of buffer {buffer}")
-        split = input_split(generators, buffer, load)
+        split = input_split(generators, buffer, load, core)
 
         # report the stages, then their root sum of squares
         print(f"CK{90 * load} from buffer {buffer}: input {parts['input'] * 1e15:.1f} fs "

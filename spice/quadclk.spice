@@ -10,15 +10,9 @@ xloops INP INN IREF PD CK0P CK0N CK90P CK90N CK180P CK180N CK270P CK270N
 .subckt quadclk_loops INP INN IREF PD CK0P CK0N CK90P CK90N CK180P CK180N CK270P CK270N
 + CS0 CS1 CS2 CS3 CL0 CL1 CL2 CL3 VCC VSS
 
-* polyphase, nodes P0 to P3
-xppf INP INN P0 P1 P2 P3 VCC VSS ppf3
-
-* followers and first pairs
-* Buffer k squares E(k) - E(k+2), so each polyphase node drives exactly one follower.
-xin0 P0 E0 E2 A0P A0N NB HOLDB CL0 CB0 PB0 VCC VSS lim_in
-xin1 P1 E1 E3 A1P A1N NB HOLDB CL1 CB1 PB1 VCC VSS lim_in
-xin2 P2 E2 E0 A2P A2N NB HOLDB CL2 CB2 PB2 VCC VSS lim_in
-xin3 P3 E3 E1 A3P A3N NB HOLDB CL3 CB3 PB3 VCC VSS lim_in
+* polyphase, followers and first pairs, drawn as one cell
+xcore INP INN A0P A0N A1P A1N A2P A2N A3P A3N NB HOLDB CL0 CL1 CL2 CL3 CB0 CB1 CB2 CB3 PB0 PB1 PB2 PB3
++ VCC VSS core
 
 * middle pairs
 xmid0 A0P A0N B0P B0N NB VCC VSS lim_mid

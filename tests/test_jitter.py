@@ -29,7 +29,7 @@ def write_waves(folder):
     columns = {}
     for k in range(4):
         phase = np.radians(90 * k)
-        columns[f"v(xdut.xloops.e{k})"] = 2.0 + AMPLITUDE["e"] / 2 * np.sin(OMEGA * time - phase)
+        columns[f"v(xdut.xloops.xcore.e{k})"] = 2.0 + AMPLITUDE["e"] / 2 * np.sin(OMEGA * time - phase)
         for stage in "ab":
             wave = AMPLITUDE[stage] / 2 * np.sin(OMEGA * time - phase - 0.2)
             columns[f"v(xdut.xloops.{stage}{k}p)"] = 2.2 + wave
@@ -54,20 +54,47 @@ CML2 = [500e-6, 520e-6, 540e-6, 560e-6]
 LINE = 200e-6
 
 
-def write_runs(folder):
+# devices of the core by their schematic path, and as an extracted netlist names them
+CORE_DEVICES = {
+    "xppf.xr10": ("X2", "rppd", "xppf_a0 INP VSS"),
+    "xin0.xqf[0]": ("X7", "npn13g2", "VCC p0 e0 VSS"),
+}
+CORE_DEVICES.update({f"xin{buffer}.xqa[0]": (f"X1{buffer}", "npn13g2", f"A{buffer}N e{buffer} ta{buffer} VSS")
+                     for buffer in range(4)})
+
+
+def core_name(kind, device, generator, style):
+    flat = CORE_DEVICES[device][0].lower() if style == "extracted" else device
+    return f"{kind}.xdut.xloops.xcore.{flat}.{generator}"
+
+
+def write_netlist(folder, style):
+    lines = [".subckt core INP INN A0P A0N A1P A1N A2P A2N A3P A3N NB HOLDB VCC VSS"]
+    if style == "extracted":
+        lines += [f"{name} {nets} {model} w=1u" for name, model, nets in CORE_DEVICES.values()]
+        lines.append("Cw0 e0 VSS 1e-15")
+    else:
+        lines.append("xppf INP INN p0 p1 p2 p3 VCC VSS ppf3")
+        lines += [f"xin{k} p{k} e{k} e{(k + 2) % 4} A{k}P A{k}N NB HOLDB VCC VSS lim_in" for k in range(4)]
+    lines.append(".ends core")
+    (folder / "cells.spice").write_text("\n".join(lines) + "\n")
+
+
+def write_runs(folder, style="schematic"):
+    write_netlist(folder, style)
     upstream = {
         "rsp_thermal": SOURCE,
-        "n.xdut.xloops.xppf.xr10.nr1_body thermal noise": POLYPHASE,
-        "q.xdut.xloops.xin0.xqf[0].qnpn13g2_ic": FOLLOWER,
+        core_name("n", "xppf.xr10", "nr1_body thermal noise", style): POLYPHASE,
+        core_name("q", "xin0.xqf[0]", "qnpn13g2_ic", style): FOLLOWER,
     }
     for pair, buffers in (("e02", (0, 2)), ("e13", (1, 3))):
         generators = dict(upstream)
         for buffer in buffers:
-            generators[f"q.xdut.xloops.xin{buffer}.xqa[0].qnpn13g2_ic"] = CML1[buffer] / 5
+            generators[core_name("q", f"xin{buffer}.xqa[0]", "qnpn13g2_ic", style)] = CML1[buffer] / 5
         write_noise(folder / f"noise_{pair}.txt", generators)
     for buffer in range(4):
         generators = dict(upstream)
-        generators[f"q.xdut.xloops.xin{buffer}.xqa[0].qnpn13g2_ic"] = CML1[buffer]
+        generators[core_name("q", f"xin{buffer}.xqa[0]", "qnpn13g2_ic", style)] = CML1[buffer]
         write_noise(folder / f"noise_a{buffer}.txt", generators)
         generators[f"q.xdut.xloops.xmid{buffer}.xqb[2].qnpn13g2_rb"] = MIDDLE[buffer]
         write_noise(folder / f"noise_b{buffer}.txt", generators)
@@ -102,10 +129,11 @@ def run_jitter(folder, monkeypatch, capsys):
     return status, figures
 
 
-def test_jitter_stages(tmp_path, monkeypatch, capsys):
-    print("checking each stage's noise over its own slope, and their root sum, for every output")
+@pytest.mark.parametrize("style", ["schematic", "extracted"])
+def test_jitter_stages(tmp_path, monkeypatch, capsys, style):
+    print(f"checking each stage's noise over its own slope, and their root sum, for every output ({style} core)")
     write_waves(tmp_path)
-    write_runs(tmp_path)
+    write_runs(tmp_path, style)
     status, figures = run_jitter(tmp_path, monkeypatch, capsys)
     assert status == 0
     for load in range(4):
@@ -116,17 +144,28 @@ def test_jitter_stages(tmp_path, monkeypatch, capsys):
         assert figures["jitter_fs"][load] == pytest.approx(total * 1e15, rel=2e-3)
 
 
+def test_input_split(tmp_path):
+    print("checking the polyphase and follower shares of the input term, schematic and extracted core")
+    for style in ("schematic", "extracted"):
+        write_runs(tmp_path, style)
+        core = post.core_devices(tmp_path / "cells.spice")
+        split = post.input_split(post.noise_generators(tmp_path / "noise_e02.txt"), 0, 0, core)
+        power = POLYPHASE ** 2 + FOLLOWER ** 2 + (CML1[2] / 5) ** 2
+        assert split["polyphase"] == pytest.approx(POLYPHASE ** 2 / power, rel=1e-6), style
+        assert split["followers"] == pytest.approx(FOLLOWER ** 2 / power, rel=1e-6), style
+
+
 def test_stage_of():
     print("checking the stage of generators for buffer 3, which feeds CK90")
     cases = {
         "rsn_thermal": "source",
         "rref_thermal": "input",
-        "n.xdut.xloops.xppf.xr21.nr1_end 1 resistance thermal noise": "input",
-        "q.xdut.xloops.xin3.xqf[1].qnpn13g2_ib": "input",
-        "n.xdut.xloops.xin3.xmh.nsg13_hv_pmos_idid": "input",
-        "q.xdut.xloops.xin3.xqa[0].qnpn13g2_ic": "cml1",
-        "n.xdut.xloops.xin3.xrd.nr1_body thermal noise": "cml1",
-        "q.xdut.xloops.xin1.xqa[0].qnpn13g2_ic": "input",
+        "n.xdut.xloops.xcore.xppf.xr21.nr1_end 1 resistance thermal noise": "input",
+        "q.xdut.xloops.xcore.xin3.xqf[1].qnpn13g2_ib": "input",
+        "n.xdut.xloops.xcore.xin3.xmh.nsg13_hv_pmos_idid": "input",
+        "q.xdut.xloops.xcore.xin3.xqa[0].qnpn13g2_ic": "cml1",
+        "n.xdut.xloops.xcore.xin3.xrd.nr1_body thermal noise": "cml1",
+        "q.xdut.xloops.xcore.xin1.xqa[0].qnpn13g2_ic": "input",
         "n.xdut.xloops.xservo3.xm1.nsg13_hv_nmos_idid": "cml1",
         "n.xdut.xloops.xservo1.xm1.nsg13_hv_nmos_idid": "input",
         "q.xdut.xloops.xmid3.xqb[3].qnpn13g2_rb": "mid",
@@ -141,10 +180,38 @@ def test_stage_of():
         assert post.stage_of(name, 3, 1) == stage, name
 
 
+def test_stage_of_extracted():
+    print("checking the stage of generators of an extracted core for buffer 3, by the nets of each device")
+    core = {
+        "x1": ("npn13g2", {"vcc", "p3", "e3", "vss"}),
+        "x2": ("sg13_hv_nmos", {"e3", "nb", "vss"}),
+        "x3": ("npn13g2", {"a3n", "e3", "ta3", "vss"}),
+        "x4": ("npn13g2", {"a1p", "e3", "tb1", "vss"}),
+        "x5": ("rppd", {"vcc", "rail3", "vss"}),
+        "x6": ("sg13_hv_pmos", {"steer3", "pb3", "vcc"}),
+        "x7": ("rppd", {"xppf_b2", "p2", "vss"}),
+        "x8": ("cap_cmim", {"ta3", "tb3"}),
+    }
+    cases = {"x1": "input", "x2": "input", "x3": "cml1", "x4": "input", "x5": "cml1", "x6": "cml1", "x7": "input",
+             "x8": "cml1", "x9": "input"}
+    for device, stage in cases.items():
+        assert post.stage_of(f"q.xdut.xloops.xcore.{device}.qnpn13g2_ic", 3, 1, core) == stage, device
+
+
+def test_core_devices(tmp_path):
+    print("checking that the core's devices and nets are read from the extracted netlist, and a missing one fails")
+    write_netlist(tmp_path, "extracted")
+    core = post.core_devices(tmp_path / "cells.spice")
+    assert core["x13"] == ("npn13g2", {"a3n", "e3", "ta3", "vss"})
+    assert "cw0" not in core
+    with pytest.raises(MeasureError):
+        post.core_devices(tmp_path / "missing.spice")
+
+
 def test_noise_generators_drop_sums(tmp_path):
     print("checking that device sums are dropped and generators kept")
     path = tmp_path / "noise.txt"
-    generators = {"rsp_thermal": 3e-5, "rsp_1overf": 0.0, "q.xdut.xloops.xin0.xqa[0].qnpn13g2_ic": 4e-5}
+    generators = {"rsp_thermal": 3e-5, "rsp_1overf": 0.0, "q.xdut.xloops.xcore.xin0.xqa[0].qnpn13g2_ic": 4e-5}
     write_noise(path, generators)
     found = post.noise_generators(path)
     assert sorted(found) == sorted(generators.items())
@@ -180,6 +247,15 @@ def test_jitter_stage_without_noise(tmp_path, monkeypatch, capsys):
     print("checking that a run with no generator of its own stage fails rather than reading zero")
     write_waves(tmp_path)
     write_runs(tmp_path)
-    write_noise(tmp_path / "noise_b2.txt", {"n.xdut.xloops.xppf.xr10.nr1_body thermal noise": POLYPHASE})
+    write_noise(tmp_path / "noise_b2.txt", {core_name("n", "xppf.xr10", "nr1_body thermal noise", "schematic"): POLYPHASE})
+    status, _ = run_jitter(tmp_path, monkeypatch, capsys)
+    assert status == 1
+
+
+def test_jitter_missing_netlist(tmp_path, monkeypatch, capsys):
+    print("checking that a run folder without its netlist fails the post step")
+    write_waves(tmp_path)
+    write_runs(tmp_path, "extracted")
+    (tmp_path / "cells.spice").unlink()
     status, _ = run_jitter(tmp_path, monkeypatch, capsys)
     assert status == 1

@@ -52,7 +52,7 @@ def test_hbt_groups():
     devices = post.hbt_nodes()
     assert len(devices) == 4 + 8 + 8 + 8
     assert ("ck90n", "xdut.xloops.b3p", "xdut.xloops.xout3.tail2") in devices
-    assert ("xdut.xloops.a0p", "xdut.xloops.e2", "xdut.xloops.xin0.tb") in devices
+    assert ("xdut.xloops.a0p", "xdut.xloops.xcore.e2", "xdut.xloops.xcore.tb0") in devices
 
 
 def test_quad_figures(tmp_path, monkeypatch, capsys):
@@ -83,7 +83,7 @@ def test_levels_pick_worst():
         table = {f"v({name})": np.zeros(3) for name in [n for d in post.hbt_nodes() for n in d]}
         table["v(xdut.xloops.xout0.tail2)"] = np.array([0.0, -high, 0.0])
         table["v(xdut.xloops.xout1.tail2)"] = np.array([-low, 0.0, 0.0])
-        table["v(xdut.xloops.p0)"] = np.array([0.0, 0.0, 0.3])
+        table["v(xdut.xloops.xcore.p0)"] = np.array([0.0, 0.0, 0.3])
         vce, vbc = post.transistor_levels(table)
         assert vce == pytest.approx(1.4)
         assert vbc == pytest.approx(0.3)
