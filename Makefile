@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist typical test signoff check plots clean
+.PHONY: all netlist typical test signoff check plots crossings clean
 
 all: netlist
 
@@ -40,6 +40,10 @@ signoff: netlist
 	echo "pending rows:"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# every bench at the corner crossings, outside CI
+crossings: netlist
+	python3 crossings/crossings.py
 
 # datasheet plots from the last whole run
 plots:

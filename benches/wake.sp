@@ -15,8 +15,10 @@ rsp sp inp 50
 rsn sn inn 50
 
 * reference current and power-down pin
-iref vcc iref 100u
+.param iref_scale=1 iref_pin_cap=0
+iref vcc iref {100u*iref_scale}
 rref vcc iref 200k
+ciref iref 0 {iref_pin_cap}
 * PD rises from the running state, then wakes the macro 30 ns before the end
 vpd pdsrc 0 pulse(0 {vdd} 3n 100p 100p 20n 1)
 rpd pdsrc pd 100
