@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout layout-png typical test signoff check plots clean
+.PHONY: all netlist layout layout-png typical test signoff check plots crossings clean
 
 all: netlist layout
 
@@ -59,6 +59,10 @@ signoff: netlist layout
 	echo "pending rows:"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# every bench at the corner crossings, outside CI
+crossings: netlist
+	python3 crossings/crossings.py
 
 # datasheet plots from the last whole run
 plots:
