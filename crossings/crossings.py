@@ -16,6 +16,7 @@ ROW_FILES = ["signoff/quadclk.limits.toml", "signoff/quadclk.toml"]
 BENCHES = [
     ("ppf_ac", "Polyphase signal at the CML1 inputs", "fin=1.6e9,2.0e9,2.4e9"),
     ("levels", "Level plan at the balanced point", None),
+    ("servo", "Offset servo loop gain", None),
     ("quad", "Whole macro running at 1.6 GHz", "fin=1.6e9"),
     ("wake", "Power-down and wake-up", None),
 ]

@@ -23,83 +23,64 @@ Each block's shortest testbench runs once at every crossing of the specification
 
 | Crossing | Testbench | Figure | Value | Limit |
 |---|---|---|---|---|
-| slow_low_rc_hot | quad | swing_mv | 241.2 | at least 250 |
-| slow_low_rc_cold | quad | swing_mv | 243.5 | at least 250 |
-| fast_high_rc_cold | quad | vbc_max_v | 0.2115 | at most 0.2 |
-| fast_high_rc_hot | quad | vbc_max_v | 0.3133 | at most 0.2 |
-| slow_iref_low | quad | swing_mv | 240.2 | at least 250 |
-| fast_iref_high | quad | vbc_max_v | 0.2052 | at most 0.2 |
-| fast_iref_pin | wake | vce_max_v | 1.674 | at most 1.5 |
-
-## Polyphase signal at the CML1 inputs (`ppf_ac`)
-
-| Crossing | cml1_in_mv at 1.6 GHz | ppf_quadrature_deg at 1.6 GHz | cml1_in_mv at 2.0 GHz | ppf_quadrature_deg at 2.0 GHz | cml1_in_mv at 2.4 GHz | ppf_quadrature_deg at 2.4 GHz |
-|---|---|---|---|---|---|---|
-| Limit | at least 90 |  | at least 90 |  | at least 90 |  |
-| slow_cold_high | 138.2 | -270 | 131.8 | -270.3 | 126.8 | -270 |
-| fast_hot_low | 141.5 | -269.9 | 134 | -269.7 | 128.1 | -270 |
-| slow_low_rc_hot | 140 | -269.9 | 132.3 | -269.7 | 126.2 | -270 |
-| slow_low_rc_cold | 140.7 | -270 | 133 | -269.7 | 127 | -270 |
-| fast_high_rc_cold | 139.4 | -270 | 133.2 | -270.3 | 128.3 | -270 |
-| fast_high_rc_hot | 139.3 | -270 | 133 | -270.3 | 128.1 | -270 |
-| slow_iref_low | 137.7 | -270 | 131.2 | -270.3 | 125.9 | -270 |
-| fast_iref_high | 141.6 | -270 | 134.1 | -269.7 | 128.3 | -270 |
-| slow_iref_pin | 137.6 | -270 | 131.2 | -270.3 | 126 | -270 |
-| fast_iref_pin | 141.7 | -270 | 134.2 | -269.7 | 128.4 | -270 |
+| fast_high_rc_cold | servo | phase_margin_deg | 54.28 | at least 60 |
+| slow_low_rc_hot | quad | swing_mv | 239.1 | at least 250 |
+| slow_low_rc_cold | quad | swing_mv | 233.2 | at least 250 |
+| fast_high_rc_hot | quad | vbc_max_v | 0.273 | at most 0.2 |
+| slow_iref_low | quad | swing_mv | 243.4 | at least 250 |
 
 ## Level plan at the balanced point (`levels`)
 
-| Crossing | vbe_follower_mv | vbe_cml1_mv | vbe_mid_mv | vbe_cml2_mv | rail1_drop_mv | rail3_drop_mv | rail2_drop_mv | tail1_v | tail2_v | vce_follower_v | vce_cml1_v | vce_mid_v | vce_cml2_v | vbc_cml1_v | vbc_mid_v | vbc_cml2_v | supply_ma |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Limit |  |  |  |  |  |  |  |  |  |  | at most 1.5 |  |  |  |  |  |  |
-| slow_cold_high | 878.7 | 869.9 | 879.8 | 894.7 | 487.1 | 267.8 | 89.41 | 0.8751 | 1.287 | 0.8799 | 1.077 | 1.109 | 1.099 | -0.2072 | -0.2294 | -0.2042 | 27.25 |
-| fast_hot_low | 747.8 | 737.6 | 750.3 | 768.3 | 417.4 | 228.3 | 76.07 | 0.8888 | 1.229 | 0.7486 | 0.9096 | 0.9493 | 0.943 | -0.172 | -0.199 | -0.1747 | 27.44 |
-| slow_low_rc_hot | 764.4 | 753.5 | 767.5 | 786.9 | 383.6 | 211.7 | 70.16 | 0.8545 | 1.238 | 0.767 | 0.9906 | 0.9472 | 0.9498 | -0.2371 | -0.1798 | -0.1629 | 25.35 |
-| slow_low_rc_cold | 876 | 866.9 | 877.9 | 892.1 | 361.4 | 208.7 | 70.66 | 0.6311 | 1.138 | 0.877 | 1.244 | 1.033 | 1.049 | -0.3775 | -0.155 | -0.1571 | 25 |
-| fast_high_rc_cold | 866.8 | 859 | 867.3 | 880.3 | 537.4 | 291.8 | 98.06 | 0.8988 | 1.262 | 0.8672 | 0.984 | 1.127 | 1.101 | -0.125 | -0.2593 | -0.2208 | 29.85 |
-| fast_high_rc_hot | 750.6 | 740.9 | 752.3 | 770.8 | 549.9 | 289.5 | 95.17 | 1.132 | 1.374 | 0.7517 | 0.7336 | 1.031 | 0.995 | 0.007345 | -0.2791 | -0.2242 | 29.4 |
-| slow_iref_low | 757.8 | 747 | 760.5 | 779.3 | 388.6 | 211.3 | 68.68 | 0.8677 | 1.245 | 0.7603 | 0.9709 | 0.9467 | 0.945 | -0.224 | -0.1861 | -0.1657 | 21.21 |
-| fast_iref_high | 870.3 | 862.3 | 871.1 | 884.4 | 511.6 | 283.6 | 97.11 | 0.892 | 1.272 | 0.8707 | 1.026 | 1.11 | 1.095 | -0.1635 | -0.2389 | -0.2107 | 34.41 |
-| slow_iref_pin | 764.4 | 753.6 | 766.8 | 786.4 | 464.7 | 249.2 | 81.35 | 0.8539 | 1.175 | 0.7675 | 0.8797 | 0.9951 | 0.981 | -0.1261 | -0.2283 | -0.1945 | 25.18 |
-| fast_iref_pin | 866.8 | 858.8 | 868 | 880.7 | 444.2 | 249.9 | 85.21 | 0.8991 | 1.332 | 0.8672 | 1.112 | 1.069 | 1.067 | -0.2532 | -0.2012 | -0.1866 | 30.12 |
+| Crossing | vbe_follower_mv | vbe_cml1_mv | vbe_mid_mv | vbe_cml2_mv | rail1_drop_mv | rail3_drop_mv | rail2_drop_mv | tail1_v | tail2_v | vce_follower_v | vce_cml1_v | vce_mid_v | vce_cml2_v | vbc_cml1_v | vbc_mid_v | vbc_cml2_v | steer_tail_v | sense_drain_v | supply_ma | null0_pos | null0_neg | null1_pos | null1_neg | null2_pos | null2_neg | null3_pos | null3_neg | correction_mv | vbc_cml1_full_v |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Limit |  |  |  |  |  |  |  |  |  |  | at most 1.5 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | at least 15 | at most 0.2 |
+| slow_cold_high | 878.7 | 869.1 | 880 | 894.7 | 472.6 | 268.7 | 89.39 | 0.8759 | 1.286 | 0.8799 | 1.158 | 1.088 | 1.1 | -0.2277 | -0.2076 | -0.2049 | 0.6806 | 0.2455 | 28.72 | -0.02269 | 0.02214 | -0.02269 | 0.02214 | 0.02269 | -0.02214 | 0.02269 | -0.02214 | 22.14 | -0.1647 |
+| fast_hot_low | 747.8 | 737.2 | 750.4 | 768.3 | 412.5 | 228.5 | 76.07 | 0.8892 | 1.229 | 0.7486 | 0.974 | 0.9418 | 0.9437 | -0.1793 | -0.1914 | -0.1754 | 0.5798 | 0.1852 | 29 | -0.02104 | 0.02025 | -0.02104 | 0.02025 | 0.02104 | -0.02024 | 0.02104 | -0.02024 | 20.24 | -0.1178 |
+| slow_low_rc_hot | 764.4 | 753.3 | 767.5 | 786.9 | 381.6 | 211.8 | 70.16 | 0.8547 | 1.238 | 0.767 | 1.049 | 0.944 | 0.9503 | -0.2402 | -0.1765 | -0.1634 | 0.4685 | 0.146 | 26.83 | -0.02152 | 0.0203 | -0.02152 | 0.0203 | 0.02153 | -0.02029 | 0.02153 | -0.02029 | 20.29 | -0.1806 |
+| slow_low_rc_cold | 876 | 866.1 | 878 | 892 | 350.3 | 209.2 | 70.65 | 0.6319 | 1.138 | 0.877 | 1.321 | 1.016 | 1.053 | -0.3931 | -0.1385 | -0.1605 | 0.5505 | 0.1627 | 26.38 | -0.01896 | 0.01839 | -0.01896 | 0.01839 | 0.01896 | -0.01839 | 0.01896 | -0.01839 | 18.39 | -0.3274 |
+| fast_high_rc_cold | 866.8 | 858.1 | 867.5 | 880.3 | 518.5 | 293 | 98.03 | 0.8997 | 1.26 | 0.8672 | 1.071 | 1.098 | 1.102 | -0.1516 | -0.2306 | -0.2221 | 0.8023 | 0.29 | 31.44 | -0.02467 | 0.02421 | -0.02467 | 0.02421 | 0.02467 | -0.02421 | 0.02467 | -0.02421 | 24.21 | -0.08982 |
+| fast_high_rc_hot | 750.6 | 740.4 | 752.4 | 770.8 | 542.9 | 289.9 | 95.16 | 1.133 | 1.374 | 0.7517 | 0.8008 | 1.021 | 0.9922 | -0.002786 | -0.2684 | -0.2214 | 0.7014 | 0.268 | 31.03 | -0.02415 | 0.02341 | -0.02415 | 0.02341 | 0.02416 | -0.02341 | 0.02416 | -0.02341 | 23.41 | 0.05629 |
+| slow_iref_low | 757.8 | 746.6 | 760.6 | 779.3 | 384.9 | 211.4 | 68.68 | 0.8681 | 1.245 | 0.7603 | 1.033 | 0.9409 | 0.9428 | -0.2295 | -0.1804 | -0.1635 | 0.4974 | 0.163 | 22.44 | -0.02095 | 0.02006 | -0.02095 | 0.02006 | 0.02096 | -0.02005 | 0.02096 | -0.02005 | 20.05 | -0.1682 |
+| fast_iref_high | 870.3 | 861.5 | 871.2 | 884.3 | 495.3 | 284.6 | 97.09 | 0.8928 | 1.271 | 0.8707 | 1.109 | 1.085 | 1.1 | -0.1866 | -0.2142 | -0.2158 | 0.7828 | 0.2719 | 36.25 | -0.02387 | 0.02339 | -0.02387 | 0.02339 | 0.02387 | -0.02339 | 0.02387 | -0.02339 | 23.39 | -0.1245 |
+| slow_iref_pin | 764.4 | 753.5 | 766.8 | 786.5 | 463.1 | 249.3 | 81.34 | 0.854 | 1.175 | 0.7675 | 0.9376 | 0.9923 | 0.9782 | -0.1287 | -0.2255 | -0.1917 | 0.4367 | 0.1742 | 26.61 | -0.02217 | 0.02046 | -0.02217 | 0.02046 | 0.02217 | -0.02046 | 0.02217 | -0.02046 | 20.46 | -0.0715 |
+| fast_iref_pin | 866.8 | 857.9 | 868.1 | 880.7 | 428.4 | 250.8 | 85.19 | 0.9 | 1.33 | 0.8672 | 1.196 | 1.046 | 1.072 | -0.2755 | -0.1776 | -0.1911 | 0.8288 | 0.2564 | 31.74 | -0.02141 | 0.02107 | -0.02141 | 0.02107 | 0.02141 | -0.02107 | 0.02141 | -0.02107 | 21.07 | -0.2105 |
+
+## Offset servo loop gain (`servo`)
+
+| Crossing | unity | phase_at_unity | dc_gain_db | dc_phase_deg | phase_margin_deg | unity_mhz | loop_gain_1khz_db | loop_phase_1khz_deg |
+|---|---|---|---|---|---|---|---|---|
+| Limit |  |  |  |  | at least 60 |  |  |  |
+| slow_cold_high | 5979754 to 5979772 | -116.1 to -116.1 | 64.97 | -6.933 | 63.86 | 5.98 to 5.98 | 64.97 | -6.933 |
+| fast_hot_low | 1716293 to 1716294 | -109.6 | 49.92 | -4.827 | 70.42 | 1.716 | 49.92 | -4.827 |
+| slow_low_rc_hot | 1207417 to 1207418 | -112.3 | 40.46 | -2.563 | 67.74 | 1.207 | 40.46 | -2.563 |
+| slow_low_rc_cold | 3103182 to 3103186 | -109 to -109 | 56.25 | -5.204 | 71.05 | 3.103 to 3.103 | 56.25 | -5.204 |
+| fast_high_rc_cold | 9516609 to 9516649 | -125.7 to -125.7 | 70.63 | -8.079 | **54.28** | 9.517 to 9.517 | 70.63 | -8.079 |
+| fast_high_rc_hot | 3236756 to 3236761 | -110.2 to -110.2 | 61 | -8.444 | 69.78 | 3.237 | 61 | -8.444 |
+| slow_iref_low | 1755281 to 1755282 | -111.4 | 50.01 | -4.789 | 68.61 | 1.755 | 50.01 | -4.789 |
+| fast_iref_high | 6400727 to 6400744 | -111.6 to -111.6 | 64.9 | -6.54 | 68.36 | 6.401 to 6.401 | 64.9 | -6.54 |
+| slow_iref_pin | 1755281 to 1755282 | -111.4 | 50.01 | -4.789 | 68.61 | 1.755 | 50.01 | -4.789 |
+| fast_iref_pin | 6400727 to 6400744 | -111.6 to -111.6 | 64.9 | -6.54 | 68.36 | 6.401 to 6.401 | 64.9 | -6.54 |
 
 ## Whole macro running at 1.6 GHz (`quad`)
 
-| Crossing | function_ok | adj_phase_deg | duty_pct | edge_ps | swing_mv | power_mw | cml1_mean_mv | vce_max_v | vbc_max_v |
-|---|---|---|---|---|---|---|---|---|---|
-| Limit | at least 1 | 87 to 93 | 47 to 53 | at most 25 | at least 250 |  | at most 0.3 | at most 1.5 | at most 0.2 |
-| slow_cold_high | 1 | 89.91 to 90.05 | 49.99 to 50.01 | 15.27 | 313.8 | 72.48 | 0.02547 | 1.329 | 0.1948 |
-| fast_hot_low | 1 | 89.9 to 90.1 | 50 to 50 | 15.5 | 262.5 | 65.76 | 0.004769 | 1.098 | 0.1285 |
-| slow_low_rc_hot | 1 | 89.9 to 90.1 | 50 to 50 | 19.02 | **241.2** | 60.67 | 0.004853 | 1.105 | 0.1196 |
-| slow_low_rc_cold | 1 | 89.94 to 90.05 | 50 to 50 | 14.53 | **243.5** | 60.01 | 0.004669 | 1.364 | 0.157 |
-| fast_high_rc_cold | 1 | 89.91 to 90.05 | 49.99 to 50.01 | 13.33 | 346.4 | 79.58 | 0.02528 | 1.368 | **0.2115** |
-| fast_high_rc_hot | 1 | 89.95 to 90.02 | 49.99 to 50.01 | 15.22 | 336.1 | 78.05 | 0.02636 | 1.244 | **0.3133** |
-| slow_iref_low | 1 | 89.95 to 90.03 | 49.99 to 50.01 | 20.28 | **240.2** | 50.82 | 0.02644 | 1.088 | 0.1206 |
-| fast_iref_high | 1 | 89.94 to 90.05 | 50 to 50 | 11.9 | 336.9 | 91.58 | 0.004561 | 1.334 | **0.2052** |
-| slow_iref_pin | 1 | 89.95 to 90.03 | 49.99 to 50.01 | 18.68 | 284.6 | 60.39 | 0.02651 | 1.17 | 0.142 |
-| fast_iref_pin | 1 | 89.94 to 90.05 | 50 to 50 | 12.21 | 294.9 | 80.09 | 0.004579 | 1.262 | 0.1836 |
-
-## Power-down and wake-up (`wake`)
-
-| Crossing | pd_current_ua | rest_mv | wake_ns | vce_max_v | vbc_max_v | cml1_mean_mv |
-|---|---|---|---|---|---|---|
-| Limit | at most 5 | at most 20 | at most 20 | at most 1.5 |  | at most 0.3 |
-| slow_cold_high | 0.6393 | 0.008468 | 5.762 | 1.331 | 0.4925 | 0.0001872 |
-| fast_hot_low | 1.245 | 0.01416 | 4.594 | 1.1 | 0.3419 | 0.0001738 |
-| slow_low_rc_hot | 1.288 | 0.01553 | 4.878 | 1.159 | 0.1864 | 0.0001173 |
-| slow_low_rc_cold | 0.7727 | 0.009322 | 4.356 | 1.465 | 0.2845 | 0.000119 |
-| fast_high_rc_cold | 0.5605 | 0.006704 | 5.625 | 1.431 | 0.7074 | 0.0002263 |
-| fast_high_rc_hot | 1.028 | 0.01294 | 6.127 | 1.262 | 0.5919 | 0.0002651 |
-| slow_iref_low | 1.198 | 0.0165 | 6.523 | 1.123 | 0.2678 | 0.0001784 |
-| fast_iref_high | 0.6835 | 0.007677 | 4.089 | 1.355 | 0.5997 | 0.0001869 |
-| slow_iref_pin | 1.222 | 0.01697 | 6.551 | 1.452 | 0.5548 | 0.0001722 |
-| fast_iref_pin | 0.6818 | 0.007652 | 4.087 | **1.674** | 0.8469 | 0.0001725 |
+| Crossing | function_ok | adj_phase_deg | duty_pct | drift_deg | edge_ps | swing_mv | power_mw | cml1_mean_mv | vce_max_v | vbc_max_v |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Limit | at least 1 | 87 to 93 | 47 to 53 | at most 0.05 | at most 25 | at least 250 |  | at most 0.3 | at most 1.5 | at most 0.2 |
+| slow_cold_high | 1 | 89.65 to 90.37 | 50.04 to 50.05 | 0.03253 | 16.05 | 310.4 | 76.29 | 0.03068 | 1.294 | 0.1799 |
+| fast_hot_low | 1 | 89.54 to 90.46 | 50.02 to 50.03 | 0.02271 | 18 | 259.5 | 69.42 | 0.006185 | 1.079 | 0.1134 |
+| slow_low_rc_hot | 1 | 89.54 to 90.46 | 50.02 to 50.03 | 0.0213 | 22.32 | **239.1** | 64.14 | 0.006138 | 1.122 | 0.09859 |
+| slow_low_rc_cold | 1 | 89.6 to 90.41 | 50.03 to 50.04 | 0.01714 | 15.96 | **233.2** | 63.23 | 0.006266 | 1.396 | 0.1453 |
+| fast_high_rc_cold | 1 | 89.64 to 90.37 | 50.04 to 50.05 | 0.03196 | 13.83 | 342.6 | 83.68 | 0.03062 | 1.327 | 0.1925 |
+| fast_high_rc_hot | 1 | 89.66 to 90.35 | 50.03 to 50.04 | 0.04419 | 16.8 | 336.4 | 82.29 | 0.03136 | 1.219 | **0.273** |
+| slow_iref_low | 1 | 89.67 to 90.34 | 50.04 to 50.05 | 0.04279 | 22.53 | **243.4** | 53.72 | 0.03093 | 1.105 | 0.1036 |
+| fast_iref_high | 1 | 89.58 to 90.42 | 50.02 to 50.03 | 0.02427 | 12.82 | 323.8 | 96.29 | 0.006369 | 1.294 | 0.1729 |
+| slow_iref_pin | 1 | 89.67 to 90.34 | 50.03 to 50.05 | 0.04055 | 20.69 | 289.1 | 63.76 | 0.03126 | 1.154 | 0.1299 |
+| fast_iref_pin | 1 | 89.59 to 90.42 | 50.02 to 50.04 | 0.01969 | 13.14 | 283.3 | 84.26 | 0.006329 | 1.301 | 0.1627 |
 
 ## Runs
 
 | Command | Exit status | Time (s) |
 |---|---|---|
-| `signoff sim crossings/crossings.toml ppf_ac --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 2 --out build/crossings/ppf_ac --at fin=1.6e9,2.0e9,2.4e9` | 0 | 15 |
-| `signoff sim crossings/crossings.toml levels --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 2 --out build/crossings/levels` | 0 | 5 |
-| `signoff sim crossings/crossings.toml quad --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 2 --out build/crossings/quad --at fin=1.6e9` | 0 | 99 |
-| `signoff sim crossings/crossings.toml wake --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 2 --out build/crossings/wake` | 0 | 755 |
+| `signoff sim crossings/crossings.toml levels --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 2 --out build/crossings/levels` | 0 | 68 |
+| `signoff sim crossings/crossings.toml servo --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 2 --out build/crossings/servo` | 0 | 56 |
+| `signoff sim crossings/crossings.toml quad --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 2 --out build/crossings/quad --at fin=1.6e9` | 0 | 207 |
