@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout layout-png typical test signoff check plots crossings clean
+.PHONY: all netlist layout layout-png node-caps typical test signoff check plots crossings clean
 
 all: netlist layout
 
@@ -35,6 +35,10 @@ build/layout/core.gds: layout/core.py
 # picture of the drawn core for the documents
 layout-png: build/layout/core.gds
 	klayout -zz -rd gds=$< -rd png=doc/core_layout.png -r layout/png.py
+
+# wiring capacitance of every P and E node, from the extraction that the core's run left
+node-caps:
+	python3 -m quadclk.node_caps build/signoff/core/netlists/core.spice
 
 clean:
 	rm -rf build
