@@ -13,8 +13,10 @@ rsp sp inp 50
 rsn sn inn 50
 
 * reference current and power-down pin
-iref vcc iref 100u
+.param iref_scale=1 iref_pin_cap=0
+iref vcc iref {100u*iref_scale}
 rref vcc iref 200k
+ciref iref 0 {iref_pin_cap}
 vpd pdsrc 0 0
 rpd pdsrc pd 100
 
