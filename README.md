@@ -2,7 +2,7 @@
 
 `quadclk` is a hard macro on IHP SG13G2 that turns a differential 2 GHz sine into four CML clocks spaced 90 degrees apart. The clocks drive the track-and-hold inputs of a four-channel, 8 GS/s time-interleaved ADC. A three-stage staggered RC polyphase filter of rppd resistors and cap_cmim capacitors splits the sine into four phases, and four npn13G2 limiting buffers square them up. The macro runs from one 2.375 to 2.625 V supply over -40 to 85 C, and a PD pin powers it down.
 
-This is the first cut. Every block is a transistor-level schematic, nothing is drawn yet, and the rows that are not met stand in `signoff/pending`.
+Each buffer has an offset servo that nulls the mean of its output with an integrator and steers a small current between the emitters of its first pair, so the sampling edges stay at their designed phase under mismatch. The polyphase filter, the four followers and the four first pairs are drawn as one cell by a KLayout script, and every figure of the macro is simulated with that cell extracted. Rows that are not met stand in `signoff/pending`.
 
 ```
  INP ─┬─[5k to VCC]                    ┌─ P0 ─ EF0 ─┬─ CML1 ─ MID ─ CML2 ─ CK0P/N
@@ -10,6 +10,7 @@ This is the first cut. Every block is a transistor-level schematic, nothing is d
  INN ─┬─  (rppd + cap_cmim)            ├─ P2 ─ EF2 ─┼─ CML1 ─ MID ─ CML2 ─ CK180P/N
       └─[5k to VCC]                    └─ P3 ─ EF3 ─┴─ CML1 ─ MID ─ CML2 ─ CK90P/N
  IREF, PD ── bias: 1 mA tail line with wake kick, hold release, power-down switches ── every tail
+ CK(k)P/N ── servo k: 6 kohm sense, low-pass, integrator on 9 pF, hold ── CA/CB steering into CML1 k
 ```
 
 Buffer k squares the difference of followers k and k+2, so each polyphase node drives exactly one follower. P1 minus P3 leads P0 minus P2 by 90 degrees, so the buffer on node 3 gives CK90 and the buffer on node 1 gives CK270.
