@@ -335,9 +335,11 @@ for c, kind in zip(range(3, 21), [None] + TAIL_KINDS + [None]):
         pins = mos("nmosHV", xc - 3.0, y_tail, "20u", "0.5u", 4)
         via(*pins["gate"], "m1", "m3")
     else:
-        pins = mos("pmosHV", xc - 3.0, y_tail, "20u", "0.45u", 4)
+        pins = mos("pmosHV", xc - 3.0, y_tail, "10u", "0.45u", 2)
         via(*pins["gate"], "m1", "m2")
         square("v1", (pins["source"][0] + pins["source"][1]) / 2, y_tail - 0.75, 0.19)
+        # stretch the single drain strip out to the emitter drop
+        box("m1", pins["drain"][0], y_tail + 5.9, xc - 1.2, y_tail + 6.2)
         hold.append(pins)
     via(xc - 1.4, y_tail + 6.05, "m1", "m4")
     emitters.drop(f"E{kind[1]}", xc - 1.4, y_tail + 6.05)
