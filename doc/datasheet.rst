@@ -99,7 +99,7 @@ Power-down and wake-up
 
 Drive PD high to power the macro down. Within about 0.3 ns the bias block pulls the tail line to VSS, ties IREF to VCC and turns on four hv PMOS switches that hold the follower outputs at VCC. Both legs of every output then rest at VCC, and the supply draws 1.15 µA at fast and 85 C, 20 ns after PD rose (limit 5 µA). Power down the track-and-hold clock inputs with the same PD.
 
-When PD falls, a capacitor kick brings the tail line up within about 2.4 ns, and the hold switches release about 5 ns later, once the tails carry their current. The hold keeps every HBT under 1.5 V of Vce while the currents ramp. The first sampling edge after which every sampling edge stays within 5 degrees of its final phase comes 4.6 to 7.1 ns after PD falls (limit 20 ns, ``signoff sim`` of ``wake`` at each corner), and every HBT stays under 1.36 V of Vce at fast, -40 C, over running, power-down and wake (run ``wake``).
+When PD falls, a capacitor kick brings the tail line up within about 2.4 ns, and the hold switches release about 5 ns later, once the tails carry their current. The hold keeps every HBT under 1.5 V of Vce while the currents ramp. The first sampling edge after which every sampling edge stays within 5 degrees of its final phase comes 4.6 to 7.1 ns after PD falls (limit 20 ns, ``signoff sim`` of ``wake`` at each corner), and every HBT stays under 1.41 V of Vce at fast, -40 C, over running, power-down and wake (run ``wake``).
 
 .. image:: wake_tt.png
 

@@ -14,7 +14,7 @@ The mechanism was confirmed on a copy of the fast deck that `signoff sim` writes
 
 Each hold switch is now 10u/0.45u with two fingers (about 1.3 mA at fast and -40 C). Against the 0.75 mA follower tail it lifts the follower output about three times slower while the tails still run, and the follower outputs reach VCC once the tails are off. The drawn core has the same device in each hold position, and `signoff run signoff/core.toml` ends in SIGNOFF PASS (DRC, LVS, extraction, `core_quadrature` and the `swapped_taps` fault).
 
-The hold switch cannot simply be made weak, because it must also hold the follower outputs while the tail line comes up at wake. With 5u/1u the PD entry peak went away, but the follower outputs dropped with the tails at wake. The CML1 collectors were still near VCC because the rail drop had not built up, and a CML1 pair reached 1.510 V about 0.85 ns after PD fell. A stronger switch lifts the CML1 emitter nodes further above their running level, so the step at the hold release grows.
+The hold switch cannot simply be made weak, because it must also hold the follower outputs while the tail line comes up at wake. With 5u/1u the PD entry peak went away, but the follower outputs dropped with the tails at wake. The CML1 collectors were still near VCC because the rail drop had not built up, and a CML1 pair reached 1.510 V about 0.85 ns after PD fell (the same `wake` run at fast, with the core drawn at 5u/1u). A stronger switch lifts the CML1 emitter nodes further above their running level, so the step at the hold release grows.
 
 ## Results, extracted core
 
@@ -22,6 +22,8 @@ The hold switch cannot simply be made weak, because it must also hold the follow
 |---|---|---|---|---|---|
 | fast, -40 C | 1.405 V | 4.63 ns | 0.160 mV | 3.34 µA | `signoff sim signoff/quadclk.toml wake --corner fast --samples 0 -j 1` |
 | fast, 85 C | 1.163 V | 5.02 ns | 0.182 mV | 3.24 µA | same run |
+| tt | 1.226 V | 5.66 ns | 0.170 mV | 3.95 µA | `signoff sim signoff/quadclk.toml wake --corner tt,slow --samples 0 -j 1` |
+| slow | 1.233 V | 6.94 ns | 0.129 mV | 4.21 µA | same run |
 
 At fast and -40 C the PD entry now reads 1.299 V, the same as running. The largest value is on a CML1 pair at the hold release, 4.1 ns after PD falls.
 
@@ -29,7 +31,7 @@ A `quad` run at tt and 2 GHz (`signoff sim signoff/quadclk.toml quad --corner tt
 
 ## Sizes that were tried
 
-Each size below was run on a shortened copy of the fast wake deck (6 ns powered down, 16 ns in all, extracted core with the hold devices replaced). The shortened deck reads about 0.02 V lower at wake than the full one.
+Each size below was run on a shortened copy of the fast wake deck (6 ns powered down, 16 ns in all, extracted core with the hold devices replaced). The shortened deck reads up to 0.03 V below the full one.
 
 | Hold switch | At PD entry | At wake | At wake, 0.2 pF on IREF |
 |---|---|---|---|
@@ -40,4 +42,4 @@ Each size below was run on a shortened copy of the fast wake deck (6 ns powered 
 
 ## Open
 
-With 0.2 pF on IREF the charge on the pin overdrives the tail line at wake (see the IREF pin charge note). The tails then carry several times their current, the 10u/0.45u switch cannot hold the follower outputs against them, and a middle pair reaches 1.92 V on the shortened deck, against 1.59 V with the former switch. Neither meets 1.5 V at that crossing, and the fix belongs to the bias block.
+With 0.2 pF on IREF the charge on the pin overdrives the tail line at wake (see the IREF pin charge note). The tails then carry several times their current, and the 10u/0.45u switch cannot hold the follower outputs against them. A middle pair reaches 1.951 V about 1.1 ns after PD falls (`python3 crossings/crossings.py --bench wake --corner fast_iref_pin`), against 1.674 V with the former switch. The other figures of that run are met (wake 4.63 ns, rest 0.160 mV). Neither meets 1.5 V at that crossing, and the fix belongs to the bias block.
