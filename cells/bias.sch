@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {bias: reference mirror, tail line and power-down} 0 -500 0 0 0.5 0.5 {}
+T {bias: tracking reference, tail line and power-down} 0 -500 0 0 0.5 0.5 {}
 C {iopin.sym} -200 -400 0 0 {name=p1 lab=IREF}
 C {iopin.sym} -200 -380 0 0 {name=p2 lab=PD}
 C {iopin.sym} -200 -360 0 0 {name=p3 lab=NB}
@@ -52,11 +52,15 @@ T {wake kicks} 0 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 550 0 0 {name=CKN model=cap_cmim w=28.87e-6 l=28.87e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 520 0 0 {name=l25 lab=NB}
 C {lab_pin.sym} 0 580 0 0 {name=l26 lab=KN}
-T {puts about 2 pC on NB at wake, so the 1 mA branch only trims the last few percent} 30 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CKR model=cap_cmim w=7.75e-6 l=7.75e-6 m=1 spiceprefix=X}
+T {puts about 2 pC on NB at wake, so the 0.95 mA branch only trims the last few percent} 30 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CKR model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l27 lab=RG}
 C {lab_pin.sym} 0 730 0 0 {name=l28 lab=KN}
-T {lifts RG to its bias at wake, where 100 uA alone needs about 2.5 ns} 30 690 0 0 0.2 0.2 {}
+T {lifts RG most of the 1.8 V to its bias at wake. With a 7.75 um kick the tail line settled 1.1 ns later.} 30 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 850 0 0 {name=CKP model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 820 0 0 {name=l109 lab=PG}
+C {lab_pin.sym} 0 880 0 0 {name=l110 lab=PDD}
+T {pulls PG down to its bias when PDD falls, so the PMOS mirror gives NB its first charge before the reference is up} 30 840 0 0 0.2 0.2 {}
 T {reference mirror} 600 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -250 0 0 {name=SIU l=0.45u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 0 {name=l29 lab=VCC}
@@ -64,12 +68,12 @@ C {lab_pin.sym} 580 -250 0 0 {name=l30 lab=PDB}
 C {lab_pin.sym} 620 -220 0 0 {name=l31 lab=IREF}
 C {lab_pin.sym} 620 -250 0 0 {name=l32 lab=VCC}
 T {ties IREF to VCC while down, 30 mV at 100 uA} 650 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=SIS l=0.45u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=SIS l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l33 lab=IREF}
-C {lab_pin.sym} 580 -100 0 0 {name=l34 lab=PDB}
+C {lab_pin.sym} 580 -100 0 0 {name=l34 lab=PDD}
 C {lab_pin.sym} 620 -70 0 0 {name=l35 lab=RG}
-C {lab_pin.sym} 620 -100 0 0 {name=l36 lab=VSS}
-T {opens the reference while down, 30 mV drop running} 650 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -100 0 0 {name=l36 lab=VCC}
+T {opens the reference while down. A PMOS, because RG sits near 1.8 V where an NMOS switch would starve it} 650 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 50 0 0 {name=SRG l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 20 0 0 {name=l37 lab=RG}
 C {lab_pin.sym} 580 50 0 0 {name=l38 lab=PDD}
@@ -79,15 +83,15 @@ T {only holds RG at VSS while down} 650 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 200 0 0 {name=MR l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l41 lab=RG}
 C {lab_pin.sym} 580 200 0 0 {name=l42 lab=RG}
-C {lab_pin.sym} 620 230 0 0 {name=l43 lab=VSS}
+C {lab_pin.sym} 620 230 0 0 {name=l43 lab=VBE}
 C {lab_pin.sym} 620 200 0 0 {name=l44 lab=VSS}
-T {one tail unit, IREF near 0.8 V} 650 190 0 0 0.2 0.2 {}
+T {one tail unit on the HBT diode, so IREF sits at a Vbe plus a Vgs, 1.75 to 2.05 V} 650 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 350 0 0 {name=MN[2:0] l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 320 0 0 {name=l45 lab=PG}
 C {lab_pin.sym} 580 350 0 0 {name=l46 lab=RG}
-C {lab_pin.sym} 620 380 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 620 380 0 0 {name=l47 lab=VR}
 C {lab_pin.sym} 620 350 0 0 {name=l48 lab=VSS}
-T {three units, 325 uA into the PMOS mirror} 650 340 0 0 0.2 0.2 {}
+T {three units near the density of MR, so their gate-source drops cancel and VR follows VBE} 650 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 500 0 0 {name=SPG l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 470 0 0 {name=l49 lab=VCC}
 C {lab_pin.sym} 580 500 0 0 {name=l50 lab=PDB}
@@ -99,13 +103,13 @@ C {lab_pin.sym} 620 620 0 0 {name=l53 lab=VCC}
 C {lab_pin.sym} 580 650 0 0 {name=l54 lab=PG}
 C {lab_pin.sym} 620 680 0 0 {name=l55 lab=PG}
 C {lab_pin.sym} 620 650 0 0 {name=l56 lab=VCC}
-T {PMOS mirror 3 to 8, 0.97 mA into NB} 650 640 0 0 0.2 0.2 {}
+T {PMOS mirror 3 to 8} 650 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 800 0 0 {name=MPO[7:0] l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l57 lab=VCC}
 C {lab_pin.sym} 580 800 0 0 {name=l58 lab=PG}
 C {lab_pin.sym} 620 830 0 0 {name=l59 lab=NB}
 C {lab_pin.sym} 620 800 0 0 {name=l60 lab=VCC}
-T {8 units, because the 200 kohm source resistance and channel-length modulation add 9% to the nominal 10} 650 790 0 0 0.2 0.2 {}
+T {8 units, about 0.95 mA into NB at typical. Channel-length modulation adds about 9% to the nominal ratio.} 650 790 0 0 0.2 0.2 {}
 T {tail line} 1300 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -250 0 0 {name=MD[3:0] l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -280 0 0 {name=l61 lab=NB}
@@ -158,3 +162,30 @@ C {lab_pin.sym} 1280 950 0 0 {name=l90 lab=DLYB}
 C {lab_pin.sym} 1320 980 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 1320 950 0 0 {name=l92 lab=VSS}
 T {pulls 0.2 pF of hold gates low in 0.1 ns} 1350 940 0 0 0.2 0.2 {}
+T {tracking reference} 600 950 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 600 1050 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 1020 0 0 {name=l93 lab=VBE}
+C {lab_pin.sym} 580 1050 0 0 {name=l94 lab=VBE}
+C {lab_pin.sym} 620 1080 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 620 1050 2 0 {name=l96 lab=VSS}
+T {the fixed voltage, one Vbe at IREF} 650 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1200 0 0 {name=R1 w=2e-6 l=23.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1170 0 0 {name=l97 lab=VR}
+C {lab_pin.sym} 600 1230 0 0 {name=l98 lab=VSS}
+T {3.1 kohm. Vbe over R1 gives about 260 uA that falls with temperature. Every load is rppd, so each swing and rail drop is set by a resistor ratio.} 630 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 600 1350 0 0 {name=Q2[7:0] model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 620 1320 0 0 {name=l99 lab=QC}
+C {lab_pin.sym} 580 1350 0 0 {name=l100 lab=VBE}
+C {lab_pin.sym} 620 1380 0 0 {name=l101 lab=VE}
+C {lab_pin.sym} 620 1350 2 0 {name=l102 lab=VSS}
+T {eight units on the base of QR, each at about a ninth of its current density} 650 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 1500 0 0 {name=R2 w=4e-6 l=9.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1470 0 0 {name=l103 lab=VE}
+C {lab_pin.sym} 600 1530 0 0 {name=l104 lab=VSS}
+T {the Vbe difference of QR and Q2 over R2 gives about 85 uA that rises with temperature, which holds the swing flat from -40 to 85 C} 630 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1650 0 0 {name=MC l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1620 0 0 {name=l105 lab=PG}
+C {lab_pin.sym} 580 1650 0 0 {name=l106 lab=RG}
+C {lab_pin.sym} 620 1680 0 0 {name=l107 lab=QC}
+C {lab_pin.sym} 620 1650 0 0 {name=l108 lab=VSS}
+T {cascode on RG holds Q2 near 0.8 V of Vce running and takes its collector off PG while down} 650 1640 0 0 0.2 0.2 {}

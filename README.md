@@ -19,7 +19,7 @@ Buffer k squares the difference of followers k and k+2, so each polyphase node d
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | INP, INN | input | biased to VCC on chip | Differential sine, 1.6 to 2.4 GHz, 600 mV peak-to-peak open circuit from 50 ohm per leg |
-| IREF | input | about 0.86 V running, VCC when down | 100 µA reference current sunk by the macro from a source referred to VCC |
+| IREF | input | 1.75 to 2.05 V running, VCC when down | 100 µA reference current sunk by the macro from a source referred to VCC, which must work with 0.35 V across it at the low supply |
 | PD | input | CMOS, 0 to VCC | High powers the macro down |
 | CK0P/N, CK90P/N, CK180P/N, CK270P/N | output | CML, common mode about VCC - 0.22 V, 285 mV single-ended swing at slow | Clocks to the four track-and-hold clock inputs. Each samples at its falling crossing of P minus N |
 | VCC, VSS | supply | 2.375 to 2.625 V | Single supply |
