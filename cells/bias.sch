@@ -52,7 +52,7 @@ T {wake kicks} 0 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 550 0 0 {name=CKN model=cap_cmim w=28.87e-6 l=28.87e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 520 0 0 {name=l25 lab=NB}
 C {lab_pin.sym} 0 580 0 0 {name=l26 lab=KN}
-T {puts about 2 pC on NB at wake, so the 0.95 mA branch only trims the last few percent} 30 540 0 0 0.2 0.2 {}
+T {puts about 2 pC on NB at wake, so the 0.94 mA branch only trims the last few percent} 30 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CKR model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l27 lab=RG}
 C {lab_pin.sym} 0 730 0 0 {name=l28 lab=KN}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 620 770 0 0 {name=l57 lab=VCC}
 C {lab_pin.sym} 580 800 0 0 {name=l58 lab=PG}
 C {lab_pin.sym} 620 830 0 0 {name=l59 lab=NB}
 C {lab_pin.sym} 620 800 0 0 {name=l60 lab=VCC}
-T {8 units, about 0.95 mA into NB at typical. Channel-length modulation adds about 9% to the nominal ratio.} 650 790 0 0 0.2 0.2 {}
+T {8 units, about 0.94 mA into NB at typical. Channel-length modulation adds about 9% to the nominal ratio.} 650 790 0 0 0.2 0.2 {}
 T {tail line} 1300 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -250 0 0 {name=MD[3:0] l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -280 0 0 {name=l61 lab=NB}
@@ -172,7 +172,7 @@ T {the fixed voltage, one Vbe at IREF} 650 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 1200 0 0 {name=R1 w=2e-6 l=23.9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1170 0 0 {name=l97 lab=VR}
 C {lab_pin.sym} 600 1230 0 0 {name=l98 lab=VSS}
-T {3.1 kohm. Vbe over R1 gives about 260 uA that falls with temperature. Every load is rppd, so each swing and rail drop is set by a resistor ratio.} 630 1190 0 0 0.2 0.2 {}
+T {3.1 kohm. Vbe over R1 gives about 255 uA that falls with temperature. Every load is rppd, so each swing and rail drop is set by a resistor ratio.} 630 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 1350 0 0 {name=Q2[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 1320 0 0 {name=l99 lab=QC}
 C {lab_pin.sym} 580 1350 0 0 {name=l100 lab=VBE}
@@ -182,7 +182,7 @@ T {eight units on the base of QR, each at about a ninth of its current density} 
 C {sg13g2_pr/rppd.sym} 600 1500 0 0 {name=R2 w=4e-6 l=9.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1470 0 0 {name=l103 lab=VE}
 C {lab_pin.sym} 600 1530 0 0 {name=l104 lab=VSS}
-T {the Vbe difference of QR and Q2 over R2 gives about 85 uA that rises with temperature, which holds the swing flat from -40 to 85 C} 630 1490 0 0 0.2 0.2 {}
+T {the Vbe difference of QR and Q2 over R2 gives about 95 uA at typical that rises with temperature, which holds the swing flat from -40 to 85 C} 630 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 1650 0 0 {name=MC l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1620 0 0 {name=l105 lab=PG}
 C {lab_pin.sym} 580 1650 0 0 {name=l106 lab=RG}

@@ -8,7 +8,7 @@ Operation
 
 You feed INP and INN from a differential sine source of 600 mV peak-to-peak open circuit through 50 ohm per leg. The pins are biased to VCC on chip by 5 kohm each, so you can couple the source by AC or DC at VCC. A three-stage polyphase filter with stage poles of 2.90, 1.30 and 1.94 GHz at typical splits the sine into four phases. Each phase drives one emitter follower, and each buffer amplifies the difference of two followers through three CML pairs (CML1, the middle pair and CML2).
 
-You sink 100 µA from IREF with a source referred to VCC. IREF sits at 1.75 to 2.05 V while running, so your source must work with 0.35 V across it at 2.375 V and -40 C. The current biases a reference that forces a base-emitter voltage, plus a part that rises with temperature, across an rppd resistor, and a mirror copies that current to a 0.95 mA branch that sets every tail current. Every load is rppd as well, so each swing and rail drop is set by a resistor ratio and changes little with the resistor corner or with IREF. Each output drives one track-and-hold clock input, which is a CML pair, through up to 300 µm of line per leg.
+You sink 100 µA from IREF with a source referred to VCC. IREF sits at 1.75 to 2.05 V while running, so your source must work with 0.35 V across it at 2.375 V and -40 C. The current biases a reference that forces a base-emitter voltage, plus a part that rises with temperature, across an rppd resistor, and a mirror copies that current to a 0.94 mA branch that sets every tail current. Every load is rppd as well, so each swing and rail drop is set by a resistor ratio and changes little with the resistor corner or with IREF. Each output drives one track-and-hold clock input, which is a CML pair, through up to 300 µm of line per leg.
 
 .. image:: quad_tt.png
 

@@ -32,7 +32,7 @@ The settling times come from a copy of the wake deck at typical cut to 33 ns, wh
 
 ## Results
 
-All figures are from `python3 crossings/crossings.py --bench levels --bench servo --bench quad --bench ppf_ac --bench wake` (table in the corner crossings document) and from `signoff sim signoff/quadclk.toml BENCH --corner CORNER --samples 0 -j 1`.
+The crossing figures are from `python3 crossings/crossings.py --bench levels --bench servo --bench quad --bench ppf_ac --bench wake` (the corner crossings document), the project corner figures from `signoff sim signoff/quadclk.toml BENCH --corner CORNER --samples 0 -j 1` into `build/f3`. The before column of the crossings is the previous crossing table.
 
 | Figure | Before | After | Limit |
 |---|---|---|---|
@@ -41,5 +41,17 @@ All figures are from `python3 crossings/crossings.py --bench levels --bench serv
 | Servo phase margin over the crossings | 54.3 deg | 63.8 deg | at least 60 deg |
 | Edge over the crossings | 22.5 ps | 21.6 ps | at most 25 ps |
 | Middle pair rail drop over the crossings | 209 to 293 mV | 228 to 259 mV | |
+| Wake time over the crossings | | 4.8 to 7.2 ns | at most 20 ns |
+| Power at typical, 2 GHz | | 71.3 mW | at most 80 mW |
+| Swing and edge at slow, 1.6 GHz | | 274.0 mV, 21.2 ps | at least 250 mV, at most 25 ps |
+| Servo phase margin, project corners | | 67.4 to 70.7 deg | at least 60 deg |
 | Wake time, typical | 5.66 ns | 5.66 ns | at most 20 ns |
+| Wake time, slow | | 7.19 ns | at most 20 ns |
+| Wake time, slow_cold | | 6.55 ns | at most 20 ns |
 | Power-down current, typical | 3.96 µA | 3.97 µA | |
+| Power-down current, fast, 85 C | | 3.24 µA | at most 5 µA |
+| Tail line to 1% after wake, typical | 5.91 ns | 5.66 ns | |
+
+With 0.2 pF on the IREF pin (slow_iref_pin) the wake time is now the same as without it (7.19 ns), because the pin falls from VCC to about 1.9 V instead of 0.86 V and dumps less charge into RG.
+
+The wake testbench at the cold crossings at high supply reaches 1.52 to 1.64 V of Vce (slow_cold_high, fast_high_rc_cold, fast_iref_high, fast_iref_pin). In each case the peak is on a middle pair 0.3 ns after PD rises, which is the power-down entry of the `vce_max_cold` row (design note on the middle-pair Vce at power-down). It is not mended here. At the fast corner the reference raises the tail current a little against the old mirror, because the resistors are at bcs, and the peak moved from 1.570 to FASTVCE V.
