@@ -1,6 +1,7 @@
 # quadclk build
 
 PDK ?= ihp-sg13g2
+JOBS ?= 2
 export PDK
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
@@ -66,7 +67,7 @@ check: test signoff
 
 # every bench at the corner crossings, outside CI
 crossings: netlist
-	python3 crossings/crossings.py
+	python3 crossings/crossings.py --jobs $(JOBS)
 
 # datasheet plots from the last whole run
 plots:

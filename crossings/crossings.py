@@ -48,10 +48,10 @@ def limit_of(rows):
     return (max(lows) if lows else None, min(highs) if highs else None)
 
 
-def simulate(bench, at, corners, out):
+def simulate(bench, at, corners, out, jobs):
     folder = os.path.join(out, bench)
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
-               "--samples", "0", "-j", "2", "--out", folder]
+               "--samples", "0", "-j", str(jobs), "--out", folder]
     if at:
         command += ["--at", at]
     print(" ".join(command), flush=True)
@@ -261,6 +261,7 @@ def main(argv):
     parser.add_argument("--table", default="doc/crossings.md")
     parser.add_argument("--bench", action="append", help="only these testbenches")
     parser.add_argument("--corner", action="append", help="only these crossings")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--table-only", action="store_true", help="read the last runs again")
     options = parser.parse_args(argv[1:])
 
@@ -278,7 +279,7 @@ def main(argv):
             runs = json.load(handle)
     elif not options.table_only:
         for bench, _, at in benches:
-            runs.append(simulate(bench, at, names, options.out))
+            runs.append(simulate(bench, at, names, options.out, options.jobs))
             with open(record, "w") as handle:
                 json.dump(runs, handle, indent=1)
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan added four more cases (S1 to S4). The table keeps each case, what was done about it, and the run or row that covers it. Rows named here are rows of ``signoff/quadclk.toml`` and its locked limits, and runs are ``signoff run`` or ``signoff sim`` runs of that configuration. Cases found while building the first cut are D1 to D3. A review of the first cut added F1 to F3, a review of AC coupling as a fix for F1 added C1 to C4, and a review of the offset servo added V1 to V4. Cases found while building the servo are D4 to D8.
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan added four more cases (S1 to S4). The table keeps each case, what was done about it, and the run or row that covers it. Rows named here are rows of ``signoff/quadclk.toml`` and its locked limits, and runs are ``signoff run`` or ``signoff sim`` runs of that configuration. Cases found while building the first cut are D1 to D3. A review of the first cut added F1 to F3, a review of AC coupling as a fix for F1 added C1 to C4, and a review of the offset servo added V1 to V4. Cases found while building the servo are D4 to D8, and those found while drawing the core and closing the crossings are D9 to D12.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,11 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - costs a stretch row
      - Noise over slope at the CML1 input for everything ahead of it, plus each later stage's own noise over its own slope, summed as a root sum of squares.
      - ``jitter`` (stretch)
+   * - F3
+     - Every swing was IREF times fixed ratios times an rppd. At ss, hbt wcs, 2.375 V with the passives at bcs the swing fell to 233 to 239 mV, at 80% IREF to 243 mV, and at ff, hbt bcs, 2.625 V, 85 C with the passives at wcs CML1 reached 0.273 V of forward collector-base bias. The servo's loop gain scales the same way, and its phase margin fell to 54 deg at ff, 2.625 V, -40 C with the passives at wcs.
+     - costs a requirement
+     - Tails that track 1/R. IREF biases an HBT diode, whose Vbe over an rppd plus a Vbe difference over a second rppd sets the current into the tail line's mirror, so every swing and rail drop is a resistor ratio times a voltage. Over every crossing the swing is 262.8 to 296.8 mV, the forward bias at most 0.176 V and the phase margin at least 63.8 deg. IREF now sits at 1.75 to 2.05 V while running.
+     - ``make crossings`` (the corner crossings table), ``edge_swing``, ``vbc_running``, ``servo_stability``
    * - C1
      - AC coupling after CML1 removes only 26 to 47% of the edge shift, because CML1 limits.
      - blocks the design
@@ -177,3 +182,23 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - costs ``edge_time``
      - 1 pF across the degeneration resistor, 20.0 ps.
      - ``edge_time``
+   * - D9
+     - The first drawn core, with its channel buses and VSS shields on a 0.7 um pitch, put 32 fF on each polyphase output and left 110 to 124 mV at the CML1 inputs at typical.
+     - costs ``ppf_signal``
+     - A 1.0 um pitch. The P nodes carry 24.6 to 25.9 fF.
+     - ``ppf_signal``, ``core_quadrature``, ``make node-caps``
+   * - D10
+     - In the first extraction each first pair's P output carried 36.8 fF and its N output 27.5 fF, because OUTP ran beside TA under both unit rows.
+     - costs ``skew_sigma_*``
+     - The lines run OUTN, TA, TB, OUTP, the same order read from either side, and the load lines are mirror images.
+     - ``skew_sigma_*`` on the extracted core
+   * - D11
+     - At PD entry the 20 um hold switches lifted every CML1 base by 0.5 V within 0.3 ns while the tails still ran, and a middle pair reached 1.570 V of Vce at fast, -40 C.
+     - costs ``vce_max_cold``
+     - Hold switches of 10 by 0.45 um, which lift the follower outputs about three times slower, so the tails are off first. A weaker switch lets the follower outputs drop when the tails come on at wake.
+     - ``vce_max_cold``, ``pd_rest``, ``wake_time``
+   * - D12
+     - With the tracking reference, RG swings about 1.8 V at wake, and the tail line reached 1% of its running level 6.78 ns after PD fell at typical, against 5.91 ns with the plain mirror.
+     - costs ``wake_time``
+     - Kicks of 13 um square on RG and 16 um square on PG bring it to 5.66 ns.
+     - ``wake_time``, ``wake_time_samples``
