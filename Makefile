@@ -51,7 +51,7 @@ test: netlist
 # One quad run at tt and 2 GHz. signoff sim exits 1 for a missed row as well
 # as for a failed run, so the summary decides, and fails only on a run that
 # left no figures.
-typical: netlist
+typical: netlist layout
 	signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 0 -j 1 --out build/signoff/typical || true
 	python3 -m quadclk.typical build/signoff/typical 2e9
 

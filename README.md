@@ -22,38 +22,45 @@ Buffer k squares the difference of followers k and k+2, so each polyphase node d
 | INP, INN | input | biased to VCC on chip | Differential sine, 1.6 to 2.4 GHz, 600 mV peak-to-peak open circuit from 50 ohm per leg |
 | IREF | input | 1.75 to 2.05 V running, VCC when down | 100 µA reference current sunk by the macro from a source referred to VCC, which must work with 0.35 V across it at the low supply |
 | PD | input | CMOS, 0 to VCC | High powers the macro down |
-| CK0P/N, CK90P/N, CK180P/N, CK270P/N | output | CML, common mode about VCC - 0.22 V, 285 mV single-ended swing at slow | Clocks to the four track-and-hold clock inputs. Each samples at its falling crossing of P minus N |
+| CK0P/N, CK90P/N, CK180P/N, CK270P/N | output | CML, common mode about VCC - 0.22 V, 274 mV single-ended swing at slow | Clocks to the four track-and-hold clock inputs. Each samples at its falling crossing of P minus N |
 | VCC, VSS | supply | 2.375 to 2.625 V | Single supply |
 
 While PD is high every tail is off, both legs of every output rest at VCC, and IREF is tied to VCC. The track-and-hold clock inputs must power down with PD, because a powered pair would draw base current through the output loads.
 
 ## Results
 
-Figures come from the whole macro simulated as transistors from its schematics, with estimated wire loads and no extracted layout. Each figure except the wake-up time and the jitter is from the whole sign-off run, `signoff run signoff/quadclk.toml`, and its table `build/signoff/quadclk/spec/table.md`. Where the specification names no corner, the worst corner is given.
+Figures come from the whole macro simulated as transistors, with the drawn core (polyphase filter, followers and first pairs) extracted from its layout and every other cell from its schematic. Each figure is from the whole sign-off run `signoff run signoff/quadclk.toml` of commit 78c75c7 and its table `build/signoff/quadclk/spec/table.md`, except where a row names another run. Where the specification names no corner, the worst corner is given.
 
 | Row | Limit | Typical | Worst (corner) | Status |
 |---|---|---|---|---|
 | Four ordered phases at 2 GHz | 1 | 1 | 1 (every corner) | met |
-| Adjacent phase error, 1.6 to 2.4 GHz | 87 to 93 deg | 89.62 to 90.36 deg | 89.62 deg (tt, 1.6 GHz) | met |
-| Duty cycle | 47 to 53% | 49.99 to 50.00% | 49.99% (slow, 1.6 GHz) | met |
-| 20 to 80% edge at the load, slow | 25 ps max | | 18.7 ps (slow, 1.6 GHz) | met |
-| Single-ended swing at the load, slow | 250 mV min | | 285 mV (slow, 1.6 GHz) | met |
-| Adjacent skew sigma, 30 fixed-seed samples | 0.7 deg max | 2.14 to 2.63 deg | 2.63 deg (outputs 0 to 90) | pending |
-| Wake-up to within 5 deg | 20 ns max | 5.8 ns | 7.1 ns (slow) | met |
-| Power-down current, fast, 85 C | 5 µA max | | 1.15 µA | met |
-| Power at typical | 80 mW max | 69.0 mW | | met |
-| Largest HBT Vce, fast, -40 C and 85 C | 1.5 V max | | 1.36 V (fast, -40 C) | met |
+| Adjacent phase error, 1.6 to 2.4 GHz | 87 to 93 deg | 89.31 to 90.69 deg | 89.29 deg (fast, 2 GHz) | met |
+| Duty cycle | 47 to 53% | 50.03 to 50.08% | 50.10% (slow_cold, 2.4 GHz) | met |
+| 20 to 80% edge at the load, slow | 25 ps max | | 21.2 ps (slow, 1.6 GHz) | met |
+| Single-ended swing at the load, slow | 250 mV min | | 274 mV (slow, 1.6 GHz) | met |
+| Adjacent skew sigma, 30 fixed-seed samples | 0.7 deg max | 0.42 to 0.51 deg | 0.51 deg (outputs 0 to 90) | met |
+| Wake-up to within 5 deg | 20 ns max | 5.66 ns | 6.94 ns (slow) | met |
+| Power-down current, fast, 85 C | 5 µA max | | 3.23 µA | met |
+| Power at typical | 80 mW max | 71.3 mW | | met |
+| Largest HBT Vce, fast, -40 C and 85 C | 1.5 V max | | 1.39 V (fast, -40 C) | met |
+| Offset servo phase margin | 60 deg min | 70.7 deg | 67.4 deg (slow_cold) | met |
 | Model against transistors | 0.5 deg max | | | pending, not built |
 | Model SNDR, stretch | 40 dB min | | | not built |
-| Additive jitter from .noise, stretch | 200 fs max | 291 to 295 fs | 326 fs (slow) | unmet, stretch |
+| Additive jitter from .noise, stretch | 200 fs max | 285 to 287 fs | 315 fs (slow) | unmet, stretch |
 
-The project adds its own rows. The loaded signal at the CML1 inputs is 126 to 142 mV peak differential (at least 90 mV), the mean differential at the CML1 inputs stays under 0.004 mV (at most 0.3 mV), both output legs rest within 0.02 mV of VCC while down (at most 20 mV), and while running every HBT stays under 1.29 V of Vce and 0.18 V of forward collector-base bias.
+A run of 300 fixed-seed samples at typical and 2 GHz, `signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 300` of commit 95d096a (extracted core), gives a skew sigma of 0.484, 0.455, 0.455 and 0.485 deg for the four adjacent pairs, and every sample's adjacent phase lies within 88.28 to 91.61 deg. That commit had the former 20 µm hold switches and the plain IREF mirror, which are off or shared by all four buffers while the macro runs.
+
+The project adds its own rows. The loaded signal at the CML1 inputs is 113 to 130 mV peak differential (at least 90 mV). The mean differential at the CML1 inputs stays under 0.006 mV (at most 0.3 mV), both output legs rest within 0.17 mV of VCC while down (at most 20 mV), and while running every HBT stays under 1.33 V of Vce and 0.17 V of forward collector-base bias. Each servo nulls at least 19.8 mV of input offset of either sign (at least 15 mV), and at full correction CML1 keeps 1.24 V of Vce at most and stays reverse-biased at its collector. Each sampling edge drifts by at most 0.041 deg over the measured cycles (at most 0.05 deg), and at most 0.025 deg in 30 mismatch samples. Five mismatch samples wake in 5.54 to 5.66 ns.
 
 The jitter figure is an estimate, because ngspice has no periodic noise analysis. The `jitter` testbench integrates noise at the balanced point from 1 MHz to 100 GHz with `.noise` and divides it by the slope at the falling crossing in a short transient, at nodes where the chain is still linear: all noise ahead of CML1 at the CML1 input, then the own noise of CML1, of the middle pair and of CML2 with its load, each at that stage's output. Each output's figure is the root sum of squares of the four terms, without the 50 ohm source's own noise.
 
-Wake-up time runs from PD falling to the first sampling edge after which every sampling edge of every output stays within 5 degrees of its final phase. The jitter and wake-up figures come from `signoff sim signoff/quadclk.toml BENCH --corner CORNER` at each corner, not yet from a whole run.
+Wake-up time runs from PD falling to the first sampling edge after which every sampling edge of every output stays within 5 degrees of its final phase. Phase error is the spacing of every adjacent pair on both edges for every cycle of the window. Skew sigma uses the falling edges. The edge time is taken on P minus N at the load, because the track-and-hold pair switches on the difference.
 
-Phase error is the spacing of every adjacent pair on both edges for every cycle of the window. Skew sigma uses the falling edges. The edge time is taken on P minus N at the load, because the track-and-hold pair switches on the difference.
+The servos hold their correction while the macro is powered down, so a wake needs no new lock. The first lock after power-up takes several microseconds, because every integrator starts at VCC (design notes, first lock of the servos). Allow 10 µs after the first power-up before you rely on the phases. The held correction leaks away slowly, and a power-down of up to about 36 ms keeps the 20 ns wake at fast and 85 C, an estimate from the leakage of the hold switch that was not simulated over 36 ms.
+
+## Corner crossings
+
+`make crossings` runs the shortest testbench of each block once at the crossings that the specification's ranges allow, with the extracted core and no mismatch: slow and cold at the high supply, fast and hot at the low supply, passives at bcs against slow transistors and at wcs against fast ones at both temperature ends, IREF at 80% and 120%, and 0.2 pF on the IREF pin. It writes `doc/crossings.md`, misses included. It is not part of CI and takes about 15 minutes with `JOBS=8`.
 
 ## Tools
 
@@ -64,7 +71,8 @@ The project needs these tools on the machine:
 | `signoff` | The project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list |
 | ngspice 45 | Every bench |
 | xschem | Netlists the leaf cells from their schematics |
-| IHP SG13G2 kit under `$PDK_ROOT` | Device models, corners and mismatch |
+| KLayout | Draws the core from `layout/core.py` |
+| IHP SG13G2 kit under `$PDK_ROOT` | Device models, corners, mismatch, and the KLayout technology of the core |
 | Python 3 with numpy, pytest and matplotlib | Measurement, tests and plots (`requirements.txt`) |
 
 ## Commands
@@ -75,7 +83,7 @@ Run the macro at the typical corner and print its phases:
 python3 -m pip install -r requirements.txt && make typical
 ```
 
-`make typical` runs `quad` once at tt and 2 GHz with no mismatch samples, into `build/signoff/typical`, and prints every row that the run judges. It then prints the phase of each output's falling edge against CK0, the spacing to the next output and the duty cycle. It exits with 0 whenever the run gives its figures, even if a row is missed or pending, and fails only when the simulation or the measurement fails. From a fresh clone it took 18 s, netlisting included, and leaves the clone clean.
+`make typical` netlists the cells, draws the core, and runs `quad` once at tt and 2 GHz with no mismatch samples, into `build/signoff/typical`, with the core extracted. It prints every row that the run judges, then the phase of each output's falling edge against CK0, the spacing to the next output and the duty cycle. It exits with 0 whenever the run gives its figures, even if a row is missed or pending, and fails only when the simulation or the measurement fails. It leaves the clone clean.
 
 Pass the tests, which run the Python tests and then `signoff run` whole on each configuration in `signoff/`, and print the pending list:
 
@@ -83,29 +91,35 @@ Pass the tests, which run the Python tests and then `signoff run` whole on each 
 python3 -m pip install -r requirements.txt && make check
 ```
 
-`.ci/run` runs the second command. A whole run takes about 6 minutes on 8 cores.
+`.ci/run` runs the second command. The configurations are `signoff/core.toml`, the drawn core alone (DRC, LVS, extraction, its quadrature row and its planted layout fault), and `signoff/quadclk.toml`, the whole macro. The whole macro's run took 19 minutes on 8 cores.
 
-Redraw the two datasheet plots from the waveforms that the last `make check` left in `build/signoff/quadclk/spec/quad/tt_fin_2000000000.0` and `build/signoff/quadclk/spec/wake/tt`:
+Other targets:
 
-```
-make plots
-```
+| Target | Does |
+|---|---|
+| `make layout` | Draws the core into `build/layout/core.gds` |
+| `make layout-png` | Redraws `doc/core_layout.png` from that GDS |
+| `make node-caps` | Prints the extracted wiring capacitance of every P and E node, from the extraction that the core's run left |
+| `make plots` | Redraws the two datasheet plots from the waveforms that the last `make check` left in `build/signoff/quadclk/spec/quad/tt_fin_2000000000.0` and `build/signoff/quadclk/spec/wake/tt` |
+| `make crossings` | The corner crossings above |
 
 ## Simulation time
 
-The whole macro with its four routes and track-and-hold inputs simulates at about 2.3 s of CPU time per simulated nanosecond at typical, on one thread (a 6 ns `quad` run took 14 s). A `quad` run settles for 4 ns and measures four cycles, and a `wake` run covers 53 ns (running, 20 ns powered down, 30 ns after wake) in about 2 minutes.
+In the whole run, with eight ngspice runs sharing 8 cores, the macro simulated at about 8 s per nanosecond at typical: a `quad` run (4 ns of settling and four cycles at 2 GHz) took 47 s, and a `wake` run (53 ns: running, 20 ns powered down, 30 ns after wake) took 440 s.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | Leaf cells as xschem schematics: `ppf3`, `lim_in`, `lim_mid`, `lim_out`, `bias`, and the testbench cells `route` and `tha_clk` |
-| `spice/` | Hand-written top level `quadclk.spice` and the testbench load `testbench.spice` |
-| `benches/` | ngspice decks `quad`, `wake`, `jitter`, `ppf_ac` and `levels` |
-| `quadclk/` | Crossing measurement (`measure.py`), the bench post steps (`post.py`) and the summary of `make typical` (`typical.py`) |
-| `signoff/` | Configuration, locked limits and the pending list |
+| `cells/` | Leaf cells as xschem schematics: `ppf3`, `lim_in`, `lim_mid`, `lim_out`, `servo`, `bias`, and the testbench cells `route` and `tha_clk` |
+| `spice/` | Hand-written levels above the leaf cells: the drawn `core`, the top level `quadclk.spice`, and the testbench load `testbench.spice` |
+| `layout/` | The KLayout script that draws the core, and the script for its picture |
+| `benches/` | ngspice decks `quad`, `wake`, `jitter`, `ppf_ac`, `levels`, `servo` and `core_ac` |
+| `quadclk/` | Crossing measurement (`measure.py`), the bench post steps (`post.py`), the summary of `make typical` (`typical.py`) and the node capacitance reader (`node_caps.py`) |
+| `crossings/` | The corner crossing runs and their configuration |
+| `signoff/` | Configurations, locked limits and the pending list |
 | `tests/` | Python tests, their input cases and the planted faults |
-| `doc/` | Datasheet, design review, design notes and plots |
+| `doc/` | Datasheet, design review, corner crossings, design notes and plots |
 
 ## Known warnings
 
