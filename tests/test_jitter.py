@@ -5,6 +5,7 @@ import pytest
 
 from quadclk import post
 from quadclk.measure import MeasureError
+from printed import printed_figures
 
 FREQUENCY = 2e9
 OMEGA = 2 * np.pi * FREQUENCY
@@ -121,12 +122,7 @@ def expected_jitter(load):
 def run_jitter(folder, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     status = post.main(["post", "jitter"])
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures.setdefault(name, []).append(float(value))
-    return status, figures
+    return status, printed_figures(capsys.readouterr().out)
 
 
 @pytest.mark.parametrize("style", ["schematic", "extracted"])

@@ -5,6 +5,7 @@ import pytest
 
 from quadclk import post
 from quadclk.measure import MeasureError
+from printed import printed_figures
 
 FREQUENCY = 2e9
 
@@ -39,12 +40,7 @@ def run_quad(tmp_path, monkeypatch, capsys, columns, time):
     monkeypatch.setenv("SIGNOFF_FIN", str(FREQUENCY))
     monkeypatch.setenv("SIGNOFF_VDD", "2.5")
     status = post.main(["post", "quad"])
-    figures = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures.setdefault(name, []).append(float(value))
-    return status, figures
+    return status, printed_figures(capsys.readouterr().out)
 
 
 def test_hbt_groups():
