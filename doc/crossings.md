@@ -21,12 +21,7 @@ Each block's shortest testbench runs once at every crossing of the specification
 
 ## Misses
 
-| Crossing | Testbench | Figure | Value | Limit |
-|---|---|---|---|---|
-| slow_cold_high | wake | vce_max_v | 1.52 | at most 1.5 |
-| fast_high_rc_cold | wake | vce_max_v | 1.635 | at most 1.5 |
-| fast_iref_high | wake | vce_max_v | 1.587 | at most 1.5 |
-| fast_iref_pin | wake | vce_max_v | 1.58 | at most 1.5 |
+Every figure is within its limit.
 
 ## Polyphase signal at the CML1 inputs (`ppf_ac`)
 
@@ -34,10 +29,10 @@ Each block's shortest testbench runs once at every crossing of the specification
 |---|---|---|---|---|---|---|
 | Limit | at least 90 |  | at least 90 |  | at least 90 |  |
 | slow_cold_high | 127.6 | -269.7 | 120.5 | -270 | 114.7 | -269.7 |
-| fast_hot_low | 129.6 | -269.6 | 121.4 | -269.3 | 115 | -269.7 |
+| fast_hot_low | 129.6 | -269.6 | 121.5 | -269.3 | 115 | -269.7 |
 | slow_low_rc_hot | 128.7 | -269.6 | 120.4 | -269.3 | 113.7 | -269.7 |
 | slow_low_rc_cold | 129.3 | -269.6 | 121.2 | -269.3 | 114.8 | -269.6 |
-| fast_high_rc_cold | 128.1 | -269.7 | 121.3 | -270 | 115.7 | -269.7 |
+| fast_high_rc_cold | 128.2 | -269.7 | 121.3 | -270 | 115.7 | -269.7 |
 | fast_high_rc_hot | 127.8 | -269.7 | 120.7 | -270 | 114.8 | -269.6 |
 | slow_iref_low | 126.6 | -269.7 | 119.2 | -270 | 113 | -269.6 |
 | fast_iref_high | 129.9 | -269.6 | 121.9 | -269.3 | 115.7 | -269.6 |
@@ -71,8 +66,8 @@ Each block's shortest testbench runs once at every crossing of the specification
 | slow_low_rc_cold | 4340610 to 4340618 | -109.7 | 58.63 | -4.778 | 70.25 | 4.341 to 4.341 | 58.63 | -4.778 |
 | fast_high_rc_cold | 6303245 to 6303264 | -116.2 to -116.2 | 67.97 | -9.282 | 63.78 | 6.303 to 6.303 | 67.97 | -9.282 |
 | fast_high_rc_hot | 2051016 to 2051018 | -109.7 to -109.7 | 57.56 | -9.367 | 70.27 | 2.051 | 57.56 | -9.367 |
-| slow_iref_low | 1519899 to 1519900 | -111.9 | 48.53 | -4.786 | 68.11 | 1.52 | 48.53 | -4.786 |
-| fast_iref_high | 6620874 to 6620892 | -112.1 to -112.1 | 65.1 | -6.468 to -6.468 | 67.93 | 6.621 to 6.621 | 65.1 | -6.468 |
+| slow_iref_low | 1361041 to 1361042 | -112.3 | 47.39 | -4.787 | 67.65 | 1.361 | 47.39 | -4.787 |
+| fast_iref_high | 7118557 to 7118579 | -113.1 to -113.1 | 65.54 | -6.315 | 66.91 | 7.119 to 7.119 | 65.54 | -6.315 |
 | slow_iref_pin | 1519899 to 1519900 | -111.9 | 48.53 | -4.786 | 68.11 | 1.52 | 48.53 | -4.786 |
 | fast_iref_pin | 6620874 to 6620892 | -112.1 to -112.1 | 65.1 | -6.468 to -6.468 | 67.93 | 6.621 to 6.621 | 65.1 | -6.468 |
 
@@ -81,39 +76,39 @@ Each block's shortest testbench runs once at every crossing of the specification
 | Crossing | function_ok | adj_phase_deg | duty_pct | drift_deg | edge_ps | swing_mv | power_mw | cml1_mean_mv | vce_max_v | vbc_max_v |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Limit | at least 1 | 87 to 93 | 47 to 53 | at most 0.05 | at most 25 | at least 250 |  | at most 0.3 | at most 1.5 | at most 0.2 |
-| slow_cold_high | 1 | 89.65 to 90.37 | 50.04 to 50.05 | 0.03928 | 16.29 | 287.3 | 70.68 | 0.03062 | 1.312 | 0.171 |
-| fast_hot_low | 1 | 89.54 to 90.46 | 50.02 to 50.03 | 0.02367 | 17.67 | 268.8 | 71.9 | 0.006222 | 1.096 | 0.1185 |
-| slow_low_rc_hot | 1 | 89.54 to 90.46 | 50.02 to 50.03 | 0.01956 | 21.18 | 263.2 | 70.44 | 0.006252 | 1.111 | 0.1112 |
-| slow_low_rc_cold | 1 | 89.59 to 90.41 | 50.03 to 50.04 | 0.01563 | 15.47 | 264.6 | 71.62 | 0.006337 | 1.352 | 0.1573 |
-| fast_high_rc_cold | 1 | 89.64 to 90.37 | 50.04 to 50.05 | 0.03698 | 14.16 | 296.8 | 72.57 | 0.03053 | 1.278 | 0.1764 |
-| fast_high_rc_hot | 1 | 89.67 to 90.34 | 50.03 to 50.04 | 0.04331 | 17.83 | 290.3 | 70.97 | 0.03115 | 1.133 | 0.1444 |
-| slow_iref_low | 1 | 89.67 to 90.34 | 50.04 to 50.05 | 0.04143 | 21.64 | 262.8 | 57.92 | 0.03109 | 1.104 | 0.1146 |
-| fast_iref_high | 1 | 89.59 to 90.42 | 50.02 to 50.03 | 0.01667 | 13.05 | 293.6 | 87.33 | 0.006341 | 1.286 | 0.1656 |
-| slow_iref_pin | 1 | 89.67 to 90.34 | 50.04 to 50.05 | 0.04146 | 21.21 | 274 | 60.42 | 0.03116 | 1.125 | 0.1211 |
-| fast_iref_pin | 1 | 89.59 to 90.42 | 50.02 to 50.03 | 0.02178 | 13.11 | 286.5 | 85.19 | 0.006333 | 1.297 | 0.1636 |
+| slow_cold_high | 1 | 89.65 to 90.37 | 50.04 to 50.05 | 0.03835 | 16.29 | 287.3 | 70.68 | 0.03067 | 1.312 | 0.171 |
+| fast_hot_low | 1 | 89.54 to 90.46 | 50.02 to 50.03 | 0.02365 | 17.67 | 268.8 | 71.9 | 0.006277 | 1.096 | 0.1185 |
+| slow_low_rc_hot | 1 | 89.54 to 90.46 | 50.02 to 50.03 | 0.01939 | 21.18 | 263.2 | 70.44 | 0.006311 | 1.111 | 0.1112 |
+| slow_low_rc_cold | 1 | 89.59 to 90.41 | 50.03 to 50.04 | 0.01601 | 15.47 | 264.6 | 71.62 | 0.00637 | 1.352 | 0.1573 |
+| fast_high_rc_cold | 1 | 89.64 to 90.37 | 50.04 to 50.05 | 0.03798 | 14.16 | 296.8 | 72.57 | 0.03057 | 1.278 | 0.1764 |
+| fast_high_rc_hot | 1 | 89.67 to 90.35 | 50.03 to 50.04 | 0.04293 | 17.83 | 290.3 | 70.97 | 0.03122 | 1.133 | 0.1444 |
+| slow_iref_low | 1 | 89.67 to 90.34 | 50.04 to 50.05 | 0.04109 | 21.64 | 262.8 | 57.92 | 0.03118 | 1.104 | 0.1146 |
+| fast_iref_high | 1 | 89.59 to 90.42 | 50.02 to 50.03 | 0.01564 | 13.05 | 293.6 | 87.33 | 0.006367 | 1.286 | 0.1656 |
+| slow_iref_pin | 1 | 89.67 to 90.34 | 50.04 to 50.05 | 0.04143 | 21.2 | 274 | 60.42 | 0.03125 | 1.125 | 0.1211 |
+| fast_iref_pin | 1 | 89.59 to 90.42 | 50.02 to 50.03 | 0.02295 | 13.11 | 286.5 | 85.19 | 0.00636 | 1.297 | 0.1636 |
 
 ## Power-down and wake-up (`wake`)
 
 | Crossing | pd_current_ua | rest_mv | wake_ns | vce_max_v | vbc_max_v | cml1_mean_mv |
 |---|---|---|---|---|---|---|
 | Limit | at most 5 | at most 20 | at most 20 | at most 1.5 |  | at most 0.3 |
-| slow_cold_high | 4.53 | 0.177 | 6.426 | **1.52** | 0.5635 | 0.002094 |
-| fast_hot_low | 3.492 | 0.1418 | 5.27 | 1.233 | 0.4077 | 0.002404 |
-| slow_low_rc_hot | 3.641 | 0.09588 | 5.277 | 1.169 | 0.2588 | 0.003054 |
-| slow_low_rc_cold | 3.262 | 0.1154 | 5.015 | 1.465 | 0.3439 | 0.00176 |
-| fast_high_rc_cold | 4.138 | 0.1636 | 6.291 | **1.635** | 0.7788 | 0.001759 |
-| fast_high_rc_hot | 4.119 | 0.1944 | 6.802 | 1.365 | 0.639 | 0.003184 |
-| slow_iref_low | 4.273 | 0.1362 | 7.189 | 1.214 | 0.3602 | 0.004841 |
-| fast_iref_high | 3.387 | 0.1621 | 4.757 | **1.587** | 0.6553 | 0.001062 |
-| slow_iref_pin | 4.269 | 0.134 | 7.188 | 1.224 | 0.379 | 0.004536 |
-| fast_iref_pin | 3.366 | 0.1587 | 4.758 | **1.58** | 0.649 | 0.001119 |
+| slow_cold_high | 4.527 | 0.1812 | 6.3 | 1.346 | 0.2206 | 0.002042 |
+| fast_hot_low | 3.487 | 0.1424 | 5.019 | 1.138 | 0.136 | 0.002623 |
+| slow_low_rc_hot | 3.64 | 0.09539 | 5.276 | 1.178 | 0.1123 | 0.002792 |
+| slow_low_rc_cold | 3.26 | 0.1167 | 4.764 | 1.352 | 0.1634 | 0.001535 |
+| fast_high_rc_cold | 4.134 | 0.1661 | 6.166 | 1.4 | 0.4174 | 0.00189 |
+| fast_high_rc_hot | 4.112 | 0.1956 | 6.676 | 1.305 | 0.3198 | 0.003396 |
+| slow_iref_low | 4.271 | 0.1354 | 6.938 | 1.177 | 0.1159 | 0.004538 |
+| fast_iref_high | 3.385 | 0.165 | 4.633 | 1.374 | 0.266 | 0.001221 |
+| slow_iref_pin | 4.267 | 0.1334 | 6.937 | 1.221 | 0.1642 | 0.004209 |
+| fast_iref_pin | 3.363 | 0.1614 | 4.633 | 1.379 | 0.2677 | 0.00128 |
 
 ## Runs
 
 | Command | Exit status | Time (s) |
 |---|---|---|
-| `signoff sim crossings/crossings.toml ppf_ac --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 2 --out build/crossings/ppf_ac --at fin=1.6e9,2.0e9,2.4e9` | 0 | 55 |
-| `signoff sim crossings/crossings.toml levels --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 2 --out build/crossings/levels` | 0 | 75 |
-| `signoff sim crossings/crossings.toml servo --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 2 --out build/crossings/servo` | 0 | 68 |
-| `signoff sim crossings/crossings.toml quad --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 2 --out build/crossings/quad --at fin=1.6e9` | 0 | 242 |
-| `signoff sim crossings/crossings.toml wake --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 2 --out build/crossings/wake` | 0 | 1716 |
+| `signoff sim crossings/crossings.toml ppf_ac --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 8 --out build/crossings/ppf_ac --at fin=1.6e9,2.0e9,2.4e9` | 0 | 23 |
+| `signoff sim crossings/crossings.toml levels --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 8 --out build/crossings/levels` | 0 | 34 |
+| `signoff sim crossings/crossings.toml servo --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 8 --out build/crossings/servo` | 0 | 31 |
+| `signoff sim crossings/crossings.toml quad --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 8 --out build/crossings/quad --at fin=1.6e9` | 0 | 112 |
+| `signoff sim crossings/crossings.toml wake --corner slow_cold_high,fast_hot_low,slow_low_rc_hot,slow_low_rc_cold,fast_high_rc_cold,fast_high_rc_hot,slow_iref_low,fast_iref_high,slow_iref_pin,fast_iref_pin --samples 0 -j 8 --out build/crossings/wake` | 0 | 821 |
