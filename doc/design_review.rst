@@ -116,7 +116,7 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - Every swing was IREF times fixed ratios times an rppd. At ss, hbt wcs, 2.375 V with the passives at bcs the swing fell to 233 to 239 mV, at 80% IREF to 243 mV, and at ff, hbt bcs, 2.625 V, 85 C with the passives at wcs CML1 reached 0.273 V of forward collector-base bias. The servo's loop gain scales the same way, and its phase margin fell to 54 deg at ff, 2.625 V, -40 C with the passives at wcs.
      - costs a requirement
      - Tails that track 1/R. IREF biases an HBT diode, whose Vbe over an rppd plus a Vbe difference over a second rppd sets the current into the tail line's mirror, so every swing and rail drop is a resistor ratio times a voltage. Over every crossing the swing is 262.8 to 296.8 mV, the forward bias at most 0.176 V and the phase margin at least 63.8 deg. IREF now sits at 1.75 to 2.05 V while running.
-     - ``make crossings`` (the corner crossings table), ``edge_swing``, ``vbc_running``, ``servo_stability``
+     - ``make crossings`` (the corner crossings table), and the rows ``crossing_swing``, ``crossing_vbc`` and ``crossing_servo_margin`` of ``signoff/crossings.toml``
    * - C1
      - AC coupling after CML1 removes only 26 to 47% of the edge shift, because CML1 limits.
      - blocks the design
@@ -196,7 +196,7 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - At PD entry the 20 um hold switches lifted every CML1 base by 0.5 V within 0.3 ns while the tails still ran, and a middle pair reached 1.570 V of Vce at fast, -40 C.
      - costs ``vce_max_cold``
      - Hold switches of 10 by 0.45 um, which lift the follower outputs about three times slower, so the tails are off first. A weaker switch lets the follower outputs drop when the tails come on at wake.
-     - ``vce_max_cold``, ``pd_rest``, ``wake_time``
+     - ``vce_max_cold``, ``pd_rest``, ``wake_time``, and ``crossing_vce_wake`` of ``signoff/crossings.toml``
    * - D12
      - With the tracking reference, RG swings about 1.8 V at wake, and the tail line reached 1% of its running level 6.78 ns after PD fell at typical, against 5.91 ns with the plain mirror.
      - costs ``wake_time``

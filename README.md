@@ -60,7 +60,7 @@ The servos hold their correction while the macro is powered down, so a wake need
 
 ## Corner crossings
 
-`make crossings` runs the shortest testbench of each block once at the crossings that the specification's ranges allow, with the extracted core and no mismatch: slow and cold at the high supply, fast and hot at the low supply, passives at bcs against slow transistors and at wcs against fast ones at both temperature ends, IREF at 80% and 120%, and 0.2 pF on the IREF pin. It writes `doc/crossings.md`, misses included. It is not part of CI and takes about 15 minutes with `JOBS=8`.
+`make crossings` runs the shortest testbench of each block once at the crossings that the specification's ranges allow, with the extracted core and no mismatch: slow and cold at the high supply, fast and hot at the low supply, passives at bcs against slow transistors and at wcs against fast ones at both temperature ends, IREF at 80% and 120%, and 0.2 pF on the IREF pin. It writes `doc/crossings.md`, misses included. It is not part of CI and took 17 minutes with `JOBS=8`. With the design of commit 78c75c7 every figure there is within its limit. Each crossing where a block once failed is also a row of `signoff/crossings.toml`, which CI runs: the swing at low resistors or low IREF against slow transistors, CML1's forward bias and the servo's phase margin at high resistors against fast transistors, and the Vce over power-down and wake at the cold, high-supply crossings.
 
 ## Tools
 
@@ -91,7 +91,7 @@ Pass the tests, which run the Python tests and then `signoff run` whole on each 
 python3 -m pip install -r requirements.txt && make check
 ```
 
-`.ci/run` runs the second command. The configurations are `signoff/core.toml`, the drawn core alone (DRC, LVS, extraction, its quadrature row and its planted layout fault), and `signoff/quadclk.toml`, the whole macro. The whole macro's run took 19 minutes on 8 cores.
+`.ci/run` runs the second command. The configurations are `signoff/core.toml`, the drawn core alone (DRC, LVS, extraction, its quadrature row and its planted layout fault), `signoff/quadclk.toml`, the whole macro, and `signoff/crossings.toml`, the crossings rows. The whole macro's run took 19 minutes on 8 cores.
 
 Other targets:
 

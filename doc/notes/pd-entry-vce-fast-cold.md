@@ -40,6 +40,6 @@ Each size below was run on a shortened copy of the fast wake deck (6 ns powered 
 | 10u/0.45u, 2 fingers | 1.299 V | 1.400 V | 1.923 V |
 | 5u/1u, 1 finger | 1.469 V | 1.489 V | not run |
 
-## Open
+## 0.2 pF on IREF
 
-With 0.2 pF on IREF the charge on the pin overdrives the tail line at wake (see the IREF pin charge note). The tails then carry several times their current, and the 10u/0.45u switch cannot hold the follower outputs against them. A middle pair reaches 1.951 V about 1.1 ns after PD falls (`python3 crossings/crossings.py --bench wake --corner fast_iref_pin`), against 1.674 V with the former switch. The other figures of that run are met (wake 4.63 ns, rest 0.160 mV). Neither meets 1.5 V at that crossing, and the fix belongs to the bias block.
+With the plain IREF mirror, the charge on the pin overdrove the tail line at wake (see the IREF pin charge note). The tails then carried several times their current, and the 10u/0.45u switch could not hold the follower outputs against them. A middle pair reached 1.951 V about 1.1 ns after PD fell (`python3 crossings/crossings.py --bench wake --corner fast_iref_pin`), against 1.674 V with the former switch. The tracking reference of the tails-that-track-1/R note keeps IREF near 1.8 V while running, so the pin swings far less at wake. With both changes the crossing reads 1.379 V, and every crossing reads at most 1.400 V (`python3 crossings/crossings.py --jobs 8` on commit 78c75c7, corner crossings table).
