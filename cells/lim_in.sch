@@ -7,7 +7,7 @@ E {}
 T {lim_in follower and first pair} 0 -400 0 0 0.4 0.4 {}
 T {4 units at 190 uA, repeated so their Is draws average} 60 -50 0 0 0.2 0.2 {}
 T {3 tail units, 0.75 mA} 60 200 0 0 0.2 0.2 {}
-T {holds EF at VCC while the tail is off. 10u/0.45u gives about 1.3 mA at fast and -40 C against the 0.75 mA tail, so EF rises about three times slower while the tails still run at power-down. At 20u/0.45u the CML1 bases rose 0.5 V within 0.3 ns and a middle pair reached 1.57 V of Vce. At 5u/1u EF is not held while the tail line comes up at wake.} 60 -300 0 0 0.2 0.2 {}
+T {holds EF at VCC while the tail is off. At 10u/0.45u EF rises slowly enough at power-down that the tails are off first (20u took a middle pair to 1.57 V of Vce), yet it still holds EF while the tail line comes up at wake.} 60 -300 0 0 0.2 0.2 {}
 T {4 units per side at 156 uA balanced} 760 -50 0 0 0.2 0.2 {}
 T {split tail, 3 units per side, 0.75 mA each: 1.25 mA for the pair plus the 0.25 mA that the steering pair returns} 430 330 0 0 0.2 0.2 {}
 T {140 ohm between the emitters. The 0.25 mA steering current through it moves the input null by up to 20 mV, over 5 sigma of the buffer's offset. 1 pF across it restores the pair's gain at the signal frequency.} 430 110 0 0 0.2 0.2 {}
