@@ -80,7 +80,7 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - S3
      - Buffer k pairs followers from two ``lim_in`` cells, so the pair cannot be common-centroid, and the wires from ppf3 to the followers lie in neither extraction.
      - costs a requirement
-     - The drawn core is one cell, ``core``, drawn by ``layout/core.py``: ppf3 with each stage's resistors and capacitors in one interlocked row, followers E0/E2 and E1/E3 common-centroid, each CML1 pair common-centroid, dummies at the row ends, and P0 to P3 and E0 to E3 routed on equal channels. Its extraction replaces the schematic in every row of the macro. The P nodes carry 24.6 to 25.9 fF and the E nodes 63.6 to 64.3 fF of extracted wiring (``make node-caps``).
+     - The drawn core is one cell, ``core``, drawn by ``layout/core.py``: ppf3 with each stage's resistors and capacitors in one interlocked row, followers E0/E2 and E1/E3 common-centroid, each CML1 pair common-centroid, dummies at the row ends, and P0 to P3 and E0 to E3 routed on equal channels. Its extraction replaces the schematic in every row of the macro. The P nodes carry 24.6 to 25.9 fF and the E nodes 62.7 to 63.3 fF of extracted wiring (``make node-caps`` after the core's run of commit eb0b9c7).
      - ``signoff run signoff/core.toml`` (DRC, LVS, extraction, ``core_quadrature``, layout fault ``swapped_taps``), and every row of the macro on the extracted core
    * - S4
      - A bench that starts in power-down never shows the turn-off, so a floating mirror gate would pass.
