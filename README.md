@@ -48,7 +48,7 @@ Figures come from the whole macro simulated as transistors, with the drawn core 
 | Model SNDR, stretch | 40 dB min | | | not built |
 | Additive jitter from .noise, stretch | 200 fs max | 285 to 287 fs | 315 fs (slow) | unmet, stretch |
 
-A run of 300 fixed-seed samples at typical and 2 GHz, `signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 300` of commit 95d096a (extracted core), gives a skew sigma of 0.484, 0.455, 0.455 and 0.485 deg for the four adjacent pairs, and every sample's adjacent phase lies within 88.28 to 91.61 deg. That commit had the former 20 µm hold switches and the plain IREF mirror, which are off or shared by all four buffers while the macro runs.
+A run of 300 fixed-seed samples at typical and 2 GHz, `signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 300` of commit f674977 (extracted core, final sizing), gives a skew sigma of 0.472, 0.472, 0.447 and 0.464 deg for the four adjacent pairs, every sample's adjacent phase lies within 88.44 to 91.53 deg, and every sampling edge drifts by at most 0.027 deg.
 
 The project adds its own rows. The loaded signal at the CML1 inputs is 113 to 130 mV peak differential (at least 90 mV). The mean differential at the CML1 inputs stays under 0.006 mV (at most 0.3 mV), both output legs rest within 0.17 mV of VCC while down (at most 20 mV), and while running every HBT stays under 1.33 V of Vce and 0.17 V of forward collector-base bias. Each servo nulls at least 19.8 mV of input offset of either sign (at least 15 mV), and at full correction CML1 keeps 1.24 V of Vce at most and stays reverse-biased at its collector. Each sampling edge drifts by at most 0.041 deg over the measured cycles (at most 0.05 deg), and at most 0.025 deg in 30 mismatch samples. Five mismatch samples wake in 5.54 to 5.66 ns.
 
