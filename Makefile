@@ -1,8 +1,18 @@
 # quadclk build
 
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 JOBS ?= 2
 export PDK
+
+# stop early without the kit, except for targets that need none
+ifneq ($(filter-out clean plots,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: set it to the folder that holds ihp-sg13g2)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no $(PDK): set PDK_ROOT to the folder that holds the IHP SG13G2 kit)
+endif
+endif
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

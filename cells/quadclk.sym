@@ -26,10 +26,10 @@ L 4 120 50 140 50 {}
 L 4 120 70 140 70 {}
 L 4 0 -130 0 -110 {}
 L 4 0 110 0 130 {}
-B 5 -142.5 -72.5 -137.5 -67.5 {name=INP dir=inout}
-B 5 -142.5 -52.5 -137.5 -47.5 {name=INN dir=inout}
-B 5 -142.5 27.5 -137.5 32.5 {name=IREF dir=inout}
-B 5 -142.5 47.5 -137.5 52.5 {name=PD dir=inout}
+B 5 -142.5 -72.5 -137.5 -67.5 {name=INP dir=in}
+B 5 -142.5 -52.5 -137.5 -47.5 {name=INN dir=in}
+B 5 -142.5 27.5 -137.5 32.5 {name=IREF dir=in}
+B 5 -142.5 47.5 -137.5 52.5 {name=PD dir=in}
 B 5 137.5 -72.5 142.5 -67.5 {name=CK0P dir=out}
 B 5 137.5 -52.5 142.5 -47.5 {name=CK0N dir=out}
 B 5 137.5 -32.5 142.5 -27.5 {name=CK90P dir=out}

@@ -58,7 +58,7 @@ def contributions(folder, load):
     # weigh each generator by the slope of the stage that counts it, for one output
     folder = Path(folder)
     buffer = post.BUFFERS[load]
-    table = post.jitter_table(folder)
+    table = post.jitter_table(folder, post.DECK_FIN)
     time = table["time"]
     core = post.core_devices(folder / "cells.spice")
     runs = post.stage_runs(folder, table, buffer, load)

@@ -93,14 +93,22 @@ def plot_histograms(run, many, source, many_source):
     for axis, folders, title in ((axes[0], samples, "30 samples"), (axes[1], long_run, "300 samples")):
         spread = sample_spacings(folders)
         sigma = spread.std(axis=0, ddof=1)
-        axis.hist(spread.ravel(), bins=np.arange(-2.0, 2.01, 0.1), color="C0")
-        for level in (-3 * 0.7, 3 * 0.7):
-            axis.axvline(level, color="red", linestyle="--", linewidth=0.8)
+        bins = np.arange(-2.5, 2.51, 0.1)
+        axis.hist(spread.ravel(), bins=bins, color="C0")
+
+        # normal curves at the measured sigma and at the 0.7 deg limit, for the same count
+        grid = np.linspace(-2.5, 2.5, 201)
+        scale = spread.size * 0.1
+        for width, style, name in ((np.sqrt(np.mean(sigma ** 2)), "-", "measured"), (0.7, "--", "limit")):
+            density = np.exp(-0.5 * (grid / width) ** 2) / (width * np.sqrt(2 * np.pi))
+            axis.plot(grid, scale * density, style, color="black" if name == "measured" else "red",
+                      linewidth=1, label=f"normal, sigma {width:.2f} deg ({name})")
+        axis.legend(fontsize=6, loc="upper left")
         axis.set_title(f"{title}, sigma {sigma.min():.3f} to {sigma.max():.3f} deg", fontsize=9)
         axis.set_xlabel("spacing minus its mean (deg)")
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("count, four spacings per sample")
-    figure.text(0.01, 0.01, f"{source}.\n{many_source}.\nRed lines at 3 sigma of the 0.7 deg limit.",
+    figure.text(0.01, 0.01, f"{source}.\n{many_source}.\nCurves are normal densities for the sample count.",
                 fontsize=7, color="gray")
     figure.tight_layout(rect=(0, 0.13, 1, 1))
     figure.savefig(HERE / "skew_histogram.png", dpi=80)
@@ -113,35 +121,50 @@ def plot_wake(run, source):
     table = measure.read_table(folder / "wake.dat", load_names() + ["v(inp)", "v(inn)"])
     time = table["time"]
     marks = measure.crossings(time, table["v(inp)"] - table["v(inn)"], 0.0, "fall")
+    wake = figures(folder / "post.log").get("wake_ns")
+    if not wake:
+        raise SystemExit(f"{folder} has no wake time")
     figure, axis = plt.subplots(figsize=(6.5, 3.4))
-    for label, clock in zip(LABELS, CLOCKS):
+    largest = 0.0
+    for k, (label, clock) in enumerate(zip(LABELS, CLOCKS)):
         edges, error = measure.settling_error(time, differential(table, clock), marks, 2e9, PD_FALL, label)
-        axis.plot((edges - PD_FALL) * 1e9, error, ".-", label=label, markersize=3, linewidth=0.8)
+        axis.plot((edges - PD_FALL) * 1e9, error, ".-", label=label, markersize=3 + k, linewidth=0.8,
+                  marker="os^v"[k], fillstyle="none")
+        largest = max(largest, float(np.max(np.abs(error))))
     limits(axis, -5, 5)
     axis.axvline(20, color="red", linestyle=":", linewidth=0.8)
+    axis.axvline(wake[0], color="black", linestyle="-.", linewidth=0.8)
+    axis.annotate(f"wake {wake[0]:.2f} ns", (wake[0], 0.8 * largest), xytext=(6, 0), textcoords="offset points",
+                  fontsize=8)
     axis.set_xlabel("time after PD falls (ns)")
     axis.set_ylabel("sampling-edge phase error (deg)")
     axis.set_title("Wake from power-down, typical, extracted core")
-    axis.set_ylim(-30, 30)
-    axis.legend(ncol=4, fontsize=8)
+    axis.set_ylim(-1.1 * largest, 1.1 * largest)
+    axis.legend(ncol=4, fontsize=8, loc="lower right")
     finish(figure, axis, HERE / "wake_phase.png", source)
 
 
 def plot_model(run, model, source):
     data = json.loads((model / "model.json").read_text())
     frequency = np.array([point["frequency"] for point in data["curve"]]) / 1e9
-    figure, axis = plt.subplots(figsize=(6.5, 3.4))
+    figure, axis = plt.subplots(figsize=(6.5, 3.6))
+
+    # Opposite spacings nearly coincide, so the first two are drawn wide and dashed under the others.
+    styles = [dict(linewidth=3.5, alpha=0.45), dict(linewidth=3.5, alpha=0.45),
+              dict(linewidth=1, linestyle="--"), dict(linewidth=1, linestyle="--")]
+    markers = ["o", "s", "^", "v"]
     for k, pair in enumerate(PAIRS):
-        axis.plot(frequency, [point["spacing"][pair] for point in data["curve"]], color=f"C{k}", linewidth=1,
-                  label=f"model {pair}")
+        axis.plot(frequency, [point["spacing"][pair] for point in data["curve"]], color=f"C{k}",
+                  label=f"model {pair}", **styles[k])
         measured = [spacing_of(quad_folder(run, "tt", f))[k] for f in FREQUENCIES]
-        axis.plot(np.array(FREQUENCIES) / 1e9, measured, "o", color=f"C{k}", markersize=4)
+        axis.plot(np.array(FREQUENCIES) / 1e9 + (k - 1.5) * 0.008, measured, markers[k], color=f"C{k}",
+                  markersize=4, label=f"transistors {pair}")
     limits(axis, 87, 93)
     axis.set_xlabel("input frequency (GHz)")
     axis.set_ylabel("adjacent spacing (deg)")
-    axis.set_title("Model (lines) against extracted transistors (dots), typical")
-    axis.set_ylim(88.5, 91.5)
-    axis.legend(ncol=4, fontsize=8)
+    axis.set_title("Model (lines) against extracted transistors (markers), typical")
+    axis.set_ylim(86.5, 93.5)
+    axis.legend(ncol=4, fontsize=7, loc="lower center")
     finish(figure, axis, HERE / "model_vs_transistors.png", source)
 
 
@@ -176,6 +199,18 @@ def plot_clocks(run, source):
     finish(figure, axis, HERE / "quad_tt.png", source)
 
 
+# commands that make the run folders
+MAKERS = {
+    "run": "signoff run signoff/quadclk.toml",
+    "many": "signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 300 --out build/signoff/mc300",
+}
+
+
+def check_folder(folder, kind):
+    if not (folder / "spec").is_dir():
+        raise SystemExit(f"{folder} holds no run: make it with `{MAKERS[kind]}`, then name that run")
+
+
 # plot from the run folders given on the command line
 def main(argv):
     parser = argparse.ArgumentParser(description="datasheet plots from a whole run")
@@ -184,6 +219,8 @@ def main(argv):
     parser.add_argument("--name", required=True, help="the whole run, as the plots name it")
     parser.add_argument("--many-name", required=True, help="the 300-sample run, as the plots name it")
     args = parser.parse_args(argv)
+    check_folder(args.run, "run")
+    check_folder(args.many, "many")
 
     source = f"From the {args.name}"
     print("plotting clocks, corners, histograms, wake and model", flush=True)

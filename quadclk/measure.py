@@ -13,7 +13,7 @@ class MeasureError(Exception):
 
 # Waveform tables
 
-def read_table(path, names, axis="time"):
+def read_table(path, names, axis="time", until=None):
     path = Path(path)
     try:
         text = path.read_text()
@@ -60,6 +60,10 @@ def read_table(path, names, axis="time"):
     if np.any(step <= 0):
         number = rows[1 + int(np.argmax(step <= 0)) + 1][0]
         raise MeasureError(f"{path} line {number}: {axis} does not increase")
+
+    # A run cut short still parses, so hold its end against the end of the measuring window.
+    if until is not None and table[-1, 0] < until * (1 - 1e-9):
+        raise MeasureError(f"{path} ends at {axis} {table[-1, 0]:.6g}, before the measuring window ends at {until:.6g}")
 
     return {name: table[:, header.index(name.lower())].copy() for name in wanted}
 

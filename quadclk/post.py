@@ -18,6 +18,17 @@ PD_FALL = 23.15e-9
 # fin of the decks when no row sets it
 DECK_FIN = 2e9
 
+# end of each deck's transient
+WAKE_STOP = 53e-9
+
+
+def quad_stop(frequency):
+    return SETTLE + 4 / frequency
+
+
+def jitter_stop(frequency):
+    return 1.5e-9 + 2 / frequency
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -106,7 +117,7 @@ def quad():
     vdd = corner_value("vdd")
     names = load_names()
     names += ["i(vcc)", "v(inp)", "v(inn)"] + level_names()
-    table = measure.read_table(os.path.join(folder, "quad.dat"), names)
+    table = measure.read_table(os.path.join(folder, "quad.dat"), names, until=quad_stop(frequency))
     time = table["time"]
     stop = time[-1]
     print(f"window {SETTLE * 1e9:.2f} to {stop * 1e9:.2f} ns at {frequency / 1e9:.2f} GHz", flush=True)
@@ -154,7 +165,7 @@ def wake():
     vdd = corner_value("vdd")
     names = load_names()
     names += ["i(vcc)", "v(inp)", "v(inn)"] + level_names()
-    table = measure.read_table(os.path.join(folder, "wake.dat"), names)
+    table = measure.read_table(os.path.join(folder, "wake.dat"), names, until=WAKE_STOP)
     time = table["time"]
     stop = time[-1]
     print(f"PD high {PD_RISE * 1e9:.1f} to {PD_FALL * 1e9:.1f} ns, run to {stop * 1e9:.1f} ns", flush=True)
@@ -327,10 +338,10 @@ def crossing_slope(time, wave, name):
     return abs(float(np.interp(edges[-1], time, np.gradient(wave, time))))
 
 
-def jitter_table(folder):
+def jitter_table(folder, frequency):
     nodes = [f"v({CORE}.e{k})" for k in range(4)]
     nodes += [f"v({DUT}.{stage}{k}{leg})" for stage in "ab" for k in range(4) for leg in "pn"]
-    return measure.read_table(folder / "jitter.dat", nodes + load_names())
+    return measure.read_table(folder / "jitter.dat", nodes + load_names(), until=jitter_stop(frequency))
 
 
 def stage_runs(folder, table, buffer, load):
@@ -347,7 +358,7 @@ def stage_runs(folder, table, buffer, load):
 
 def jitter(folder=None):
     folder = Path(folder or run_folder())
-    table = jitter_table(folder)
+    table = jitter_table(folder, corner_value("fin", DECK_FIN))
     time = table["time"]
     core = core_devices(folder / "cells.spice")
 

@@ -25,7 +25,7 @@ def write_noise(path, generators):
 
 
 def write_waves(folder):
-    time = np.arange(0, 2.5e-9, 1e-12)
+    time = np.arange(0, post.jitter_stop(2e9) + 0.5e-12, 1e-12)
     columns = {}
     for k in range(4):
         phase = np.radians(90 * k)

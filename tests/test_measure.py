@@ -349,3 +349,12 @@ def test_drift_rejects():
     broken[2][100] = np.nan
     with pytest.raises(MeasureError):
         edge_drift(time, broken, reference, FREQUENCY, 4e-9, 6e-9)
+
+
+def test_read_table_until(tmp_path):
+    print("checking that a table ending before its window fails with the file's name, and one reaching it passes")
+    path = tmp_path / "short.dat"
+    path.write_text("time v(a)\n0 1\n1e-9 2\n2e-9 3\n")
+    assert read_table(path, ["v(a)"], until=2e-9)["time"][-1] == 2e-9
+    with pytest.raises(MeasureError, match="short.dat ends at time 2e-09, before the measuring window ends at 3e-09"):
+        read_table(path, ["v(a)"], until=3e-9)

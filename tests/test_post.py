@@ -52,7 +52,7 @@ def test_hbt_groups():
 
 def test_quad_figures(tmp_path, monkeypatch, capsys):
     print("checking quad figures on ideal quadrature clocks")
-    time = np.arange(0, 4e-9 + 4 / FREQUENCY, 1e-12)
+    time = np.arange(0, post.quad_stop(FREQUENCY) + 0.5e-12, 1e-12)
     status, figures = run_quad(tmp_path, monkeypatch, capsys, quad_columns(time), time)
     assert status == 0
     assert figures["function_ok"] == [1]
@@ -65,10 +65,24 @@ def test_quad_figures(tmp_path, monkeypatch, capsys):
 
 def test_quad_swapped_phase(tmp_path, monkeypatch, capsys):
     print("checking that swapped CK90 and CK270 fail the function figure")
-    time = np.arange(0, 4e-9 + 4 / FREQUENCY, 1e-12)
+    time = np.arange(0, post.quad_stop(FREQUENCY) + 0.5e-12, 1e-12)
     status, figures = run_quad(tmp_path, monkeypatch, capsys, quad_columns(time, swapped=True), time)
     assert status == 0
     assert figures["function_ok"] == [0]
+
+
+def test_quad_short_run_fails(tmp_path, monkeypatch, capsys):
+    print("checking that a quad.dat that ends inside the measuring window fails and names the file")
+    time = np.arange(0, post.quad_stop(FREQUENCY) - 0.2e-9, 1e-12)
+    write_quad(tmp_path, time, quad_columns(time))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_FIN", str(FREQUENCY))
+    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
+    assert post.main(["post", "quad"]) == 1
+    output = capsys.readouterr()
+    print(f"  {output.err.strip()}")
+    assert "quad.dat ends at time" in output.err
+    assert not post.printed_figures(output.out)
 
 
 def test_levels_pick_worst():

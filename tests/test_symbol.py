@@ -32,13 +32,22 @@ def subcircuit_pins(path, name):
     raise ValueError(f"no .subckt {name} in {path}")
 
 
-def symbol_pins(path):
-    pins = []
+# direction of every pin of the macro
+DIRECTIONS = {"INP": "in", "INN": "in", "IREF": "in", "PD": "in", "VCC": "inout", "VSS": "inout",
+              **{f"CK{phase}{leg}": "out" for phase in (0, 90, 180, 270) for leg in "PN"}}
+
+
+def symbol_directions(path):
+    pins = {}
     for line in path.read_text().splitlines():
         if line.startswith("B 5 "):
-            fields = line[line.index("{") + 1:line.rindex("}")].split()
-            pins += [field[len("name="):] for field in fields if field.startswith("name=")]
+            fields = dict(field.split("=", 1) for field in line[line.index("{") + 1:line.rindex("}")].split())
+            pins[fields["name"]] = fields.get("dir")
     return pins
+
+
+def symbol_pins(path):
+    return list(symbol_directions(path))
 
 
 def netlist_case(out, library):
@@ -76,6 +85,22 @@ def test_symbol_netlists_in_subcircuit_order(tmp_path):
     status, netlist = netlist_case(tmp_path, CELLS)
     assert status == 0, f"xschem exited with {status}"
     check_instance(netlist, pins)
+
+
+def test_symbol_pin_directions():
+    print("checking that the inputs, outputs and supplies of the symbol carry their directions")
+    found = symbol_directions(SYMBOL)
+    wrong = {name: direction for name, direction in found.items() if DIRECTIONS.get(name) != direction}
+    print(f"  {found}")
+    assert set(found) == set(DIRECTIONS), f"the symbol's pins {sorted(found)} differ from {sorted(DIRECTIONS)}"
+    assert not wrong, f"pins with the wrong direction: {wrong}"
+
+
+def test_wrong_direction_is_caught(tmp_path):
+    print("checking that an input drawn as inout is found")
+    symbol = tmp_path / "quadclk.sym"
+    symbol.write_text(SYMBOL.read_text().replace("{name=PD dir=in}", "{name=PD dir=inout}"))
+    assert symbol_directions(symbol)["PD"] == "inout"
 
 
 def test_missing_symbol_is_caught(tmp_path):

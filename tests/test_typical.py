@@ -7,11 +7,11 @@ from quadclk import post, typical
 FREQUENCY = 2e9
 
 
-def write_run(out, skew=0.0, figures=True):
+def write_run(out, skew=0.0, figures=True, view="* servo"):
     # ideal loads with CK90 late by the given skew, and the values table signoff leaves
     folder = out / "spec" / "quad" / f"tt_fin_{FREQUENCY}"
     folder.mkdir(parents=True)
-    time = np.arange(0, 4e-9 + 4 / FREQUENCY, 1e-12)
+    time = np.arange(0, post.quad_stop(FREQUENCY) + 0.5e-12, 1e-12)
     columns = {}
     for k, clock in enumerate(post.CLOCKS):
         delay = skew if k == 1 else 0.0
@@ -21,6 +21,7 @@ def write_run(out, skew=0.0, figures=True):
     rows = np.column_stack([time] + list(columns.values()))
     lines = [" ".join(["time"] + list(columns))] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
     (folder / "quad.dat").write_text("\n".join(lines) + "\n")
+    (folder / "cells.spice").write_text(f"* The cells of bench quad\n* core, extracted by Magic\n{view}\n")
     values = ["row,where,value,unit,netlist"]
     if figures:
         values.append(f"function_typical,tt fin={FREQUENCY},1.0,,schematic")
@@ -47,6 +48,26 @@ def test_typical_prints_phases(tmp_path, capsys):
     assert abs(found["CK90"][1] - 89.28) < 0.01
     assert abs(found["CK270"][0] - 270.0) < 0.01
     assert all(abs(values[2] - 50.0) < 0.05 for values in found.values())
+
+
+def test_typical_names_view_and_commit(tmp_path, capsys):
+    print("checking that the summary names the extracted and schematic cells and the commit")
+    write_run(tmp_path)
+    assert typical.main(["typical", str(tmp_path), str(FREQUENCY)]) == 0
+    text = capsys.readouterr().out
+    print(text)
+    assert "view: core extracted from the layout, servo from the schematic" in text
+    assert "commit: " in text and "commit: \n" not in text
+
+
+def test_typical_run_without_netlist_fails(tmp_path, capsys):
+    print("checking that a run folder whose netlist names no cell fails")
+    write_run(tmp_path)
+    folder = tmp_path / "spec" / "quad" / f"tt_fin_{FREQUENCY}"
+    (folder / "cells.spice").write_text("* The cells of bench quad\n")
+    assert typical.main(["typical", str(tmp_path), str(FREQUENCY)]) == 1
+    (folder / "cells.spice").unlink()
+    assert typical.main(["typical", str(tmp_path), str(FREQUENCY)]) == 1
 
 
 def test_typical_failed_run(tmp_path, capsys):

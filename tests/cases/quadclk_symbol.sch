@@ -19,10 +19,10 @@ N 140 70 180 70 {lab=CK270N}
 N 0 -170 0 -130 {lab=VCC}
 N 0 130 0 170 {lab=VSS}
 C {quadclk.sym} 0 0 0 0 {name=x1}
-C {lab_pin.sym} -180 -70 0 0 {name=l1 lab=INP}
-C {lab_pin.sym} -180 -50 0 0 {name=l2 lab=INN}
-C {lab_pin.sym} -180 30 0 0 {name=l3 lab=IREF}
-C {lab_pin.sym} -180 50 0 0 {name=l4 lab=PD}
+C {ipin.sym} -180 -70 0 0 {name=p1 lab=INP}
+C {ipin.sym} -180 -50 0 0 {name=p2 lab=INN}
+C {ipin.sym} -180 30 0 0 {name=p3 lab=IREF}
+C {ipin.sym} -180 50 0 0 {name=p4 lab=PD}
 C {lab_pin.sym} 180 -70 2 0 {name=l5 lab=CK0P}
 C {lab_pin.sym} 180 -50 2 0 {name=l6 lab=CK0N}
 C {lab_pin.sym} 180 -30 2 0 {name=l7 lab=CK90P}
