@@ -1,5 +1,5 @@
 quadclk four-phase run
-.param fin=2e9
+.param fin=2e9 load_scale=1
 .include $ROOT/spice/quadclk.spice
 .include $ROOT/spice/testbench.spice
 
@@ -23,10 +23,10 @@ vpd pdsrc 0 0
 rpd pdsrc pd 100
 
 xdut inp inn iref pd ck0p ck0n ck90p ck90n ck180p ck180n ck270p ck270n vcc 0 quadclk
-xload0 ck0p ck0n ld0p ld0n pd vtha 0 clkload
-xload1 ck90p ck90n ld1p ld1n pd vtha 0 clkload
-xload2 ck180p ck180n ld2p ld2n pd vtha 0 clkload
-xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
+xload0 ck0p ck0n ld0p ld0n pd vtha 0 clkload load_scale={load_scale}
+xload1 ck90p ck90n ld1p ld1n pd vtha 0 clkload load_scale={load_scale}
+xload2 ck180p ck180n ld2p ld2n pd vtha 0 clkload load_scale={load_scale}
+xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload load_scale={load_scale}
 
 .tran 1p {4n + 4/fin} 0 2p
 

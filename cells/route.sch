@@ -21,20 +21,20 @@ C {iopin.sym} -100 200 0 1 {name=p2 lab=INN}
 C {iopin.sym} 600 0 0 0 {name=p3 lab=OUTP}
 C {iopin.sym} 600 200 0 0 {name=p4 lab=OUTN}
 C {iopin.sym} -100 60 0 1 {name=p5 lab=VSS}
-C {res.sym} 0 0 3 0 {name=RP1 value=10 m=1}
-C {capa.sym} 100 30 0 0 {name=CP1 value=13.3f m=1}
+C {res.sym} 0 0 3 0 {name=RP1 value='10*load_scale' m=1}
+C {capa.sym} 100 30 0 0 {name=CP1 value='13.3e-15*load_scale' m=1}
 C {lab_pin.sym} 170 0 0 0 {name=l2 lab=P1}
-C {res.sym} 200 0 3 0 {name=RP2 value=10 m=1}
-C {capa.sym} 300 30 0 0 {name=CP2 value=13.3f m=1}
+C {res.sym} 200 0 3 0 {name=RP2 value='10*load_scale' m=1}
+C {capa.sym} 300 30 0 0 {name=CP2 value='13.3e-15*load_scale' m=1}
 C {lab_pin.sym} 370 0 0 0 {name=l6 lab=P2}
-C {res.sym} 400 0 3 0 {name=RP3 value=10 m=1}
-C {capa.sym} 500 30 0 0 {name=CP3 value=13.3f m=1}
-C {res.sym} 0 200 3 0 {name=RN1 value=10 m=1}
-C {capa.sym} 100 230 0 0 {name=CN1 value=13.3f m=1}
+C {res.sym} 400 0 3 0 {name=RP3 value='10*load_scale' m=1}
+C {capa.sym} 500 30 0 0 {name=CP3 value='13.3e-15*load_scale' m=1}
+C {res.sym} 0 200 3 0 {name=RN1 value='10*load_scale' m=1}
+C {capa.sym} 100 230 0 0 {name=CN1 value='13.3e-15*load_scale' m=1}
 C {lab_pin.sym} 170 200 0 0 {name=l14 lab=N1}
-C {res.sym} 200 200 3 0 {name=RN2 value=10 m=1}
-C {capa.sym} 300 230 0 0 {name=CN2 value=13.3f m=1}
+C {res.sym} 200 200 3 0 {name=RN2 value='10*load_scale' m=1}
+C {capa.sym} 300 230 0 0 {name=CN2 value='13.3e-15*load_scale' m=1}
 C {lab_pin.sym} 370 200 0 0 {name=l18 lab=N2}
-C {res.sym} 400 200 3 0 {name=RN3 value=10 m=1}
-C {capa.sym} 500 230 0 0 {name=CN3 value=13.3f m=1}
+C {res.sym} 400 200 3 0 {name=RN3 value='10*load_scale' m=1}
+C {capa.sym} 500 230 0 0 {name=CN3 value='13.3e-15*load_scale' m=1}
 C {lab_pin.sym} 100 260 0 0 {name=l16 lab=VSS}

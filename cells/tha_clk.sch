@@ -38,15 +38,15 @@ C {iopin.sym} 950 0 0 0 {name=p2 lab=INN}
 C {iopin.sym} -200 -320 0 1 {name=p3 lab=VTHA}
 C {iopin.sym} -200 -250 0 1 {name=p4 lab=PD}
 C {iopin.sym} -200 -380 0 1 {name=p5 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=QA[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=QA[3:0] model=npn13G2 spiceprefix=X Nx='load_scale'}
 C {lab_pin.sym} 420 -100 0 0 {name=l1 lab=OUTN}
 C {lab_pin.sym} 420 0 2 0 {name=l4 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 720 0 0 1 {name=QB[3:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 720 0 0 1 {name=QB[3:0] model=npn13G2 spiceprefix=X Nx='load_scale'}
 C {lab_pin.sym} 700 -100 2 0 {name=l5 lab=OUTP}
 C {lab_pin.sym} 700 0 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/rppd.sym} 420 -200 0 0 {name=RLN w=4e-6 l=0.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 700 -200 0 0 {name=RLP w=4e-6 l=0.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 250 0 0 {name=MT[7:0] l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 420 -200 0 0 {name=RLN w='4e-6*load_scale' l=0.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 -200 0 0 {name=RLP w='4e-6*load_scale' l=0.65e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 250 0 0 {name=MT[7:0] l=0.5u w='20e-6*load_scale' ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 100 0 0 {name=l13 lab=TAIL}
 C {lab_pin.sym} 560 280 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 560 250 2 0 {name=l16 lab=VSS}
