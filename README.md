@@ -15,6 +15,47 @@ Each buffer has an offset servo that nulls the mean of its output with an integr
 
 Buffer k squares the difference of followers k and k+2, so each polyphase node drives exactly one follower. P1 minus P3 leads P0 minus P2 by 90 degrees, so the buffer on node 3 gives CK90 and the buffer on node 1 gives CK270.
 
+## Tools
+
+The project needs these tools on the machine:
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list |
+| ngspice 45 | Every bench |
+| xschem | Netlists the leaf cells from their schematics |
+| KLayout | Draws the core from `layout/core.py` |
+| IHP SG13G2 kit under `$PDK_ROOT` | Device models, corners, mismatch, and the KLayout technology of the core |
+| Python 3 with numpy, pytest and matplotlib | Measurement, tests and plots (`requirements.txt`) |
+
+## Commands
+
+Run the macro at the typical corner and print its phases:
+
+```
+python3 -m pip install -r requirements.txt && make typical
+```
+
+`make typical` netlists the cells, draws the core, and runs `quad` once at tt and 2 GHz with no mismatch samples, into `build/signoff/typical`, with the core extracted. It prints every row that the run judges, then the phase of each output's falling edge against CK0, the spacing to the next output and the duty cycle. It exits with 0 whenever the run gives its figures, even if a row is missed or pending, and fails only when the simulation or the measurement fails. From a fresh clone it took 50 s, netlisting, drawing and extraction included, and it leaves the clone clean.
+
+Pass the tests, which run the Python tests and then `signoff run` whole on each configuration in `signoff/`, and print the pending list:
+
+```
+python3 -m pip install -r requirements.txt && make check
+```
+
+`.ci/run` runs the second command. The configurations are `signoff/core.toml`, the drawn core alone (DRC, LVS, extraction, its quadrature row and its planted layout fault), `signoff/quadclk.toml`, the whole macro, and `signoff/crossings.toml`, the crossings rows. On a clean clone of commit ae813bb with 8 cores `.ci/run` took 23 minutes, before the `model` bench and the fault `tail_diode_units` were added. The `model` bench alone took 2 minutes 27 seconds at typical (`signoff sim signoff/quadclk.toml model --corner tt -j 1` of commit 774a022), and the whole run `signoff run signoff/quadclk.toml -j 5` of commit e1c35ea took 21 minutes.
+
+Other targets:
+
+| Target | Does |
+|---|---|
+| `make layout` | Draws the core into `build/layout/core.gds` |
+| `make layout-png` | Redraws `doc/core_layout.png` from that GDS |
+| `make node-caps` | Prints the extracted wiring capacitance of every P and E node, from the extraction that the core's run left |
+| `make plots RUN_NAME=... MANY_NAME=...` | Redraws the datasheet plots from a whole run of `signoff/quadclk.toml` (`RUN`, default `build/signoff/quadclk`) and a 300-sample `quad` run (`MANY`, default `build/signoff/mc300`). Each plot prints the run names that you give |
+| `make crossings` | The corner crossings (section Corner crossings below) |
+
 ## Ports
 
 | Pin | Direction | Level | Function |
@@ -39,7 +80,7 @@ Each figure below names its view and its run. "Extracted" is the whole macro as 
 | `edge_time`: 20 to 80% edge at the load | 25 ps max | | 21.2 ps (slow, 1.6 GHz) | extracted, whole run e1c35ea | met |
 | `edge_swing`: single-ended swing at the load | 250 mV min | | 274.0 mV (slow, 1.6 GHz) | extracted, whole run e1c35ea | met |
 | `skew_sigma_01` to `_30`: 30 fixed-seed samples | 0.7 deg max | 0.421 to 0.509 deg | 0.509 deg (CK0 to CK90) | extracted, whole run e1c35ea | met |
-| Skew sigma, 300 fixed-seed samples | 0.7 deg max | 0.447 to 0.472 deg | 0.472 deg | extracted, `signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 300` of commit f674977 | met |
+| Skew sigma, 300 fixed-seed samples | 0.7 deg max | 0.447 to 0.472 deg | 0.472 deg | extracted, `signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 300 --out build/signoff/mc300` (the command of commit f674977 wrote into the whole run's folder, without `--out`) | met |
 | `wake_time`: wake-up to within 5 deg | 20 ns max | 5.66 ns | 6.94 ns (slow) | extracted, whole run e1c35ea | met |
 | `pd_current`: power-down current, fast, 85 C | 5 µA max | | 3.23 µA | extracted, whole run e1c35ea | met |
 | `power`: power at typical | 80 mW max | 71.3 mW | | extracted, whole run e1c35ea | met |
@@ -84,47 +125,6 @@ The bias cell also feeds the model's follower and buffer benches, so `tail_diode
 ## Corner crossings
 
 `make crossings` runs the shortest testbench of each block once at the crossings that the specification's ranges allow, with the extracted core and no mismatch: slow and cold at the high supply, fast and hot at the low supply, passives at bcs against slow transistors and at wcs against fast ones at both temperature ends, IREF at 80% and 120%, and 0.2 pF on the IREF pin. It writes `doc/crossings.md`, misses included. It is not part of CI and took 17 minutes with `JOBS=8`. With the design of commit 78c75c7 every figure there is within its limit. Each crossing where a block once failed is also a row of `signoff/crossings.toml`, which CI runs: the swing at low resistors or low IREF against slow transistors, CML1's forward bias and the servo's phase margin at high resistors against fast transistors, and the Vce over power-down and wake at the cold, high-supply crossings.
-
-## Tools
-
-The project needs these tools on the machine:
-
-| Tool | Use |
-|---|---|
-| `signoff` | The project's sign-off. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on the pending list |
-| ngspice 45 | Every bench |
-| xschem | Netlists the leaf cells from their schematics |
-| KLayout | Draws the core from `layout/core.py` |
-| IHP SG13G2 kit under `$PDK_ROOT` | Device models, corners, mismatch, and the KLayout technology of the core |
-| Python 3 with numpy, pytest and matplotlib | Measurement, tests and plots (`requirements.txt`) |
-
-## Commands
-
-Run the macro at the typical corner and print its phases:
-
-```
-python3 -m pip install -r requirements.txt && make typical
-```
-
-`make typical` netlists the cells, draws the core, and runs `quad` once at tt and 2 GHz with no mismatch samples, into `build/signoff/typical`, with the core extracted. It prints every row that the run judges, then the phase of each output's falling edge against CK0, the spacing to the next output and the duty cycle. It exits with 0 whenever the run gives its figures, even if a row is missed or pending, and fails only when the simulation or the measurement fails. From a fresh clone it took 50 s, netlisting, drawing and extraction included, and it leaves the clone clean.
-
-Pass the tests, which run the Python tests and then `signoff run` whole on each configuration in `signoff/`, and print the pending list:
-
-```
-python3 -m pip install -r requirements.txt && make check
-```
-
-`.ci/run` runs the second command. The configurations are `signoff/core.toml`, the drawn core alone (DRC, LVS, extraction, its quadrature row and its planted layout fault), `signoff/quadclk.toml`, the whole macro, and `signoff/crossings.toml`, the crossings rows. On a clean clone of commit ae813bb with 8 cores `.ci/run` took 23 minutes, before the `model` bench and the fault `tail_diode_units` were added. The `model` bench alone took 2 minutes 27 seconds at typical (`signoff sim signoff/quadclk.toml model --corner tt -j 1` of commit 774a022), and the whole run `signoff run signoff/quadclk.toml -j 5` of commit e1c35ea took 21 minutes.
-
-Other targets:
-
-| Target | Does |
-|---|---|
-| `make layout` | Draws the core into `build/layout/core.gds` |
-| `make layout-png` | Redraws `doc/core_layout.png` from that GDS |
-| `make node-caps` | Prints the extracted wiring capacitance of every P and E node, from the extraction that the core's run left |
-| `make plots RUN_NAME=... MANY_NAME=...` | Redraws the datasheet plots from a whole run of `signoff/quadclk.toml` (`RUN`, default `build/signoff/quadclk`) and a 300-sample `quad` run (`MANY`, default `build/signoff/mc300`). Each plot prints the run names that you give |
-| `make crossings` | The corner crossings above |
 
 ## Simulation time
 
