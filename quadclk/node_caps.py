@@ -44,10 +44,41 @@ def node_capacitance(lines, nodes):
     return {node: totals[node.lower()] for node in nodes}
 
 
+def coupling_matrix(lines, nodes):
+    # coupling between every pair of the nodes; each pair must couple in the extraction
+    index = {node.lower(): node for node in nodes}
+    pairs = {}
+    for number, line in enumerate(lines, 1):
+        found = capacitor(line, number)
+        if found is None:
+            continue
+        first, second, value = found
+        if first in index and second in index and first != second:
+            key = frozenset((index[first], index[second]))
+            pairs[key] = pairs.get(key, 0.0) + value
+    missing = [f"{a}-{b}" for i, a in enumerate(nodes) for b in nodes[i + 1:] if frozenset((a, b)) not in pairs]
+    if missing:
+        raise ValueError(f"no coupling found between {', '.join(missing)}")
+    return {(a, b): pairs[frozenset((a, b))] for a in nodes for b in nodes if a != b}
+
+
+def print_matrix(group, matrix):
+    print(f"| {group[0][0]} coupling (fF) | " + " | ".join(group) + " |")
+    print("|---" * (len(group) + 1) + "|")
+    for a in group:
+        cells = ["" if a == b else f"{matrix[a, b] * 1e15:.2f}" for b in group]
+        print(f"| {a} | " + " | ".join(cells) + " |")
+    values = [matrix[a, b] for i, a in enumerate(group) for b in group[i + 1:]]
+    print(f"{group[0][0]} coupling from {min(values) * 1e15:.2f} to {max(values) * 1e15:.2f} fF")
+
+
 def main(argv):
     path = argv[1] if len(argv) > 1 else NETLIST
     with open(path) as handle:
-        totals = node_capacitance(handle.readlines(), NODES)
+        lines = handle.readlines()
+    totals = node_capacitance(lines, NODES)
+    groups = [[node for node in NODES if node[0] == letter] for letter in "PE"]
+    matrices = [coupling_matrix(lines, group) for group in groups]
 
     print(f"wiring capacitance from {path}")
     print("| Node | Capacitance (fF) |")
@@ -57,6 +88,9 @@ def main(argv):
     for group in ("P", "E"):
         values = [value for node, value in totals.items() if node[0] == group]
         print(f"{group} nodes spread {(max(values) - min(values)) * 1e15:.2f} fF")
+    for group, matrix in zip(groups, matrices):
+        print()
+        print_matrix(group, matrix)
     return 0
 
 

@@ -1,7 +1,7 @@
 # Wiring capacitance reader
 import pytest
 
-from quadclk.node_caps import node_capacitance
+from quadclk.node_caps import coupling_matrix, node_capacitance
 
 NETLIST = """* two nodes
 .subckt core P0 E0 VSS
@@ -36,3 +36,50 @@ def test_garbled_value_fails():
 def test_missing_node_fails():
     with pytest.raises(ValueError):
         node_capacitance(NETLIST.splitlines(), ["P0", "P1"])
+
+
+# Coupling matrix
+MATRIX = """* three nodes
+.subckt core P0 P1 P2 VSS
+Cw1 p0 p1 1.0f
+Cw2 p2 p0 2.5e-15
+Cw3 p1 p2 4f
+Cw4 p1 p2 0.5f
+Cw5 p0 VSS 20f
+.ends core
+"""
+
+
+def test_matrix_reads_each_pair():
+    matrix = coupling_matrix(MATRIX.splitlines(), ["P0", "P1", "P2"])
+    assert matrix["P0", "P1"] == pytest.approx(1.0e-15)
+    assert matrix["P0", "P2"] == pytest.approx(2.5e-15)
+    assert matrix["P1", "P2"] == pytest.approx(4.5e-15)
+
+
+def test_matrix_is_symmetric_in_both_orders():
+    matrix = coupling_matrix(MATRIX.splitlines(), ["P0", "P1", "P2"])
+    reversed_order = coupling_matrix(MATRIX.splitlines(), ["P2", "P1", "P0"])
+    for a, b in (("P0", "P1"), ("P0", "P2"), ("P1", "P2")):
+        assert matrix[a, b] == matrix[b, a] == reversed_order[a, b] == reversed_order[b, a]
+    assert matrix["P0", "P2"] != matrix["P1", "P2"]
+
+
+def test_matrix_ignores_other_nets():
+    matrix = coupling_matrix(MATRIX.splitlines(), ["P0", "P2"])
+    assert matrix == {("P0", "P2"): pytest.approx(2.5e-15), ("P2", "P0"): pytest.approx(2.5e-15)}
+
+
+def test_matrix_garbled_value_fails():
+    with pytest.raises(ValueError):
+        coupling_matrix(MATRIX.replace("2.5e-15", "2.5q-15").splitlines(), ["P0", "P1", "P2"])
+
+
+def test_matrix_missing_pair_fails():
+    with pytest.raises(ValueError, match="P0-P1"):
+        coupling_matrix(MATRIX.replace("Cw1 p0 p1 1.0f", "").splitlines(), ["P0", "P1", "P2"])
+
+
+def test_matrix_missing_node_fails():
+    with pytest.raises(ValueError):
+        coupling_matrix(MATRIX.splitlines(), ["P0", "P1", "P3"])
