@@ -15,6 +15,7 @@ LAYER = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell
          "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
          "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0)}
 LAYER.update({name + "_text": (number, 25) for name, (number, _) in LAYER.items() if name[0] in "mt"})
+LAYER.update({"m4_pin": (50, 2), "m5_pin": (67, 2), "boundary": (189, 4)})
 L = {name: ly.layer(*spec) for name, spec in LAYER.items()}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 CUTS = ["v1", "v2", "v3", "v4", "tv1"]
@@ -53,6 +54,12 @@ def via(x, y, low, high):
 
 def label(layer, name, x, y):
     top.shapes(L[layer + "_text"]).insert(pya.DText(name, snap(x), snap(y)))
+
+
+def pin(layer, name, x1, y1, x2, y2):
+    # pin shape and its label, at the cell's edge
+    box(layer + "_pin", x1, y1, x2, y2)
+    label(layer, name, (x1 + x2) / 2, (y1 + y2) / 2)
 
 
 def place(cell, x, y, rotation=0):
@@ -132,22 +139,30 @@ def mos(kind, x0, y0, w, l, ng):
     place(cell, x0, y0)
     strips = [b.left + x0 for b in extent(cell, "m1")]
     fingers = [(b.left + x0, b.right + x0) for b in extent(cell, "poly")]
+    top = y0 + extent(cell, "activ")[0].top
     for left, right in fingers:
-        box("poly", left, y0 + 5.18, right, y0 + 5.7)
-    box("poly", x0 - 0.9, y0 + 5.3, fingers[-1][1], y0 + 5.7)
-    box("poly", x0 - 0.9, y0 + 4.0, x0 - 0.5, y0 + 5.7)
-    square("cont", x0 - 0.7, y0 + 4.2, 0.16)
-    box("m1", x0 - 0.9, y0 + 4.0, x0 - 0.5, y0 + 4.4)
+        box("poly", left, top + 0.18, right, top + 0.7)
+    box("poly", x0 - 0.9, top + 0.3, fingers[-1][1], top + 0.7)
+    box("poly", x0 - 0.9, top - 1.0, x0 - 0.5, top + 0.7)
+    square("cont", x0 - 0.7, top - 0.8, 0.16)
+    box("m1", x0 - 0.9, top - 1.0, x0 - 0.5, top - 0.6)
     for index, strip in enumerate(strips):
         if index % 2:
-            box("m1", strip, y0 + 5, strip + 0.16, y0 + 6.2)
+            box("m1", strip, top, strip + 0.16, top + 1.2)
         else:
             box("m1", strip, y0 - 0.6, strip + 0.16, y0)
     box("m1", strips[0], y0 - 0.9, strips[-1 - (len(strips) + 1) % 2] + 0.16, y0 - 0.6)
-    box("m1", strips[1], y0 + 5.9, strips[-1 - len(strips) % 2] + 0.16, y0 + 6.2)
-    box("tgo", x0 - 1.25, y0 - 1.3, strips[-1] + 0.7, y0 + 6.6)
-    return {"gate": (x0 - 0.7, y0 + 4.2), "source": (strips[0], strips[-1] + 0.16, y0 - 0.75),
-            "drain": (strips[1], strips[-1 - len(strips) % 2] + 0.16, y0 + 6.05), "right": strips[-1] + 0.16}
+    box("m1", strips[1], top + 0.9, strips[-1 - len(strips) % 2] + 0.16, top + 1.2)
+    box("tgo", x0 - 1.25, y0 - 1.3, strips[-1] + 0.7, top + 1.6)
+    return {"gate": (x0 - 0.7, top - 0.8), "source": (strips[0], strips[-1] + 0.16, y0 - 0.75),
+            "drain": (strips[1], strips[-1 - len(strips) % 2] + 0.16, top + 1.05), "right": strips[-1] + 0.16,
+            "top": top + 1.6}
+
+
+def mos_size(kind, w, l, ng):
+    # finger height and active width of a device, for rows and pitches
+    active = extent(pcell(kind, w=w, l=l, ng=ng), "activ")[0]
+    return active.top, active.width()
 
 
 def resistor(x0, y0, w, l):
@@ -178,19 +193,28 @@ def bottom_tab(x, y_plate_edge):
 class Channel:
     """Horizontal buses between VSS shields; every drop crosses the whole channel."""
 
-    PITCH = 1.0
+    GAP = 0.7
+    SHIELD = 0.3
 
-    def __init__(self, nets, y_top):
+    def __init__(self, nets, y_top, width=0.3):
         self.lines = ["VSS"]
         for net in nets:
             self.lines += [net, "VSS"]
+        self.width = {net: width for net in nets}
+        self.width["VSS"] = self.SHIELD
         self.top = y_top
-        self.bottom = y_top - 0.3 - (len(self.lines) - 1) * self.PITCH
         self.y = {}
-        for index, net in enumerate(self.lines):
-            self.y.setdefault(net, y_top - 0.15 - index * self.PITCH)
+        self.rows = []
+        edge = y_top
+        for net in self.lines:
+            centre = edge - self.width[net] / 2
+            self.y.setdefault(net, centre)
+            self.rows.append((net, centre))
+            edge -= self.width[net] + self.GAP
+        self.bottom = edge + self.GAP
         self.drops = []
         self.reserved = []
+        self.slots = []
 
     def free(self, x, low, high):
         # nearest position in [low, high] that keeps 0.65 um from every drop
@@ -200,25 +224,48 @@ class Channel:
                     return snap(candidate)
         raise AssertionError(f"no room for a drop near {x:.3f}")
 
-    def drop(self, net, x, y_from):
+    def position(self, x, low, high):
+        # a channel with slots takes its drops only there, so that every drop keeps the same neighbours
+        if not self.slots:
+            return self.free(x, low, high)
+        open_slots = [slot for slot in self.slots if low <= slot <= high and slot not in self.drops]
+        assert open_slots, f"no open slot in {low:.3f} to {high:.3f}"
+        return min(open_slots, key=lambda slot: abs(slot - x))
+
+    def drop(self, net, x, y_from, shielded=False):
         for other in self.drops + [other for other in self.reserved if abs(other - x) > 1e-6]:
             assert abs(other - x) >= 0.649, f"drops at {other:.3f} and {x:.3f} collide"
         self.drops.append(x)
-        vline("m4", x, min(y_from, self.bottom + 0.15), max(y_from, self.top - 0.15))
-        via(x, self.y[net], "m3", "m4")
+        y1, y2 = min(y_from, self.bottom + 0.15), max(y_from, self.top - 0.15)
+        vline("m4", x, y1, y2)
+        if shielded:
+            # VSS lines 1 um either side, tied to every shield they cross
+            for x_shield in (x - 1.0, x + 1.0):
+                vline("m4", x_shield, y1, y2)
+                for line, y in self.rows:
+                    if line == "VSS":
+                        via(x_shield, y, "m3", "m4")
+        y = self.y[net]
+        if self.width[net] < 0.8:
+            via(x, y, "m3", "m4")
+            return
+        # two cuts on a wide bus, which halves the via resistance of the drop
+        for dy in (-0.205, 0.205):
+            square("v3", x, y + dy, 0.19)
+        box("m4", x - 0.15, y - 0.4, x + 0.15, y + 0.4)
 
     def finish(self):
         # buses as long as the drops need, shields out to the VSS trunks
         x1, x2 = min(self.drops) - 1.0, max(self.drops) + 1.0
-        for index, net in enumerate(self.lines):
-            y = self.top - 0.15 - index * self.PITCH
+        for net, y in self.rows:
             if net == "VSS":
-                hline("m3", y, VSS_LEFT, VSS_RIGHT)
+                hline("m3", y, VSS_LEFT, VSS_RIGHT, self.SHIELD)
             else:
-                hline("m3", y, x1, x2)
+                hline("m3", y, x1, x2, self.width[net])
         for x in (VSS_LEFT, VSS_RIGHT):
-            for index in range(0, len(self.lines), 2):
-                via(x, self.top - 0.15 - index * self.PITCH, "m3", "m4")
+            for net, y in self.rows:
+                if net == "VSS":
+                    via(x, y, "m3", "m4")
 
 
 # Polyphase
@@ -233,30 +280,39 @@ STAGES = [  # resistor width, length, capacitor side, input nets, output nets
 ]
 ORDER = [("R", None), ("C", 0), ("R", 0), ("C", 1), ("R", 1), ("C", 3), ("R", 3), ("C", 2), ("R", 2), ("C", None)]
 GAP = 1.0
+P_BUS = 1.0
 
 
 def stage_row(stage, y_top, above, below):
     w, l, size, inputs, outputs = STAGES[stage]
     widths = [w + 0.4 if kind == "R" else size + 1.2 for kind, _ in ORDER]
-    x = XM - (sum(widths) + GAP * (len(widths) - 1)) / 2
+    gap = GAP
+    x = XM - (sum(widths) + gap * (len(widths) - 1)) / 2
+    if below.slots:
+        # one resistor every third slot, the dummy resistor's contact on the first
+        gap = (3 * UNIT - widths[0] - widths[1]) / 2
+        x = below.slots[0] - 0.2 - w / 2
     y_cap = y_top - 2.4 - size
     for (kind, lane), width in zip(ORDER, widths):
         if kind == "R":
             bottom, high = resistor(x + 0.2, y_cap + size / 2 - l / 2, w, l)
             for point, channel, net in ((high, above, inputs[lane] if lane is not None else "VSS"),
                                         (bottom, below, outputs[lane] if lane is not None else "VSS")):
-                x_drop = channel.free(point[0], x + 0.6, x + w - 0.2)
+                x_drop = channel.position(point[0], x + 0.6, x + w - 0.2)
                 via(x_drop, point[1], "m1", "m4")
-                channel.drop(net, x_drop, point[1])
+                channel.drop(net, x_drop, point[1], bool(channel.slots) and lane is not None)
         else:
             capacitor(x + 0.6, y_cap, size)
             upper = inputs[(lane - 1) % 4] if lane is not None else "VSS"
             lower = outputs[lane] if lane is not None else "VSS"
             x_drop = above.free(x + 0.6 + 0.65 * size, x + 1.6, x + size - 0.4)
             above.drop(upper, *top_tab(x_drop, y_cap + size))
-            x_drop = below.free(x + 0.6 + 0.35 * size, x + 1.0, x + size + 0.2)
-            below.drop(lower, *bottom_tab(x_drop, y_cap - 0.6))
-        x += width + GAP
+            # The dummy's drop takes the right end of its window, so that the two dummy drops sit
+            # between P0 and P1 followers and between P3 and P2 followers.
+            target = x + 0.6 + (0.35 * size if lane is not None else size)
+            x_drop = below.position(target, x + 1.0, x + size + 0.2)
+            below.drop(lower, *bottom_tab(x_drop, y_cap - 0.6), bool(below.slots) and lane is not None)
+        x += width + gap
 
 
 def ptap_strip(x1, x2, y):
@@ -292,9 +348,14 @@ FOLLOWERS = [0, 1, 2, 3, 3, 2, 1, 0, 2, 3, 0, 1, 1, 0, 3, 2]
 channels = [inputs]
 y = inputs.bottom - 0.5
 for stage in range(3):
-    following = Channel(STAGES[stage][4], y - STAGES[stage][2] - 4.5)
-    if stage == 2:
+    if stage < 2:
+        following = Channel(STAGES[stage][4], y - STAGES[stage][2] - 4.5)
+    else:
+        # Wide P buses, each follower tap fixed by its column, and the last stage's drops in slots
+        # halfway between taps.
+        following = Channel(STAGES[stage][4], y - STAGES[stage][2] - 4.5, P_BUS)
         following.reserved = [column(c) + 1.4 for c in range(4, 20)]
+        following.slots = [snap(tap + UNIT / 2) for tap in following.reserved[:-1]]
     stage_row(stage, y, channels[-1], following)
     channels.append(following)
     y = following.bottom - 0.5
@@ -304,7 +365,10 @@ ppf_out = channels[-1]
 y_follow = y - 3.4
 TAIL_KINDS = [("F", 0), ("F", 1), ("F", 3), ("F", 2), ("F", 0), ("F", 1), ("H", 0), ("H", 1), ("H", 3), ("H", 2),
               ("F", 3), ("F", 2), ("F", 0), ("F", 1), ("F", 3), ("F", 2)]
-y_tail = y_follow - 11.6
+FOLLOWER_TAIL = ("nmosHV", "20u", "0.5u", 4)
+HOLD = ("pmosHV", "10u", "0.45u", 2)
+tail_height = max(mos_size(*FOLLOWER_TAIL)[0], mos_size(*HOLD)[0])
+y_tail = y_follow - 6.6 - tail_height
 emitters = Channel(["E0", "E1", "E2", "E3"], y_tail - 3.2)
 x1, x2 = npn_row(column(3), y_follow, [None] + FOLLOWERS + [None])
 ring_tie(x1, x2, y_follow + 2.88)
@@ -326,31 +390,39 @@ for y_ring in (y_follow + 2.88, y_follow - 3.33):
 
 # Follower tails and hold switches
 hold = []
+y_gate, y_drain, y_top_tail = y_tail + tail_height - 0.8, y_tail + tail_height + 1.05, y_tail + tail_height + 1.6
 for c, kind in zip(range(3, 21), [None] + TAIL_KINDS + [None]):
     xc = column(c)
     if kind is None:
-        dummy_mos(mos("nmosHV", xc - 3.0, y_tail, "20u", "0.5u", 4))
+        dummy_mos(mos(*FOLLOWER_TAIL[:1], xc - 3.0, y_tail, *FOLLOWER_TAIL[1:]))
         continue
     if kind[0] == "F":
-        pins = mos("nmosHV", xc - 3.0, y_tail, "20u", "0.5u", 4)
+        pins = mos(*FOLLOWER_TAIL[:1], xc - 3.0, y_tail, *FOLLOWER_TAIL[1:])
         via(*pins["gate"], "m1", "m3")
     else:
-        pins = mos("pmosHV", xc - 3.0, y_tail, "10u", "0.45u", 2)
+        pins = mos(*HOLD[:1], xc - 3.0, y_tail, *HOLD[1:])
         via(*pins["gate"], "m1", "m2")
         square("v1", (pins["source"][0] + pins["source"][1]) / 2, y_tail - 0.75, 0.19)
         # stretch the single drain strip out to the emitter drop
-        box("m1", pins["drain"][0], y_tail + 5.9, xc - 1.2, y_tail + 6.2)
+        box("m1", pins["drain"][0], y_drain - 0.15, xc - 1.2, y_drain + 0.15)
         hold.append(pins)
-    via(xc - 1.4, y_tail + 6.05, "m1", "m4")
-    emitters.drop(f"E{kind[1]}", xc - 1.4, y_tail + 6.05)
-box("tgo", column(3) - 4.25, y_tail - 1.3, column(20) + 1.5, y_tail + 6.6)
-hline("m3", y_tail + 4.2, NB_X, column(20))
-via(NB_X, y_tail + 4.2, "m3", "m4")
-hline("m2", y_tail + 4.2, hold[0]["gate"][0], hold[-1]["gate"][0])
-label("m2", "HOLDB", hold[0]["gate"][0], y_tail + 4.2)
+    via(xc - 1.4, y_drain, "m1", "m4")
+    emitters.drop(f"E{kind[1]}", xc - 1.4, y_drain)
+box("tgo", column(3) - 4.25, y_tail - 1.3, column(20) + 1.5, y_top_tail)
+hline("m3", y_gate, NB_X, column(20))
+via(NB_X, y_gate, "m3", "m4")
+
+# The hold gates join on metal 2 above the tail gates' NB line, so that HOLDB can climb to metal 5
+# left of the tail row and leave the cell at its left edge.
+y_holdb = y_gate + 0.9
+for pins in hold:
+    vline("m2", pins["gate"][0], pins["gate"][1], y_holdb)
+x_holdb = column(3) - 6.5
+hline("m2", y_holdb, x_holdb, hold[-1]["gate"][0])
+via(x_holdb, y_holdb, "m2", "m5")
 rail("VCC", "m2", y_tail - 0.75)
 x_well = (hold[0]["gate"][0] - 0.6, hold[-1]["right"] + 1.2)
-box("nwell", x_well[0], y_tail - 3.0, x_well[1], y_tail + 6.7)
+box("nwell", x_well[0], y_tail - 3.0, x_well[1], y_top_tail + 0.1)
 place(pcell("ntap1", w=f"{x_well[1] - x_well[0] - 2.0:.2f}u", l="1u"), x_well[0] + 1.0, y_tail - 2.6)
 via(x_well[0] + 2.0, y_tail - 2.1, "m1", "m2")
 vline("m2", x_well[0] + 2.0, y_tail - 2.1, y_tail - 0.75)
@@ -364,7 +436,8 @@ for x in (VSS_LEFT, VSS_RIGHT):
 # loads, degeneration, bypass and steering pair sit in the column below it.
 PAIR_ROWS = [[None, "A", "B", "B", "A", None], [None, "B", "A", "A", "B", None]]
 COLUMN = 6 * UNIT
-TRUNK = {"OUTN": 1.2, "TA": 2.2, "TB": 32.6, "OUTP": 33.6}
+# trunks mirror about the column centre
+TRUNK = {"OUTN": 1.2, "TA": 2.2, "TB": COLUMN - 2.2, "OUTP": COLUMN - 1.2}
 LINE = {"OUTN": 1.8, "TA": 2.4, "TB": 3.0, "OUTP": 3.6}
 y_pair = [emitters.bottom - 3.9, emitters.bottom - 3.9 - ROW]
 
@@ -390,14 +463,22 @@ def first_pair(k, bx):
             vline("m2", xc - 0.6, y_row - 1.13, y_row - LINE[out])
             square("v2", xc - 0.6, y_row - LINE[out], 0.19)
         for net, depth in LINE.items():
-            hline("m3", y_row - depth, bx + 0.9, bx + 33.9)
+            hline("m3", y_row - depth, bx + 0.9, bx + COLUMN - 0.9)
             via(bx + TRUNK[net], y_row - depth, "m3", "m4")
 
 
 y_loads = y_pair[1] - 4.5
-y_rows = [y_loads - 15.1, y_loads - 25.4]
+PAIR_TAIL = ("nmosHV", "15u", "0.5u", 3)
+STEER = ("pmosHV", "40u", "0.5u", 8)
+BYPASS = 26.0
+pair_tail_height, pair_tail_width = mos_size(*PAIR_TAIL)
+steer_height, steer_width = mos_size(*STEER)
+
+# Tail rows hang below the loads, each as tall as its fingers plus its gate strap and drain lines.
+y_rows = [y_loads - 10.1 - pair_tail_height]
+y_rows.append(y_rows[0] - 5.3 - pair_tail_height)
 y_cap = y_rows[1] - 4.0
-y_steer = y_cap - 26.0 - 0.6 - 7.5
+y_steer = y_cap - BYPASS - 3.1 - steer_height
 y_bottom = y_steer - 4.0
 TAILS = [[None, "A", "B", "B", "A", None], [None, "B", "A", "A", "B", None]]
 
@@ -439,27 +520,30 @@ def buffer(k, bx):
     via(bx + TRUNK["TB"], bottom[1], "m3", "m4")
 
     # split tails, 2 x 4 common centroid between dummies
+    # six tails centred in the column, 2.06 um between active areas
+    tail_pitch = pair_tail_width + 2.06
+    tail_left = (COLUMN - 6 * tail_pitch + 2.06) / 2
     for row, y_row in enumerate(y_rows):
+        lines = {"A": y_row + pair_tail_height + 1.8, "B": y_row + pair_tail_height + 2.5}
         for index, side in enumerate(TAILS[row]):
-            pins = mos("nmosHV", bx + 3.43 + 5.0 * index, y_row, "15u", "0.5u", 3)
+            pins = mos(*PAIR_TAIL[:1], bx + tail_left + tail_pitch * index, y_row, *PAIR_TAIL[1:])
             if side is None:
                 dummy_mos(pins)
                 continue
             via(*pins["gate"], "m1", "m2")
             x_drain = (pins["drain"][0] + pins["drain"][1]) / 2
-            depth = 6.8 if side == "A" else 7.5
-            via(x_drain, y_row + 6.05, "m1", "m2")
-            vline("m2", x_drain, y_row + 6.05, y_row + depth)
-            square("v2", x_drain, y_row + depth, 0.19)
-        for net, depth in (("TA", 6.8), ("TB", 7.5)):
-            hline("m3", y_row + depth, bx + TRUNK["TA"], bx + TRUNK["TB"])
-            via(bx + TRUNK[net], y_row + depth, "m3", "m4")
-        ptap_strip(bx + 1.0, bx + 33.8, y_row - 2.0)
-        box("tgo", bx + 2.2, y_row - 1.3, bx + 32.0, y_row + 6.6)
+            via(x_drain, pins["drain"][2], "m1", "m2")
+            vline("m2", x_drain, pins["drain"][2], lines[side])
+            square("v2", x_drain, lines[side], 0.19)
+        for net, side in (("TA", "A"), ("TB", "B")):
+            hline("m3", lines[side], bx + TRUNK["TA"], bx + TRUNK["TB"])
+            via(bx + TRUNK[net], lines[side], "m3", "m4")
+        ptap_strip(bx + 1.0, bx + COLUMN - 1.0, y_row - 2.0)
+        box("tgo", bx + 2.2, y_row - 1.3, bx + COLUMN - 2.8, pins["top"])
 
     # bypass capacitor: bottom plate to TA, top plate to TB
-    capacitor(bx + 4.4, y_cap - 26.0, 26.0)
-    y_mid = y_cap - 13.0
+    capacitor(bx + 4.4, y_cap - BYPASS, BYPASS)
+    y_mid = y_cap - BYPASS / 2
     box("m5", bx + TRUNK["TA"] - 0.3, y_mid - 0.3, bx + 3.8, y_mid + 0.3)
     via(bx + TRUNK["TA"], y_mid, "m4", "m5")
     box("tm1", bx + 29.4, y_mid - 0.82, bx + TRUNK["TB"] + 0.82, y_mid + 0.82)
@@ -467,38 +551,41 @@ def buffer(k, bx):
 
     # steering pair and its tail in one well
     pins = {}
-    for name, x0 in (("MCA", 4.0), ("MCT", 13.73), ("MCB", 23.47)):
-        pins[name] = mos("pmosHV", bx + x0, y_steer, "40u", "0.5u", 8)
+    steer_gap = (COLUMN - 8.0 - 3 * steer_width) / 2
+    for index, name in enumerate(("MCA", "MCT", "MCB")):
+        pins[name] = mos(*STEER[:1], bx + 4.0 + index * (steer_width + steer_gap), y_steer, *STEER[1:])
         via(*pins[name]["gate"], "m1", "m4")
         vline("m4", pins[name]["gate"][0], pins[name]["gate"][1], y_bottom)
+    y_steer_drain = pins["MCT"]["drain"][2]
     for name, net in (("MCA", "TA"), ("MCB", "TB")):
         x_drain = (pins[name]["drain"][0] + pins[name]["drain"][1]) / 2
-        via(x_drain, y_steer + 6.05, "m1", "m3")
-        hline("m3", y_steer + 6.05, x_drain, bx + TRUNK[net])
-        via(bx + TRUNK[net], y_steer + 6.05, "m3", "m4")
+        via(x_drain, y_steer_drain, "m1", "m3")
+        hline("m3", y_steer_drain, x_drain, bx + TRUNK[net])
+        via(bx + TRUNK[net], y_steer_drain, "m3", "m4")
         x_source = (pins[name]["source"][0] + pins[name]["source"][1]) / 2
         square("v1", x_source, y_steer - 0.75, 0.19)
-    hline("m2", y_steer - 0.75, bx + 4.5, bx + 30.3)
+    hline("m2", y_steer - 0.75, bx + 4.5, bx + COLUMN - 4.5)
     x_drain = (pins["MCT"]["drain"][0] + pins["MCT"]["drain"][1]) / 2
-    via(x_drain, y_steer + 6.05, "m1", "m2")
-    vline("m2", x_drain, y_steer + 6.05, y_steer - 0.75)
+    via(x_drain, y_steer_drain, "m1", "m2")
+    vline("m2", x_drain, y_steer_drain, y_steer - 0.75)
     x_source = (pins["MCT"]["source"][0] + pins["MCT"]["source"][1]) / 2
     box("m1", x_source - 0.2, y_steer - 2.4, x_source + 0.2, y_steer - 0.6)
-    box("nwell", bx + 2.2, y_steer - 3.2, bx + 32.0, y_steer + 6.9)
-    box("tgo", bx + 2.8, y_steer - 1.3, bx + 31.6, y_steer + 6.6)
+    box("nwell", bx + 2.2, y_steer - 3.2, bx + COLUMN - 2.8, pins["MCT"]["top"] + 0.3)
+    box("tgo", bx + 2.8, y_steer - 1.3, bx + COLUMN - 3.2, pins["MCT"]["top"])
     place(pcell("ntap1", w="26u", l="1u"), bx + 4.0, y_steer - 2.6)
     for x in (8.0, 17.4, 26.8):
         via(bx + x, y_steer - 2.1, "m1", "m3")
 
     # trunks and pins
     for net, x in TRUNK.items():
-        vline("m4", bx + x, y_pair[0] - LINE["OUTN"], y_steer + 6.05 if net in ("TA", "TB") else y_bottom)
+        vline("m4", bx + x, y_pair[0] - LINE["OUTN"], y_steer_drain if net in ("TA", "TB") else y_bottom)
     for name, x in (("OUTN", TRUNK["OUTN"]), ("OUTP", TRUNK["OUTP"])):
-        label("m4", f"A{k}{name[-1]}", bx + x, y_bottom)
+        PIN_AT_BOTTOM.append((bx + x, f"A{k}{name[-1]}"))
     for name, net in (("MCA", "CA"), ("MCT", "PB"), ("MCB", "CB")):
-        label("m4", f"{net}{k}", pins[name]["gate"][0], y_bottom)
+        PIN_AT_BOTTOM.append((pins[name]["gate"][0], f"{net}{k}"))
 
 
+PIN_AT_BOTTOM = []
 for k in range(4):
     buffer(k, COLUMN * k)
 
@@ -510,8 +597,8 @@ rail("VCC", "m3", y_loads)
 rail("VSS", "m3", y_loads - 6.7)
 for y_row in y_rows:
     rail("VSS", "m1", y_row - 1.5, 1.7)
-    hline("m2", y_row + 4.2, NB_X, 4 * COLUMN)
-    via(NB_X, y_row + 4.2, "m2", "m4")
+    hline("m2", y_row + pair_tail_height - 0.8, NB_X, 4 * COLUMN)
+    via(NB_X, y_row + pair_tail_height - 0.8, "m2", "m4")
     rail("VSS", "m1", y_row - 0.75)
 rail("VCC", "m3", y_steer - 2.1)
 
@@ -521,14 +608,26 @@ for channel in channels + [emitters]:
 y_top = -0.5
 for x, net in ((VSS_LEFT, "VSS"), (VCC_LEFT, "VCC"), (VSS_RIGHT, "VSS"), (VCC_RIGHT, "VCC")):
     vline("m4", x, y_top, y_bottom, 1.0)
-    label("m4", net, x, y_bottom)
-vline("m4", NB_X, y_tail + 4.2, y_rows[1] + 4.2)
-label("m4", "NB", NB_X, y_rows[1] + 4.2)
-label("m3", "INP", inputs.drops[0] - 0.8, inputs.y["INP"])
-label("m3", "INN", inputs.drops[0] - 0.8, inputs.y["INN"])
+vline("m4", NB_X, y_gate, y_bottom)
+for x in (XM - 10.72, XM + 10.72):
+    vline("m4", x, -2.5, -0.15)
+
+# Pins on the boundary: supplies, NB, outputs and steering at the bottom, inputs at the top, HOLDB at the left
+edge = top.dbbox()
+bottom_pins = [(x, net) for x, net in ((VSS_LEFT, "VSS"), (VCC_LEFT, "VCC"), (VSS_RIGHT, "VSS"), (VCC_RIGHT, "VCC"))]
+bottom_pins += [(NB_X, "NB")] + [(x, net) for x, net in PIN_AT_BOTTOM]
+for x, net in bottom_pins:
+    width = 1.0 if net in ("VCC", "VSS") else 0.3
+    box("m4", x - width / 2, edge.bottom, x + width / 2, y_bottom)
+    pin("m4", net, x - width / 2, edge.bottom, x + width / 2, edge.bottom + 0.6)
+for x, net in ((XM - 10.72, "INP"), (XM + 10.72, "INN")):
+    pin("m4", net, x - 0.15, edge.top - 0.6, x + 0.15, edge.top)
+box("m5", edge.left, y_holdb - 0.25, x_holdb + 0.2, y_holdb + 0.25)
+pin("m5", "HOLDB", edge.left, y_holdb - 0.25, edge.left + 0.6, y_holdb + 0.25)
+box("boundary", edge.left, edge.bottom, edge.right, edge.top)
 
 # Move the corner to the origin and write
-top.transform(pya.DTrans(pya.DVector(-VCC_LEFT + 0.5, -y_bottom)))
+top.transform(pya.DTrans(pya.DVector(-edge.left, -edge.bottom)))
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 ly.write(OUT)
 print(f"core: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, written to {OUT}")
