@@ -281,6 +281,7 @@ STAGES = [  # resistor width, length, capacitor side, input nets, output nets
 ORDER = [("R", None), ("C", 0), ("R", 0), ("C", 1), ("R", 1), ("C", 3), ("R", 3), ("C", 2), ("R", 2), ("C", None)]
 GAP = 1.0
 P_BUS = 1.0
+E_BUS = 1.0
 
 
 def stage_row(stage, y_top, above, below):
@@ -369,7 +370,7 @@ FOLLOWER_TAIL = ("nmosHV", "20u", "0.5u", 4)
 HOLD = ("pmosHV", "10u", "0.45u", 2)
 tail_height = max(mos_size(*FOLLOWER_TAIL)[0], mos_size(*HOLD)[0])
 y_tail = y_follow - 6.6 - tail_height
-emitters = Channel(["E0", "E1", "E2", "E3"], y_tail - 3.2)
+emitters = Channel(["E0", "E1", "E2", "E3"], y_tail - 3.2, E_BUS)
 x1, x2 = npn_row(column(3), y_follow, [None] + FOLLOWERS + [None])
 ring_tie(x1, x2, y_follow + 2.88)
 ring_tie(x1, x2, y_follow - 3.33)
