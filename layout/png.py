@@ -19,8 +19,19 @@ for layer in view.each_layer():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
-view.zoom_fit()
-view.save_image(PNG, 600, 790)
+
+# Add a 20 um scale bar below the cell's lower left corner, and leave room for it.
+cell = view.cellview(0).layout().top_cell().dbbox()
+bar = pya.Annotation()
+bar.p1 = pya.DPoint(cell.left, cell.bottom - 4.0)
+bar.p2 = pya.DPoint(cell.left + 20.0, cell.bottom - 4.0)
+bar.style = pya.Annotation.StyleRuler
+bar.fmt = "20 um"
+bar.outline = pya.Annotation.OutlineDiag
+view.insert_annotation(bar)
+view.set_config("ruler-color", "#000000")
+view.zoom_box(pya.DBox(cell.left - 2.0, cell.bottom - 10.0, cell.right + 2.0, cell.top + 2.0))
+view.save_image(PNG, 600, round(600 * (cell.height() + 12.0) / (cell.width() + 4.0)))
 
 # Mark the picture as generated, in a text chunk ahead of the image data.
 data = open(PNG, "rb").read()
