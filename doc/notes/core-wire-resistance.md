@@ -40,7 +40,7 @@ The E buses set the delay of each first pair against its neighbours, which the q
 |---|---|---|---|---|
 | buffer 0 to buffer 1 | 89.860 | 89.939 | 89.848 | 89.859 |
 | buffer 1 to buffer 2 | 90.140 | 90.172 | 90.152 | 90.171 |
-| buffer 2 to buffer 3 | 89.860 | 89.654 | 89.848 | 89.780 |
+| buffer 2 to buffer 3 | 89.860 | 89.654 | 89.847 | 89.780 |
 | buffer 3 to buffer 0 | 90.140 | 90.235 | 90.152 | 90.189 |
 
 With 0.3 um E buses the resistance moved one spacing by 0.21 deg, and with 1 um buses by 0.07 deg at most. The wider E buses add about 10 fF to every E node (62.7 to 63.3 fF before, 72.8 to 73.6 fF at ffb463f), which the followers drive at low impedance. The P and E networks were not run together, and no corner other than typical was run.
