@@ -20,6 +20,9 @@ DRIVE = 0.3
 BUFFER_RUNS = 3
 SETTLE = 3e-9
 
+# kit capacitor added on P1 in both views, about 10 fF
+PROBE = "xprobe p1 vss cap_cmim w=2.53u l=2.53u"
+
 # buffer that makes each output, in sampling order
 BUFFER_OF_CLOCK = post.BUFFERS
 
@@ -197,9 +200,9 @@ def buffer_points(table, frequency, start, stop):
     return points
 
 
-def buffer_delay(folder, header, netlist, capacitors):
+def buffer_delay(folder, header, netlist, capacitors, frequency):
     text = deck_text("quadclk buffer delay against input amplitude", bench("model/buffer.sp"), header, netlist,
-                     wiring_lines(capacitors, FOLLOWER_NETS))
+                     [f".param fin={frequency:g}"] + wiring_lines(capacitors, FOLLOWER_NETS))
     simulate(folder, "buffer", text)
     names = [f"v(p{k})" for k in range(4)] + [f"v(ld{k}{leg})" for k in range(4) for leg in "pn"]
     points = []
@@ -208,7 +211,7 @@ def buffer_delay(folder, header, netlist, capacitors):
             table = measure.read_table(folder / f"buffer_{run}.dat", names)
         except measure.MeasureError as error:
             raise ModelError(str(error)) from None
-        points += buffer_points(table, MAIN, SETTLE, table["time"][-1])
+        points += buffer_points(table, frequency, SETTLE, table["time"][-1])
     return fit_delay(points)
 
 
@@ -254,6 +257,16 @@ def polyphase_nodes(devices, ports, capacitors, loads, gains, index):
                                    loads[index], gains[index], DRIVE)
 
 
+def model_spacing(devices, ports, capacitors, loads, gains, index, fit):
+    voltages = polyphase_nodes(devices, ports, capacitors, loads, gains, index)
+    inputs = polyphase.buffer_inputs(voltages)
+    return spacings(model_times(inputs, FREQUENCIES[index], fit), FREQUENCIES[index]), inputs, voltages
+
+
+def changes(before, after):
+    return {pair: after[pair] - before[pair] for pair in measure.PAIRS}
+
+
 def worst_error(model, measured):
     """Largest difference in adjacent spacing between two views, in degrees."""
     if set(model) != set(measure.PAIRS) or set(measured) != set(measure.PAIRS):
@@ -270,13 +283,16 @@ def skews_from_spacings(spacing, frequency):
 
 # Transistor reference
 
-def transistors(folder, header, netlist):
-    text = deck_text("quadclk four-phase run", bench("quad.sp"), header, netlist)
-    simulate(folder, "quad", text)
+def transistors(folder, header, netlist, frequency):
+    body = bench("quad.sp")
+    if ".param fin=2e9\n" not in body:
+        raise ModelError("the four-phase deck no longer sets fin on its own line")
+    body = body.replace(".param fin=2e9\n", f".param fin={frequency:g}\n", 1)
+    simulate(folder, "quad", deck_text("quadclk four-phase run", body, header, netlist))
     try:
         table = measure.read_table(folder / "quad.dat", post.load_names())
         clocks = [post.differential(table, clock) for clock in post.CLOCKS]
-        figures = measure.phase_figures(table["time"], clocks, MAIN, post.SETTLE, table["time"][-1])
+        figures = measure.phase_figures(table["time"], clocks, frequency, post.SETTLE, table["time"][-1])
     except measure.MeasureError as error:
         raise ModelError(f"transistor run: {error}") from None
     if not figures["function_ok"]:
@@ -296,6 +312,20 @@ def jitter(folder, header, netlist):
             raise ModelError(f"jitter run: {error}") from None
 
 
+def with_probe(lines):
+    """Netlist lines with the probe capacitor added inside the core subcircuit."""
+    inside = False
+    for number, line in enumerate(lines):
+        fields = line.lower().split()
+        if fields[:2] == [".subckt", "core"]:
+            if "vss" not in fields[2:]:
+                raise ModelError("the core subcircuit has no VSS port for the probe capacitor")
+            inside = True
+        elif inside and fields[:1] == [".ends"]:
+            return lines[:number] + [PROBE] + lines[number:]
+    raise ModelError("the netlist holds no complete core subcircuit for the probe capacitor")
+
+
 # Converter
 
 def converter(skews, jitter_s):
@@ -311,51 +341,75 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise ModelError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    frequency = post.corner_value("fin", post.DECK_FIN)
+    index = int(np.argmin(abs(FREQUENCIES - frequency)))
+    if abs(FREQUENCIES[index] - frequency) > 1e3:
+        raise ModelError(f"fin {frequency:g} Hz is not on the model's frequencies")
+    main_run = index == int(np.argmin(abs(FREQUENCIES - MAIN)))
     blocks = folder / "blocks"
 
-    # polyphase devices and wiring from the extracted core
+    # polyphase devices and wiring from the extracted core, and the same core with the probe
     try:
         lines = Path(netlist).read_text().splitlines()
     except OSError as error:
         raise ModelError(f"cannot read {netlist}: {error}") from error
     devices, capacitors = polyphase.read_core(lines)
-    types = polyphase.device_types(devices)
-    print(f"core: {len(devices)} polyphase devices of {len(types)} sizes, {len(capacitors)} wiring capacitors",
-          flush=True)
+    probed = folder / "probed.spice"
+    probed.write_text("\n".join(with_probe(lines)) + "\n")
+    probe_devices, _ = polyphase.read_core(probed.read_text().splitlines())
+    types = polyphase.device_types(probe_devices)
+    print(f"core: {len(devices)} polyphase devices of {len(types)} sizes with the probe, "
+          f"{len(capacitors)} wiring capacitors", flush=True)
 
     # block simulations at this corner
     ports = two_ports(blocks, header, types)
     loads, gains = follower_loads(blocks, header, netlist, capacitors)
-    fit = buffer_delay(blocks, header, netlist, capacitors)
+    fit = buffer_delay(blocks, header, netlist, capacitors, FREQUENCIES[index])
     middle = np.mean(fit["range"])
     slope = np.polyval(np.polyder(fit["coefficients"]), middle)
-    print(f"buffer delay at {middle * 1e3:.0f} mV, slope {slope * 1e12:.1f} fs/mV, "
-          f"fit residual {fit['residual'] * 1e15:.0f} fs", flush=True)
-    report("buffer_delay_ps", delay_at(fit, middle) * 1e12)
-    main_index = int(np.argmin(abs(FREQUENCIES - MAIN)))
-    load = loads[main_index]["p0"]
-    print(f"follower input at 2 GHz: {1 / load.real:.0f} ohm in parallel with {load.imag / (2 * np.pi * MAIN) * 1e15:.1f} fF",
-          flush=True)
+    print(f"buffer delay at {FREQUENCIES[index] / 1e9:.2f} GHz and {middle * 1e3:.0f} mV, "
+          f"slope {slope * 1e12:.1f} fs/mV, fit residual {fit['residual'] * 1e15:.0f} fs", flush=True)
+    load = loads[index]["p0"]
+    print(f"follower input at {FREQUENCIES[index] / 1e9:.2f} GHz: {1 / load.real:.0f} ohm in parallel with "
+          f"{load.imag / (2 * np.pi * FREQUENCIES[index]) * 1e15:.1f} fF", flush=True)
 
-    # model spacing over the band
+    # model and transistors at fin
+    model, inputs, voltages = model_spacing(devices, ports, capacitors, loads, gains, index, fit)
+    measured = transistors(folder / "quad", header, netlist, FREQUENCIES[index])
+    for pair in measure.PAIRS:
+        print(f"spacing {pair} at {FREQUENCIES[index] / 1e9:.2f} GHz: model {model[pair]:.3f} deg, "
+              f"transistors {measured[pair]:.3f} deg", flush=True)
+    report("model_error_deg", worst_error(model, measured))
+    if not main_run:
+        return 0
+    report("buffer_delay_ps", delay_at(fit, middle) * 1e12)
+
+    # model spacing over the band, with the delay fitted at 2 GHz
     curve = []
-    for index, frequency in enumerate(FREQUENCIES):
-        voltages = polyphase_nodes(devices, ports, capacitors, loads, gains, index)
-        inputs = polyphase.buffer_inputs(voltages)
-        impedance = polyphase.input_impedance(voltages, DRIVE)
-        curve.append({"frequency": float(frequency),
-                      "spacing": spacings(model_times(inputs, frequency, fit), frequency),
-                      "amplitude_mv": [float(abs(value) * 1e3) for value in inputs],
+    for point, band in enumerate(FREQUENCIES):
+        spacing, band_inputs, band_voltages = model_spacing(devices, ports, capacitors, loads, gains, point, fit)
+        impedance = polyphase.input_impedance(band_voltages, DRIVE)
+        curve.append({"frequency": float(band), "spacing": spacing,
+                      "amplitude_mv": [float(abs(value) * 1e3) for value in band_inputs],
                       "input_ohm": [float(impedance.real), float(impedance.imag)]})
-    model = curve[main_index]["spacing"]
-    resistance, reactance = curve[main_index]["input_ohm"]
+    resistance, reactance = curve[index]["input_ohm"]
     print(f"differential input impedance at 2 GHz: {resistance:.1f} {reactance:+.1f}j ohm", flush=True)
 
-    # transistors at 2 GHz
-    measured = transistors(folder / "quad", header, netlist)
+    # the probe capacitor on P1 in both views
+    probe = next(device for device in probe_devices if device["name"].lower() == PROBE.split()[0])
+    probe_farad = ports[index][(probe["kind"], probe["size"])][0, 0].imag / (2 * np.pi * MAIN)
+    print(f"probe on P1: {probe_farad * 1e15:.2f} fF at 2 GHz", flush=True)
+    model_probed, _, _ = model_spacing(probe_devices, ports, capacitors, loads, gains, index, fit)
+    measured_probed = transistors(folder / "quad_probe", header, str(probed), MAIN)
+    model_change = changes(model, model_probed)
+    measured_change = changes(measured, measured_probed)
     for pair in measure.PAIRS:
-        print(f"spacing {pair}: model {model[pair]:.3f} deg, transistors {measured[pair]:.3f} deg", flush=True)
-    report("model_error_deg", worst_error(model, measured))
+        print(f"probe change of {pair}: model {model_change[pair]:+.3f} deg, "
+              f"transistors {measured_change[pair]:+.3f} deg", flush=True)
+    largest = max(measure.PAIRS, key=lambda pair: abs(measured_change[pair]))
+    report("probe_model_deg", model_change[largest])
+    report("probe_transistors_deg", measured_change[largest])
+    report("probe_error_deg", worst_error(model_change, measured_change))
 
     # converter at 1.9 GHz and 8 GS/s from the transistors' phase errors and the jitter estimate
     estimates = jitter(folder / "jitter", header, netlist)
@@ -363,11 +417,11 @@ def main():
     results = {}
     for view, spacing in (("transistors", measured), ("model", model)):
         results[view] = converter(skews_from_spacings(spacing, MAIN), jitter_s)
-        frequency, _, figures = results[view]
+        converter_hz, _, figures = results[view]
         spurs = ", ".join(f"{level:.1f} dBc at {image / 1e9:.3f} GHz" for image, level in figures["spurs"])
         print(f"{view}: SNDR {figures['sndr_db']:.2f} dB, SFDR {figures['sfdr_db']:.2f} dB "
-              f"at {frequency / 1e9:.4f} GHz, images {spurs}", flush=True)
-    frequency, samples, figures = results["transistors"]
+              f"at {converter_hz / 1e9:.4f} GHz, images {spurs}", flush=True)
+    converter_hz, samples, figures = results["transistors"]
     report("sndr_db", figures["sndr_db"])
     report("sndr_model_db", results["model"][2]["sndr_db"])
     report("jitter_model_fs", jitter_s * 1e15)
@@ -377,8 +431,9 @@ def main():
     (folder / "model.json").write_text(json.dumps({
         "curve": curve, "transistors": measured, "model": model, "jitter_s": jitter_s,
         "delay_points": fit["points"], "delay_coefficients": list(fit["coefficients"]),
-        "input_hz": frequency, "spectrum_hz": list(axis), "spectrum_db": list(power),
+        "input_hz": converter_hz, "spectrum_hz": list(axis), "spectrum_db": list(power),
         "spurs": figures["spurs"],
+        "probe": {"model": model_change, "transistors": measured_change},
     }))
     return 0
 

@@ -68,7 +68,14 @@ def read_core(lines):
             size = (round(parse_value(sizes["w"]), 12), round(parse_value(sizes["l"]), 12))
         except (KeyError, ValueError):
             raise ModelError(f"device without a readable w and l: {line}") from None
-        devices.append({"name": fields[0], "kind": kind, "nets": nets, "size": size})
+        # m devices in parallel share the nets, so their admittance adds
+        try:
+            multiplier = parse_value(sizes.get("m", "1"))
+        except ValueError:
+            raise ModelError(f"device with an unreadable m: {line}") from None
+        if multiplier < 1 or multiplier != round(multiplier):
+            raise ModelError(f"device m must be a whole number of at least 1: {line}")
+        devices.append({"name": fields[0], "kind": kind, "nets": nets, "size": size, "multiplier": int(multiplier)})
 
     # every polyphase node needs its resistor and its capacitor
     for node in NODES[2:]:
@@ -104,7 +111,7 @@ def admittance_matrix(frequency, devices, two_ports, capacitors, loads, gains):
 
     # resistors and capacitors as measured two-ports, any net outside the network at ground
     for device in devices:
-        y = two_ports[(device["kind"], device["size"])]
+        y = two_ports[(device["kind"], device["size"])] * device.get("multiplier", 1)
         for i, a in enumerate(device["nets"]):
             for j, b in enumerate(device["nets"]):
                 if a in index and b in index:

@@ -1,5 +1,5 @@
 quadclk buffer delay against input amplitude
-* The model puts the corner, the cells and the extracted wiring of the
+* The model puts the corner, the cells, fin and the extracted wiring of the
 * emitter nodes ahead of this text.
 .include $ROOT/spice/testbench.spice
 
@@ -21,7 +21,7 @@ xrcb steer 0 0 rppd w=1e-6 l=27e-6 m=1 b=0
 
 * four phases from about the polyphase's own output impedance
 * Pair 0/2 and pair 1/3 take their own amplitude, so one run gives two points.
-.param fin=2e9 amp02=0.13 amp13=0.13 rsource=100
+.param amp02=0.13 amp13=0.13 rsource=100
 bs0 s0 0 v = {vdd} + {amp02/2}*min(time*1e9, 1)*sin({2*pi*fin}*time)
 bs1 s1 0 v = {vdd} + {amp13/2}*min(time*1e9, 1)*sin({2*pi*fin}*time + {pi/2})
 bs2 s2 0 v = {vdd} - {amp02/2}*min(time*1e9, 1)*sin({2*pi*fin}*time)
