@@ -314,15 +314,21 @@ def jitter(folder, header, netlist):
 
 def with_probe(lines):
     """Netlist lines with the probe capacitor added inside the core subcircuit."""
-    inside = False
+    inside = heading = False
+    ports = []
     for number, line in enumerate(lines):
         fields = line.lower().split()
         if fields[:2] == [".subckt", "core"]:
-            if "vss" not in fields[2:]:
-                raise ModelError("the core subcircuit has no VSS port for the probe capacitor")
-            inside = True
+            inside = heading = True
+            ports = fields[2:]
+        elif heading and line.startswith("+"):
+            ports += line[1:].lower().split()
         elif inside and fields[:1] == [".ends"]:
+            if "vss" not in ports:
+                raise ModelError("the core subcircuit has no VSS port for the probe capacitor")
             return lines[:number] + [PROBE] + lines[number:]
+        else:
+            heading = False
     raise ModelError("the netlist holds no complete core subcircuit for the probe capacitor")
 
 

@@ -226,6 +226,12 @@ def test_probe_goes_inside_the_core_only():
     with pytest.raises(ModelError):
         model.with_probe([".subckt core INP INN VCC GND", ".ends"])
 
+    # a port list carried on to a second line
+    wrapped = [".subckt core INP INN", "+ VCC VSS", "X1 INP p1 VSS rppd w=1u l=1u", ".ends core"]
+    assert model.with_probe(wrapped)[3] == model.PROBE
+    with pytest.raises(ModelError):
+        model.with_probe([".subckt core INP INN VCC", "X1 INP p1 VSS rppd w=1u l=1u", "+ VSS", ".ends core"])
+
 
 STAND_INS = """* stand-ins for the follower deck: each P node sees 2 kohm and 50 fF, each emitter follows at 0.9
 .param vdd=1.2
