@@ -208,7 +208,7 @@ def buffer_delay(folder, header, netlist, capacitors, frequency):
     points = []
     for run in range(BUFFER_RUNS):
         try:
-            table = measure.read_table(folder / f"buffer_{run}.dat", names)
+            table = measure.read_table(folder / f"buffer_{run}.dat", names, until=3e-9 + 4 / frequency)
         except measure.MeasureError as error:
             raise ModelError(str(error)) from None
         points += buffer_points(table, frequency, SETTLE, table["time"][-1])
@@ -290,7 +290,7 @@ def transistors(folder, header, netlist, frequency):
     body = body.replace(".param fin=2e9\n", f".param fin={frequency:g}\n", 1)
     simulate(folder, "quad", deck_text("quadclk four-phase run", body, header, netlist))
     try:
-        table = measure.read_table(folder / "quad.dat", post.load_names())
+        table = measure.read_table(folder / "quad.dat", post.load_names(), until=post.quad_stop(frequency))
         clocks = [post.differential(table, clock) for clock in post.CLOCKS]
         figures = measure.phase_figures(table["time"], clocks, frequency, post.SETTLE, table["time"][-1])
     except measure.MeasureError as error:
