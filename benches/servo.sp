@@ -34,7 +34,7 @@ xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 
 .control
 * inject into one loop at a time
-* The probe drives a gate from the integrator's 3 pF, so voltage injection reads the loop gain directly.
+* The probe drives a gate from the 9 pF integrator (CINT in the servo cell), so voltage injection reads the loop gain directly.
 foreach k 0 1 2 3
   alter vprobe0 acmag=0
   alter vprobe1 acmag=0

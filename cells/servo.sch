@@ -28,9 +28,7 @@ N 250 60 250 160 {lab=SN}
 N 860 160 860 -100 {lab=SN}
 N 840 -100 860 -100 {lab=SN}
 N 640 -300 760 -300 {lab=X1}
-N 600 -270 600 -130 {lab=X1}
-N 600 -240 700 -240 {lab=X1}
-N 700 -240 700 -300 {lab=X1}
+N 600 -270 600 -130 {lab=D1}
 N 800 -270 800 -130 {lab=INTO}
 N 600 -70 600 -40 {lab=ST}
 N 600 -40 800 -40 {lab=ST}
@@ -56,9 +54,7 @@ N 2520 -390 2520 -360 {lab=SB}
 N 2520 -300 2520 -260 {lab=CB}
 N 2520 -280 2700 -280 {lab=CB}
 N 2520 -200 2520 -170 {lab=LBB}
-N 2260 -300 2260 -170 {lab=XR}
-N 2260 -280 2340 -280 {lab=XR}
-N 2340 -280 2340 -330 {lab=XR}
+N 2260 -300 2260 -170 {lab=XRD}
 N 2300 -330 2480 -330 {lab=XR}
 N 1920 130 1920 220 {lab=PB}
 N 1880 100 1860 100 {lab=PB}
@@ -82,7 +78,7 @@ C {lab_pin.sym} 200 160 0 0 {name=l4 lab=SN}
 C {sg13g2_pr/cap_cmim.sym} 250 30 0 0 {name=CLP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 -300 0 1 {name=M3 l=20u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l7 lab=VCC}
-C {lab_pin.sym} 600 -200 0 0 {name=l9 lab=X1}
+C {lab_pin.sym} 600 -200 0 0 {name=l9 lab=D1}
 C {lab_pin.sym} 600 -300 0 0 {name=l10 lab=VCC}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 -300 0 0 {name=M4 l=20u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 0 {name=l11 lab=VCC}
@@ -133,7 +129,7 @@ C {lab_pin.sym} 2520 -110 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 2520 -140 2 0 {name=l72 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -330 0 1 {name=M3R l=20u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 -360 0 0 {name=l73 lab=VCC}
-C {lab_pin.sym} 2260 -220 0 0 {name=l75 lab=XR}
+C {lab_pin.sym} 2260 -220 0 0 {name=l75 lab=XRD}
 C {lab_pin.sym} 2260 -330 0 0 {name=l76 lab=VCC}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2280 -140 0 1 {name=MNR l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2300 -140 2 0 {name=l78 lab=NB}
@@ -149,3 +145,49 @@ C {capa.sym} 2060 -250 0 0 {name=CWA value=10f m=1}
 C {lab_pin.sym} 2060 -220 2 0 {name=l66 lab=VSS}
 C {capa.sym} 2660 -250 0 0 {name=CWB value=10f m=1}
 C {lab_pin.sym} 2660 -220 2 0 {name=l68 lab=VSS}
+T {diode hold, a copy of the integrator switch so that their pedestals cancel through the mirror} 300 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -820 0 0 {name=MHX l=0.45u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -820 0 0 {name=lMHXg lab=HOLD}
+C {lab_pin.sym} 420 -850 0 0 {name=lMHXs lab=X1}
+C {lab_pin.sym} 420 -820 2 0 {name=lMHXb lab=VCC}
+C {lab_pin.sym} 420 -790 0 0 {name=lMHXd lab=D1}
+T {half-size dummies on HOLDB take back each switch's channel charge} 600 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -820 0 0 {name=MHXD l=0.45u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 -820 0 0 {name=lMHXDg lab=HOLDB}
+C {lab_pin.sym} 720 -850 0 0 {name=lMHXDs lab=X1}
+C {lab_pin.sym} 720 -820 2 0 {name=lMHXDb lab=VCC}
+C {lab_pin.sym} 720 -790 0 0 {name=lMHXDd lab=X1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -820 0 0 {name=MSWD l=0.45u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 -820 0 0 {name=lMSWDg lab=HOLDB}
+C {lab_pin.sym} 920 -850 0 0 {name=lMSWDs lab=INT}
+C {lab_pin.sym} 920 -820 2 0 {name=lMSWDb lab=VCC}
+C {lab_pin.sym} 920 -790 0 0 {name=lMSWDd lab=INT}
+T {pull the drains to VCC while down, so every held gate settles within ns of PD whatever the power-down time} 1100 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -820 0 0 {name=MUD l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -820 0 0 {name=lMUDg lab=HOLDB}
+C {lab_pin.sym} 1220 -850 0 0 {name=lMUDs lab=VCC}
+C {lab_pin.sym} 1220 -820 2 0 {name=lMUDb lab=VCC}
+C {lab_pin.sym} 1220 -790 0 0 {name=lMUDd lab=D1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -820 0 0 {name=MUO l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 -820 0 0 {name=lMUOg lab=HOLDB}
+C {lab_pin.sym} 1420 -850 0 0 {name=lMUOs lab=VCC}
+C {lab_pin.sym} 1420 -820 2 0 {name=lMUOb lab=VCC}
+C {lab_pin.sym} 1420 -790 0 0 {name=lMUOd lab=INTO}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -820 0 0 {name=MUR l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -820 0 0 {name=lMURg lab=HOLDB}
+C {lab_pin.sym} 1620 -850 0 0 {name=lMURs lab=VCC}
+C {lab_pin.sym} 1620 -820 2 0 {name=lMURb lab=VCC}
+C {lab_pin.sym} 1620 -790 0 0 {name=lMURd lab=XRD}
+T {reference hold. XR carries no signal, so a small switch and its dummy do.} 1900 -900 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -820 0 0 {name=MHR l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 -820 0 0 {name=lMHRg lab=HOLD}
+C {lab_pin.sym} 2020 -850 0 0 {name=lMHRs lab=XR}
+C {lab_pin.sym} 2020 -820 2 0 {name=lMHRb lab=VCC}
+C {lab_pin.sym} 2020 -790 0 0 {name=lMHRd lab=XRD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -820 0 0 {name=MHRD l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -820 0 0 {name=lMHRDg lab=HOLDB}
+C {lab_pin.sym} 2220 -850 0 0 {name=lMHRDs lab=XR}
+C {lab_pin.sym} 2220 -820 2 0 {name=lMHRDb lab=VCC}
+C {lab_pin.sym} 2220 -790 0 0 {name=lMHRDd lab=XR}
+C {lab_pin.sym} 700 -300 3 0 {name=l9x lab=X1}
+C {lab_pin.sym} 2380 -330 3 0 {name=l75x lab=XR}

@@ -11,6 +11,8 @@ from quadclk import measure
 CLOCKS = ["ld0", "ld1", "ld2", "ld3"]
 DUT = "xdut.xloops"
 CORE = DUT + ".xcore"
+BIAS = DUT + ".xbias"
+GROUND = "0"
 SETTLE = 4e-9
 PD_RISE = 3.05e-9
 PD_FALL = 23.15e-9
@@ -71,14 +73,24 @@ def hbt_nodes():
         tail = f"{DUT}.xout{k}.tail2"
         devices.append((f"ck{phase}n", f"{DUT}.b{k}p", tail))
         devices.append((f"ck{phase}p", f"{DUT}.b{k}n", tail))
+
+    # bias cell: reference diode and the tail line's mirror
+    devices.append((f"{BIAS}.vbe", f"{BIAS}.vbe", GROUND))
+    devices.append((f"{BIAS}.qc", f"{BIAS}.vbe", f"{BIAS}.ve"))
     return devices
 
 
 def level_names():
     names = set()
     for device in hbt_nodes():
-        names.update(f"v({node})" for node in device)
+        names.update(f"v({node})" for node in device if node != GROUND)
     return sorted(names)
+
+
+def node_voltage(table, node):
+    if node == GROUND:
+        return np.zeros_like(table["time"]) if "time" in table else 0.0
+    return table[f"v({node})"]
 
 
 def transistor_levels(table):
@@ -86,9 +98,9 @@ def transistor_levels(table):
     vce = []
     vbc = []
     for collector, base, emitter in hbt_nodes():
-        vc = table[f"v({collector})"]
-        vce.append(np.max(vc - table[f"v({emitter})"]))
-        vbc.append(np.max(table[f"v({base})"] - vc))
+        vc = node_voltage(table, collector)
+        vce.append(np.max(vc - node_voltage(table, emitter)))
+        vbc.append(np.max(node_voltage(table, base) - vc))
     return max(vce), max(vbc)
 
 

@@ -45,9 +45,22 @@ def run_quad(tmp_path, monkeypatch, capsys, columns, time):
 def test_hbt_groups():
     print("checking the HBT groups of the macro")
     devices = post.hbt_nodes()
-    assert len(devices) == 4 + 8 + 8 + 8
+    assert len(devices) == 4 + 8 + 8 + 8 + 2
     assert ("ck90n", "xdut.xloops.b3p", "xdut.xloops.xout3.tail2") in devices
     assert ("xdut.xloops.a0p", "xdut.xloops.xcore.e2", "xdut.xloops.xcore.tb0") in devices
+    assert ("xdut.xloops.xbias.qc", "xdut.xloops.xbias.vbe", "xdut.xloops.xbias.ve") in devices
+    assert ("xdut.xloops.xbias.vbe", "xdut.xloops.xbias.vbe", "0") in devices
+    assert "v(0)" not in post.level_names()
+
+
+def test_bias_mirror_sets_vce():
+    print("checking that the bias cell's mirror alone can set the largest Vce")
+    table = {name: np.zeros(3) for name in post.level_names()}
+    table["v(xdut.xloops.xbias.qc)"] = np.array([0.0, 1.45, 0.0])
+    table["v(xdut.xloops.xbias.vbe)"] = np.array([0.8, 0.8, 0.8])
+    vce, vbc = post.transistor_levels(table)
+    assert vce == pytest.approx(1.45)
+    assert vbc == pytest.approx(0.8)
 
 
 def test_quad_figures(tmp_path, monkeypatch, capsys):

@@ -1,0 +1,76 @@
+# Wake-up after a long power-down
+import os
+import sys
+from pathlib import Path
+
+from quadclk import measure, model, post
+from quadclk.post import report
+
+SERVOS = [f"xdut.xloops.xservo{k}" for k in range(4)]
+HELD = ("int", "x1", "xr")
+PD_FALL = 3.05e-9
+LAST = 10e-9
+
+
+def held_names():
+    return [f"v({servo}.{node})" for servo in SERVOS for node in HELD]
+
+
+def held_conditions(path):
+    # .ic lines that hold each servo node at its value at the end of the hold run
+    table = measure.read_table(path, held_names())
+    lines = []
+    for name in held_names():
+        value = float(table[name][-1])
+        if not 0.0 < value < 3.0:
+            raise measure.MeasureError(f"{path}: held {name} = {value:.4g} V is outside the supply")
+        lines.append(f".ic {name}={value:.6f}")
+    return "\n".join(lines) + "\n"
+
+
+def figures(path, frequency):
+    table = measure.read_table(path, post.load_names() + ["v(inp)", "v(inn)"])
+    time = table["time"]
+    stop = time[-1]
+    if stop - PD_FALL < 5 * LAST:
+        raise measure.MeasureError(f"{path} ends {(stop - PD_FALL) * 1e9:.1f} ns after wake, "
+                                   f"under {5 * LAST * 1e9:.0f} ns")
+    clocks = [post.differential(table, clock) for clock in post.CLOCKS]
+    reference = table["v(inp)"] - table["v(inn)"]
+
+    # wake time as in the wake bench, and the drift over the last cycles
+    result = measure.wake_time(time, clocks, reference, frequency, PD_FALL, 5.0)
+    wake = result["wake"] if result["settled"] else stop - PD_FALL
+    drift = measure.edge_drift(time, clocks, reference, frequency, stop - LAST, stop)
+    return wake, drift
+
+
+def main():
+    folder = Path(post.run_folder())
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise measure.MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    frequency = post.corner_value("fin", post.DECK_FIN)
+
+    # held values from a run into power-down
+    model.simulate(folder, "hold", model.deck_text("quadclk held servo state", model.bench("wake_long_hold.sp"),
+                                                   header, netlist))
+    conditions = held_conditions(folder / "held.dat")
+    (folder / "held.ic").write_text(conditions)
+    print(conditions, end="", flush=True)
+
+    # wake from the powered-down operating point
+    model.simulate(folder, "wake_long", model.deck_text("quadclk wake after a long power-down",
+                                                        model.bench("wake_long.sp"), header, netlist))
+    wake, drift = figures(folder / "wake_long.dat", frequency)
+    report("wake_ns", wake * 1e9)
+    report("late_drift_deg", drift)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, model.ModelError) as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)

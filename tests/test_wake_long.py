@@ -1,0 +1,93 @@
+# Long power-down wake tests
+
+import numpy as np
+import pytest
+
+from quadclk import post, wake_long
+from quadclk.measure import MeasureError
+
+FREQUENCY = 2e9
+
+
+def write_table(path, time, columns):
+    names = ["time"] + list(columns)
+    rows = np.column_stack([time] + [columns[name] for name in columns])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def held_columns(time, values):
+    return {name: np.linspace(2.4, value, len(time)) for name, value in zip(wake_long.held_names(), values)}
+
+
+def test_held_conditions(tmp_path):
+    print("checking the .ic lines take the last value of every held node")
+    time = np.linspace(0, 20e-9, 5)
+    values = [1.5 + 0.01 * k for k in range(12)]
+    write_table(tmp_path / "held.dat", time, held_columns(time, values))
+    lines = wake_long.held_conditions(tmp_path / "held.dat").splitlines()
+    assert len(lines) == 12
+    assert lines[0] == ".ic v(xdut.xloops.xservo0.int)=1.500000"
+    assert lines[-1] == ".ic v(xdut.xloops.xservo3.xr)=1.610000"
+
+
+def test_held_conditions_fail(tmp_path):
+    print("checking that a missing, garbled or railed hold run fails")
+    with pytest.raises(MeasureError):
+        wake_long.held_conditions(tmp_path / "held.dat")
+    (tmp_path / "held.dat").write_text("time v(xdut.xloops.xservo0.int)\n0 1.6\n1e-9 oops\n")
+    with pytest.raises(MeasureError):
+        wake_long.held_conditions(tmp_path / "held.dat")
+    time = np.linspace(0, 20e-9, 5)
+    write_table(tmp_path / "held.dat", time, held_columns(time, [1.6] * 11 + [float("nan")]))
+    with pytest.raises(MeasureError):
+        wake_long.held_conditions(tmp_path / "held.dat")
+
+
+def clocks(time, error_deg):
+    # ideal quadrature loads, every sampling edge late by error_deg(time)
+    columns = {}
+    shift = np.radians(error_deg(time))
+    on = time > wake_long.PD_FALL + 0.5e-9
+    for k, clock in enumerate(post.CLOCKS):
+        wave = 0.15 * np.tanh(8 * np.sin(2 * np.pi * FREQUENCY * time - np.radians(90 * k) - shift))
+        columns[f"v({clock}p)"] = np.where(on, 2.3 + wave, 2.5)
+        columns[f"v({clock}n)"] = np.where(on, 2.3 - wave, 2.5)
+    columns["v(inp)"] = 2.5 + 0.15 * np.sin(2 * np.pi * FREQUENCY * time)
+    columns["v(inn)"] = 2.5 - 0.15 * np.sin(2 * np.pi * FREQUENCY * time)
+    return columns
+
+
+def test_figures_known_answer(tmp_path):
+    print("checking wake time and late drift on a phase that settles, then walks")
+    time = np.arange(0, 55e-9, 1e-12)
+
+    # 8 deg off until 10 ns, then a walk of 0.1 deg over the last 10 ns
+    def error(t):
+        return np.where(t < 10e-9, 8.0, 0.0) + np.clip((t - 45e-9) / 10e-9, 0, 1) * 0.1
+
+    write_table(tmp_path / "wake_long.dat", time, clocks(time, error))
+    wake, drift = wake_long.figures(tmp_path / "wake_long.dat", FREQUENCY)
+    assert wake == pytest.approx(10e-9 - wake_long.PD_FALL, abs=0.6e-9)
+    assert drift == pytest.approx(0.1, abs=0.01)
+
+
+def test_figures_walk_either_sign(tmp_path):
+    print("checking that the late drift reads a walk of either sign")
+    time = np.arange(0, 55e-9, 1e-12)
+    for sign in (1, -1):
+        def error(t):
+            return sign * np.clip((t - 45e-9) / 10e-9, 0, 1) * 0.3
+
+        write_table(tmp_path / "wake_long.dat", time, clocks(time, error))
+        wake, drift = wake_long.figures(tmp_path / "wake_long.dat", FREQUENCY)
+        assert drift == pytest.approx(0.3, abs=0.02)
+        assert wake < 1.5e-9
+
+
+def test_figures_short_run_fails(tmp_path):
+    print("checking that a run shorter than 50 ns after wake fails")
+    time = np.arange(0, 30e-9, 1e-12)
+    write_table(tmp_path / "wake_long.dat", time, clocks(time, lambda t: 0 * t))
+    with pytest.raises(MeasureError):
+        wake_long.figures(tmp_path / "wake_long.dat", FREQUENCY)
