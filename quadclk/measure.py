@@ -267,6 +267,22 @@ def edge_drift(time, clocks, reference, frequency, start, stop):
     return drift
 
 
+def edge_phase(time, clock, reference, frequency, start, stop):
+    """Circular mean of an output's sampling-edge phase after the reference's falling crossing, in degrees."""
+    time = np.asarray(time, dtype=float)
+    _check_signal(time, reference, "reference")
+    _check_signal(time, clock, "output")
+    _check_window(time, start, stop)
+    marks = crossings(time, reference, 0.0, "fall")
+    if not len(marks) or marks[0] > start:
+        raise MeasureError("reference has no falling crossing before the window")
+    edges = _inside(crossings(time, clock, 0.0, "fall"), start, stop)
+    if len(edges) < 2:
+        raise MeasureError("output has fewer than two falling crossings in the window")
+    angle = np.radians(_phase(edges, marks, frequency))
+    return float(np.degrees(np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))) % 360.0)
+
+
 def settling_error(time, clock, marks, frequency, pd_fall, name):
     """Sampling edges after wake and each edge's phase error against the final phase, in degrees."""
     _check_signal(time, clock, name)

@@ -201,6 +201,29 @@ def wake():
 
 # buffer that feeds each load
 BUFFERS = [0, 3, 2, 1]
+SLOPE_START = 6e-9
+
+
+def first_lock(folder=None):
+    # integrator slope and sampling-edge phase of each output, from a run with the integrators forced
+    folder = Path(folder or run_folder())
+    frequency = corner_value("fin", DECK_FIN)
+    integrators = [f"v({DUT}.xservo{k}.int)" for k in range(4)]
+    table = measure.read_table(folder / "first_lock.dat", load_names() + ["v(inp)", "v(inn)"] + integrators)
+    time = table["time"]
+    stop = time[-1]
+    inside = (time >= SLOPE_START) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise measure.MeasureError(f"fewer than 10 points from {SLOPE_START * 1e9:.0f} ns to the end")
+    print(f"window {SLOPE_START * 1e9:.0f} to {stop * 1e9:.1f} ns", flush=True)
+    reference = table["v(inp)"] - table["v(inn)"]
+    for clock, buffer in zip(CLOCKS, BUFFERS):
+        level = table[integrators[buffer]]
+        slope = np.polyfit(time[inside], level[inside], 1)[0]
+        report("int_v", float(np.mean(level[inside])))
+        report("int_slope_v_per_us", slope * 1e-6)
+        report("phase_deg", measure.edge_phase(time, differential(table, clock), reference, frequency,
+                                               SLOPE_START, stop))
 FOLLOWER = ("xqf", "xmf", "xmh")
 STAGES = ("input", "cml1", "mid", "cml2")
 
@@ -394,7 +417,7 @@ def jitter(folder=None):
 
 
 def main(argv):
-    benches = {"quad": quad, "wake": wake, "jitter": jitter}
+    benches = {"quad": quad, "wake": wake, "jitter": jitter, "first_lock": first_lock}
     if len(argv) != 2 or argv[1] not in benches:
         print("usage: python3 -m quadclk.post " + "|".join(benches), file=sys.stderr)
         return 2

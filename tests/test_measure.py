@@ -10,6 +10,7 @@ from quadclk.measure import (
     crossings,
     cycle_mean,
     edge_drift,
+    edge_phase,
     edge_time,
     phase_figures,
     read_table,
@@ -349,3 +350,26 @@ def test_drift_rejects():
     broken[2][100] = np.nan
     with pytest.raises(MeasureError):
         edge_drift(time, broken, reference, FREQUENCY, 4e-9, 6e-9)
+
+
+@pytest.mark.parametrize("phase", [37.0, 212.5, 358.0])
+def test_edge_phase_known(phase):
+    print(f"an output {phase} deg behind the reference reads {phase} deg")
+    time = uneven_time(6.2e-9)
+    reference = np.sin(OMEGA * time)
+    value = edge_phase(time, clock(time, phase), reference, FREQUENCY, 2e-9, 6e-9)
+    assert abs((value - phase + 180) % 360 - 180) < 0.05
+
+
+def test_edge_phase_rejects():
+    print("a late reference, a silent output and a NaN must raise")
+    time = uneven_time(6.2e-9)
+    reference = np.sin(OMEGA * time)
+    with pytest.raises(MeasureError):
+        edge_phase(time, clock(time, 10.0), np.where(time < 4.5e-9, 1.0, reference), FREQUENCY, 4e-9, 6e-9)
+    with pytest.raises(MeasureError):
+        edge_phase(time, np.full_like(time, -0.5), reference, FREQUENCY, 2e-9, 6e-9)
+    garbled = clock(time, 10.0)
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        edge_phase(time, garbled, reference, FREQUENCY, 2e-9, 6e-9)

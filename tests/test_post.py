@@ -112,3 +112,40 @@ def test_unset_corner_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError):
         post.run_folder()
+
+
+def write_first_lock(folder, time, slopes):
+    columns = {}
+    for k, clock in enumerate(post.CLOCKS):
+        wave = 0.15 * np.tanh(8 * np.sin(2 * np.pi * FREQUENCY * time - np.radians(90 * k + 10)))
+        columns[f"v({clock}p)"] = 2.3 + wave
+        columns[f"v({clock}n)"] = 2.3 - wave
+    columns["v(inp)"] = 2.5 + 0.15 * np.sin(2 * np.pi * FREQUENCY * time)
+    columns["v(inn)"] = 2.5 - 0.15 * np.sin(2 * np.pi * FREQUENCY * time)
+    for k, slope in enumerate(slopes):
+        columns[f"v(xdut.xloops.xservo{k}.int)"] = 1.6 + slope * 1e6 * time
+    names = ["time"] + list(columns)
+    rows = np.column_stack([time] + [columns[name] for name in columns])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    (folder / "first_lock.dat").write_text("\n".join(lines) + "\n")
+
+
+def test_first_lock_known(tmp_path, monkeypatch, capsys):
+    print("checking integrator slopes and edge phases, each servo on its own load")
+    time = np.arange(0, 14e-9, 1e-12)
+    slopes = [0.38, -0.05, 0.0, -0.2]
+    write_first_lock(tmp_path, time, slopes)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "first_lock"]) == 0
+    figures = post.printed_figures(capsys.readouterr().out)
+    # loads 0 to 3 come from buffers 0, 3, 2 and 1
+    assert figures["int_slope_v_per_us"] == [pytest.approx(s, abs=1e-6) for s in (0.38, -0.2, 0.0, -0.05)]
+    assert figures["phase_deg"] == [pytest.approx(90 * k + 10, abs=0.1) for k in range(4)]
+
+
+def test_first_lock_missing_fails(tmp_path, monkeypatch):
+    print("checking that a missing or short first-lock table fails")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "first_lock"]) == 1
+    write_first_lock(tmp_path, np.arange(0, 5e-9, 1e-12), [0.1] * 4)
+    assert post.main(["post", "first_lock"]) == 1
