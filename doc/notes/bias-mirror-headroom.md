@@ -1,6 +1,6 @@
 # Bias mirror headroom and the Vce rows
 
-The Vce and Vbc figures of the `quad` and `wake` testbenches read every HBT group of the core, the middle pairs and the output pairs, but not the two HBTs of the bias cell (the reference diode QR and the tail line's mirror Q2). Both are now in the reader and in the save lists of both decks. They do not set the worst case: Q2 runs at 0.81 V and QR at its own base-emitter voltage.
+The Vce and Vbc figures of the `quad` and `wake` testbenches read every HBT group of the core, the middle pairs and the output pairs, but not the two HBTs of the bias cell (the reference diode QR and the tail line's mirror Q2). Both are now in the reader and in the save lists of both decks. QR runs at its own base-emitter voltage; the figures with Q2 in were not rerun at slow_cold or fast, only `wake` at fast and 85 C (1.135 V) and at tt.
 
 The bias cell's NMOS mirror (MN, with its cascode MC) has little drain-source voltage at slow_cold. The `bias_headroom` testbench lowers the supply from the corner's value until NB moves by 0.1% and by 1%.
 
