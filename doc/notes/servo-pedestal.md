@@ -9,7 +9,7 @@ The `pd_cycles` testbench powers the macro down four times at typical (10 ns dow
 | 3 | +17.3, -14.4, +3.0 mV | +36.7, +10.4, +46.3 mV |
 | 4 | +17.1, -14.3, +2.9 mV | +37.1, +6.5, +42.4 mV |
 
-Runs at tt, both on the design of commit 850575b with only the servo changed: before is `signoff sim runs/servo_before.toml pd_cycles --corner tt --samples 0 -j 1 --out build/runs/pd_before` (the servo of commit 16b9fb8), after is `signoff sim runs/servo.toml pd_cycles --corner tt --samples 0 -j 1 --out build/runs/pd_after`.
+Runs at tt with the deck of commit 5f6ae78 and otherwise the design of commit 850575b, with only the servo changed: before is `signoff sim runs/servo_before.toml pd_cycles --corner tt --samples 0 -j 1 --out build/runs/pd_before` (the servo of commit 16b9fb8), after is `signoff sim runs/servo.toml pd_cycles --corner tt --samples 0 -j 1 --out build/runs/pd_after`.
 
 Before the change the entry step is mostly the level shift turning off. MLA's channel charge moves onto the held gate when its source and drain go to VCC, and it comes back when the leg turns on again, so only about 3 mV per cycle stays. The dummy MSWD was added for the switch's own share.
 
