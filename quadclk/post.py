@@ -11,6 +11,8 @@ from quadclk import measure
 CLOCKS = ["ld0", "ld1", "ld2", "ld3"]
 DUT = "xdut.xloops"
 CORE = DUT + ".xcore"
+BIAS = DUT + ".xbias"
+GROUND = "0"
 SETTLE = 4e-9
 PD_RISE = 3.05e-9
 PD_FALL = 23.15e-9
@@ -82,14 +84,24 @@ def hbt_nodes():
         tail = f"{DUT}.xout{k}.tail2"
         devices.append((f"ck{phase}n", f"{DUT}.b{k}p", tail))
         devices.append((f"ck{phase}p", f"{DUT}.b{k}n", tail))
+
+    # bias cell: reference diode and the tail line's mirror
+    devices.append((f"{BIAS}.vbe", f"{BIAS}.vbe", GROUND))
+    devices.append((f"{BIAS}.qc", f"{BIAS}.vbe", f"{BIAS}.ve"))
     return devices
 
 
 def level_names():
     names = set()
     for device in hbt_nodes():
-        names.update(f"v({node})" for node in device)
+        names.update(f"v({node})" for node in device if node != GROUND)
     return sorted(names)
+
+
+def node_voltage(table, node):
+    if node == GROUND:
+        return np.zeros_like(table["time"]) if "time" in table else 0.0
+    return table[f"v({node})"]
 
 
 def transistor_levels(table):
@@ -97,9 +109,9 @@ def transistor_levels(table):
     vce = []
     vbc = []
     for collector, base, emitter in hbt_nodes():
-        vc = table[f"v({collector})"]
-        vce.append(np.max(vc - table[f"v({emitter})"]))
-        vbc.append(np.max(table[f"v({base})"] - vc))
+        vc = node_voltage(table, collector)
+        vce.append(np.max(vc - node_voltage(table, emitter)))
+        vbc.append(np.max(node_voltage(table, base) - vc))
     return max(vce), max(vbc)
 
 
@@ -200,6 +212,29 @@ def wake():
 
 # buffer that feeds each load
 BUFFERS = [0, 3, 2, 1]
+SLOPE_START = 6e-9
+
+
+def first_lock(folder=None):
+    # integrator slope and sampling-edge phase of each output, from a run with the integrators forced
+    folder = Path(folder or run_folder())
+    frequency = corner_value("fin", DECK_FIN)
+    integrators = [f"v({DUT}.xservo{k}.int)" for k in range(4)]
+    table = measure.read_table(folder / "first_lock.dat", load_names() + ["v(inp)", "v(inn)"] + integrators)
+    time = table["time"]
+    stop = time[-1]
+    inside = (time >= SLOPE_START) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise measure.MeasureError(f"fewer than 10 points from {SLOPE_START * 1e9:.0f} ns to the end")
+    print(f"window {SLOPE_START * 1e9:.0f} to {stop * 1e9:.1f} ns", flush=True)
+    reference = table["v(inp)"] - table["v(inn)"]
+    for clock, buffer in zip(CLOCKS, BUFFERS):
+        level = table[integrators[buffer]]
+        slope = np.polyfit(time[inside], level[inside], 1)[0]
+        report("int_v", float(np.mean(level[inside])))
+        report("int_slope_v_per_us", slope * 1e-6)
+        report("phase_deg", measure.edge_phase(time, differential(table, clock), reference, frequency,
+                                               SLOPE_START, stop))
 FOLLOWER = ("xqf", "xmf", "xmh")
 STAGES = ("input", "cml1", "mid", "cml2")
 
@@ -393,7 +428,7 @@ def jitter(folder=None):
 
 
 def main(argv):
-    benches = {"quad": quad, "wake": wake, "jitter": jitter}
+    benches = {"quad": quad, "wake": wake, "jitter": jitter, "first_lock": first_lock}
     if len(argv) != 2 or argv[1] not in benches:
         print("usage: python3 -m quadclk.post " + "|".join(benches), file=sys.stderr)
         return 2
