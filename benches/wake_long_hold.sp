@@ -20,7 +20,8 @@ iref vcc iref {100u*iref_scale}
 rref vcc iref 200k
 ciref iref 0 {iref_pin_cap}
 * PD rises from the running state and stays high
-* Every held node settles within about 10 ns of PD rising, because the servo pulls its diode drains to VCC.
+* The held nodes are read 17 ns after PD rises, when the diode drains are near VCC and each held
+* node moves by less than 1 mV per ns. Their later droop through leakage is not simulated here.
 vpd pdsrc 0 pwl(0 0 3n 0 3.1n {vdd})
 rpd pdsrc pd 100
 

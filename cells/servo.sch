@@ -162,22 +162,6 @@ C {lab_pin.sym} 880 -820 0 0 {name=lMSWDg lab=HOLDB}
 C {lab_pin.sym} 920 -850 0 0 {name=lMSWDs lab=INT}
 C {lab_pin.sym} 920 -820 2 0 {name=lMSWDb lab=VCC}
 C {lab_pin.sym} 920 -790 0 0 {name=lMSWDd lab=INT}
-T {pull the drains to VCC while down, so every held gate settles within ns of PD whatever the power-down time} 1100 -900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -820 0 0 {name=MUD l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1180 -820 0 0 {name=lMUDg lab=HOLDB}
-C {lab_pin.sym} 1220 -850 0 0 {name=lMUDs lab=VCC}
-C {lab_pin.sym} 1220 -820 2 0 {name=lMUDb lab=VCC}
-C {lab_pin.sym} 1220 -790 0 0 {name=lMUDd lab=D1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -820 0 0 {name=MUO l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 -820 0 0 {name=lMUOg lab=HOLDB}
-C {lab_pin.sym} 1420 -850 0 0 {name=lMUOs lab=VCC}
-C {lab_pin.sym} 1420 -820 2 0 {name=lMUOb lab=VCC}
-C {lab_pin.sym} 1420 -790 0 0 {name=lMUOd lab=INTO}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -820 0 0 {name=MUR l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -820 0 0 {name=lMURg lab=HOLDB}
-C {lab_pin.sym} 1620 -850 0 0 {name=lMURs lab=VCC}
-C {lab_pin.sym} 1620 -820 2 0 {name=lMURb lab=VCC}
-C {lab_pin.sym} 1620 -790 0 0 {name=lMURd lab=XRD}
 T {reference hold. XR carries no signal, so a small switch and its dummy do.} 1900 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -820 0 0 {name=MHR l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -820 0 0 {name=lMHRg lab=HOLD}

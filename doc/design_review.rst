@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan added four more cases (S1 to S4). The table keeps each case, what was done about it, and the run or row that covers it. Rows named here are rows of ``signoff/quadclk.toml`` and its locked limits, and runs are ``signoff run`` or ``signoff sim`` runs of that configuration. Cases found while building the first cut are D1 to D3. A review of the first cut added F1 to F3, a review of AC coupling as a fix for F1 added C1 to C4, and a review of the offset servo added V1 to V4. Cases found while building the servo are D4 to D8, those found while drawing the core and closing the crossings are D9 to D12, and the jitter attempts are D13.
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan added four more cases (S1 to S4). The table keeps each case, what was done about it, and the run or row that covers it. Rows named here are rows of ``signoff/quadclk.toml`` and its locked limits, and runs are ``signoff run`` or ``signoff sim`` runs of that configuration. Cases found while building the first cut are D1 to D3. A review of the first cut added F1 to F3, a review of AC coupling as a fix for F1 added C1 to C4, and a review of the offset servo added V1 to V4. Cases found while building the servo are D4 to D8, those found while drawing the core and closing the crossings are D9 to D12, and the jitter attempts are D13. A review of the drawn core, the model and the first release added L1 to L4, M1 to M4, H1 to H4 and N1, which are the last rows of the table.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,43 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - costs a stretch row
      - None adopted. Three attempts on lim_in (more follower current, a capacitor between partner follower outputs, a larger CML1 emitter capacitor, more CML1 current with smaller loads) brought slow to 235 to 237 fs and typical to 209 to 211 fs at 78.6 mW. A lower polyphase impedance cost more signal than noise. The record is in the jitter attempts note, and the row stays in ``signoff/pending``.
      - ``jitter`` (stretch)
+   * - L1
+     - The P nodes had equal wire length but not equal neighbours. P2's resistor drop ran beside P1's follower drop, so P1 to P2 coupled 1.96 fF against 1.06 to 1.37 fF for the other pairs, worth about 0.37 deg of quadrature at typical.
+     - costs margin
+     - The last stage's drops sit in fixed slots halfway between the follower taps, each with a VSS line 1 um to either side, so every P node has the same neighbours. The P to P coupling now spans 1.28 to 1.69 fF (0.41 fF against 1.13 fF before), and the extracted quadrature at typical and 2 GHz moved from 90.27 to 89.85 deg (``make node-caps`` and ``signoff sim signoff/core.toml core_ac --corner tt`` of commits 16b9fb8 and ffb463f). The E ring still couples unevenly (5.98 to 9.03 fF between neighbours), because the E drops were not given slots.
+     - ``core_quadrature``, and the coupling matrix that ``make node-caps`` prints
+   * - L2
+     - ``mos()`` drew its straps at fixed heights for 5 um fingers, so a 24 um first-pair tail gave 1040 DRC errors in eight rules, and trunk and steering positions were typed in.
+     - costs margin
+     - Strap heights come from the PCell's extents and every row, trunk and steering position from the device sizes. A scratch copy with 24 um tails draws with no DRC error (``signoff run --only drc`` on a scratch configuration of commit ffb463f, design note on tail size and the straps).
+     - ``signoff run signoff/core.toml`` (DRC), the scratch run in the note
+   * - L3
+     - HOLDB, NB, INP and INN did not reach the cell boundary, and no boundary was drawn.
+     - blocks the macro assembly
+     - INP and INN are on Metal4 at the top edge, HOLDB on Metal5 at the left edge, NB and every other port on Metal4 at the bottom edge, each with a pin shape and label, and a prBoundary box covers the cell (148.5 by 201.3 um).
+     - LVS of ``signoff run signoff/core.toml``
+   * - L4
+     - The P buses were 0.3 um Metal3 of about 26 ohm end to end, with the last stage's drops 34 um from P0 and P2's followers and 23 um from P1 and P3's.
+     - costs margin
+     - P and E buses of 1 um with two cuts at each drop. The mean bus resistance to the followers is 2.0 to 3.2 ohm (6.8 to 10.3 before). Added to the extracted core at typical and 2 GHz, the P buses move quadrature by +0.03 deg and all P resistance together by -0.13 deg. These are hand estimates from the drawn shapes, because the sign-off extracts capacitance only (design note on wire resistance in the core).
+     - the estimate runs in the wire resistance note; ``core_quadrature``
+   * - M1
+     - The transistors deviate from 90 deg by at most 0.315 deg, so a model that returns 90 deg would pass ``model_agreement``.
+     - costs a requirement
+     - A kit cap_cmim of 10 fF on P1 in both views. The transistors' adjacent spacing moves by up to 0.676 deg, the model's by 0.633 deg, and the largest difference over the four spacings is 0.044 deg. At 1.6 and 2.4 GHz the model agrees within 0.027 and 0.049 deg (``signoff sim signoff/quadclk.toml model --corner tt`` of commit 11acf34). A model that returns 90 deg now misses by 0.68 deg.
+     - ``model_probe`` (0.1 deg max) and ``model_band`` (0.15 deg max), project rows
+   * - M2
+     - The SNDR row uses the mismatch-free typical run, while with the measured skew sigma about 2% of dice fall under 40 dB.
+     - costs margin
+     - Not built here. The SNDR spread over mismatch samples before and after trim comes with the skew trim and its search.
+     - ``trim_search``, when the trim is built
+   * - M3
+     - The model's tests missed a flipped coupling sign, doubled wiring capacitance, a wrong follower load sign or scale, a flipped admittance sign, a delay independent of amplitude and a wrong clock-to-buffer map.
+     - costs margin
+     - Known-answer tests for each, in ``tests/test_model_network.py``. Each slip was applied to a scratch copy of the model and failed its test.
+     - ``tests/test_model_network.py``
+   * - M4
+     - The polyphase reader dropped a device multiplier m silently.
+     - costs margin
+     - The reader takes m as a whole number of at least 1, multiplies the device's two-port by it and fails on any other value.
+     - ``tests/test_model_network.py``
