@@ -42,7 +42,7 @@ The first lock after power-up starts with every integrator at VCC, because its 9
 
 ## Longest power-down
 
-The `servo_leak` testbench holds the servo cell powered down at fast and 85 C with INT, X1 and XR started at 1.65 V and reads each held node's droop from 20 to 40 µs (`signoff sim runs/servo.toml servo_leak --corner fast,tt --at temp=85 --samples 0 -j 1 --out build/runs/leak`, commit 5f6ae78 with the servo of 850575b). Every held node rises towards VCC.
+The `servo_leak` testbench holds the servo cell powered down at fast and 85 C with INT, X1 and XR started at 1.65 V and reads each held node's droop from 20 to 40 µs (`signoff sim runs/servo.toml servo_leak --corner fast,tt --at temp=85 --samples 0 -j 1 --out build/runs/leak`, commit 5f6ae78 with the servo of 850575b, which still had the drain pull-ups). Every held node rises towards VCC.
 
 | Node | Fast, 85 C | Typical, 85 C |
 |---|---|---|
@@ -50,6 +50,6 @@ The `servo_leak` testbench holds the servo cell powered down at fast and 85 C wi
 | X1 (mirror gates) | 40 mV/ms | 13 mV/ms |
 | XR (reference gate) | 4.4 mV/ms | 1.0 mV/ms |
 
-About 66 mV at the integrator moves an edge by 5 deg (6 mV of integrator per mV of CML1 input offset, and 11 mV of input for 5 deg, from a step run at typical recorded in an earlier version of this note). Counting the integrator alone, a power-down of up to about 1 ms keeps the held correction within 5 deg at fast and 85 C. A rising XR and a rising X1 both act against a rising INT, so the true figure is longer, but this was not simulated over a millisecond. The integrator droops about 30 times faster than the 1.9 mV/ms that the earlier estimate of 36 ms used, because the pull-ups added for the held gates put the full supply across the off hold switches MSW and MHX, and their 0.45 µm channels leak.
+About 66 mV at the integrator moves an edge by 5 deg (6 mV of integrator per mV of CML1 input offset, and 11 mV of input for 5 deg, from a step run at typical recorded in an earlier version of this note). Counting the integrator alone, a power-down of up to about 1 ms keeps the held correction within 5 deg at fast and 85 C. A rising XR and a rising X1 both act against a rising INT, so the true figure is longer, but this was not simulated over a millisecond. The integrator droops about 30 times faster than the 1.9 mV/ms that the earlier estimate of 36 ms used. While down, the held mirror gate keeps M4 on, so M4 pulls INTO to VCC and the full supply minus the held level sits across the off hold switch MSW, whose 0.45 µm channel leaks. The same run on the servo without the drain pull-ups (the design of commit 02b81b1, run on a copy of the project with the same servo netlist) gave the same droop: 61, 40 and 4.35 mV/ms at fast and 85 C, and 17, 13 and 1.0 mV/ms at typical and 85 C.
 
 No timed acquire was built. While the chain switches, the running time constant of about 1.7 µs corresponds to a loop crossover near 0.1 MHz, so a lock of about 20 ns would need a crossover above the chain's own bandwidth.
