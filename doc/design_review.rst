@@ -247,3 +247,28 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - costs margin
      - The reader takes m as a whole number of at least 1, multiplies the device's two-port by it and fails on any other value.
      - ``tests/test_model_network.py``
+   * - H1
+     - In power-down the servo's reference diode gate XR and mirror gate X1 floated and drifted towards VCC (+0.20 V after 1 µs, +0.63 V after 36 ms at typical). Woken from that state, every falling edge stayed 6.3 deg off for at least 390 ns, and the 20 ns power-down of the ``wake`` bench never showed it.
+     - costs a requirement
+     - X1 and XR are held like the integrator: MHX (a copy of the integrator switch) between the mirror's drain and its gates, MHR on the reference gate, and half-size dummies on HOLDB. A first cut with pull-ups on the diode drains lifted the held gates by 74 and 80 mV at entry and missed the drift row (0.086 deg), so the pull-ups were removed (held gates note). The ``wake_long`` bench reads the held nodes 17 ns into a power-down, then wakes from the powered-down operating point with them held by ``.ic``. At commit 02b81b1's servo it woke in 4.86 to 7.29 ns with 0.022 to 0.032 deg of drift over the last 10 ns at the four corners (``signoff sim signoff/quadclk.toml wake_long`` on a copy with the same servo netlist). The power-down current at fast and 85 C fell to 1.63 µA.
+     - ``wake_time_long`` and ``wake_drift_long``, project rows at every corner. The 0.5 µs run at typical was not made.
+   * - H2
+     - The hold switch stepped the integrator +10.4 mV at entry and -4.4 mV at release, so fast power-down cycles stack up.
+     - costs margin
+     - Half-size dummies on HOLDB for every hold switch. Four 25 ns cycles at typical leave +12.3 mV at entry, -8.8 mV at release and about 3 mV (0.25 deg) per cycle, which the loop removes with its 1.7 µs time constant, so the datasheet asks for at least 1 µs between power-down entries (an estimate, pedestal note).
+     - ``pd_cycles`` of ``runs/servo.toml``, outside CI
+   * - H3
+     - The first-lock note put the level shift off above 2.2 V and the integrator's slew at 0.14 V/µs, both wrong.
+     - costs margin
+     - The first lock is rebuilt from runs with every integrator forced by ``.ic`` to 0.6 to 2.2 V while the clock runs, at slow_cold, tt and fast. The slope points to the lock from both sides everywhere, and the lock from VCC takes about 1.6 to 1.8 µs (estimate to about 30%). The longest power-down now counts every held node: the integrator droops 61 mV/ms at fast and 85 C, about 1 ms for 5 deg, against the 36 ms that counted the integrator alone at a lower leakage.
+     - ``first_lock`` and ``servo_leak`` of ``runs/servo.toml``, first lock note
+   * - H4
+     - The Vce reader left out the bias cell's HBTs, and the bias mirror had 0.27 V of drain-source voltage at slow_cold.
+     - costs margin
+     - The reader takes QR and Q2 of the bias cell too. The mirror has 0.277 V at slow_cold, 84 mV above the point where NB moves by 0.1% (bias mirror headroom note).
+     - ``vce_max_cold``, ``vce_max_hot``, ``vce_running``, and ``bias_headroom`` of ``runs/servo.toml``
+   * - N1
+     - For an integrator and a new user: only the core is drawn, the datasheet had no output load range, PD pin levels, supply current at fast or area, and the README's 300-sample command emptied the whole run's folder.
+     - blocks adoption
+     - ``make`` stops when ``$PDK_ROOT`` holds no ihp-sg13g2, ``make typical`` names its view and commit, ``make plots`` names the command for a missing run, a waveform file that ends inside its window fails by name, the symbol's inputs are inputs, and the README gives its commands first. The datasheet gives the load range (1.4 times the testbench line and track-and-hold input meets the edge row at slow, 1.5 times does not), the PD levels and capacitance (``pd_pin`` bench with three project rows), the supply current at fast and the core's area. The trim and the drawn macro with its abstract come later.
+     - ``tests/test_make.py``, ``tests/test_typical.py``, ``tests/test_symbol.py``, ``pd_input_*`` rows
