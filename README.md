@@ -36,7 +36,9 @@ Run the macro at the typical corner and print its phases:
 python3 -m pip install -r requirements.txt && make typical
 ```
 
-`make typical` netlists the cells, draws the core, and runs `quad` once at tt and 2 GHz with no mismatch samples, into `build/signoff/typical`, with the core extracted. It prints every row that the run judges, then the phase of each output's falling edge against CK0, the spacing to the next output and the duty cycle. It exits with 0 whenever the run gives its figures, even if a row is missed or pending, and fails only when the simulation or the measurement fails. From a fresh clone it took 50 s, netlisting, drawing and extraction included, and it leaves the clone clean.
+`make` stops with a message when `$PDK_ROOT` is unset or holds no ihp-sg13g2.
+
+`make typical` netlists the cells, draws the core, and runs `quad` once at tt and 2 GHz with no mismatch samples, into `build/signoff/typical`, with the core extracted. It prints every row that the run judges, then the view (which cells came from the layout) and the commit, then the phase of each output's falling edge against CK0, the spacing to the next output and the duty cycle. It exits with 0 whenever the run gives its figures, even if a row is missed or pending, and fails only when the simulation or the measurement fails. From a fresh clone it took 50 s, netlisting, drawing and extraction included, and it leaves the clone clean.
 
 Pass the tests, which run the Python tests and then `signoff run` whole on each configuration in `signoff/`, and print the pending list:
 
@@ -70,7 +72,7 @@ While PD is high every tail is off, both legs of every output rest at VCC, and I
 
 ## Results
 
-Each figure below names its view and its run. "Extracted" is the whole macro as transistors with the drawn core (polyphase filter, followers and first pairs) extracted from its layout and every other cell from its schematic, and "model" is the `model` bench. The whole run is `signoff run signoff/quadclk.toml` of commit e1c35ea, which ended in `SIGNOFF PASS`, and its table is `build/signoff/quadclk/spec/table.md`. Where the specification names no corner, the worst corner is given. The datasheet (`doc/datasheet.rst`) gives the schematic view beside these.
+Each figure below names its view and its run. Rows that name the whole run of commit e1c35ea come from the design before the core's drop slots and the held servo gates, and were not yet rerun whole on the current design when this table was written. "Extracted" is the whole macro as transistors with the drawn core (polyphase filter, followers and first pairs) extracted from its layout and every other cell from its schematic, and "model" is the `model` bench. The whole run is `signoff run signoff/quadclk.toml` of commit e1c35ea, which ended in `SIGNOFF PASS`, and its table is `build/signoff/quadclk/spec/table.md`. Where the specification names no corner, the worst corner is given. The datasheet (`doc/datasheet.rst`) gives the schematic view beside these.
 
 | Row | Limit | Typical | Worst (corner) | View, run | Status |
 |---|---|---|---|---|---|
@@ -98,6 +100,12 @@ Each figure below names its view and its run. "Extracted" is the whole macro as 
 | `correction_range`: offset each servo nulls | 15 mV min | 20.48 mV | 19.77 mV (slow_cold) | extracted, whole run e1c35ea | met |
 | `edge_drift`, `edge_drift_samples`: sampling-edge drift | 0.05 deg max | 0.030 deg | 0.041 deg (slow) | extracted, whole run e1c35ea | met |
 | `wake_time_samples`: five mismatch samples | 20 ns max | 5.54 to 5.66 ns | 5.66 ns | extracted, whole run e1c35ea | met |
+| `wake_time_long`: wake after a long power-down, held nodes at their held values | 20 ns max | 5.89 ns | 7.29 ns (slow) | extracted, `signoff sim signoff/quadclk.toml wake_long` at each corner, servo netlist of commit 02b81b1 | met |
+| `wake_drift_long`: edge drift over the last 10 ns of 52 ns after that wake | 0.05 deg max | 0.030 deg | 0.032 deg (slow) | as above | met |
+| `model_probe`: model against transistors, change for 10 fF on P1 | 0.1 deg max | 0.044 deg | | model against extracted, `signoff sim signoff/quadclk.toml model --corner tt` of commit 11acf34 | met |
+| `model_band`: model against transistors at 1.6 and 2.4 GHz | 0.15 deg max | 0.027, 0.049 deg | | as above | met |
+| `pd_input_low`, `pd_input_high`: PD levels | 0.7 V min, 1.7 V max | 0.99, 1.33 V | 0.94 V (slow_cold), 1.36 V (fast) | schematic bias cell, `signoff sim signoff/quadclk.toml pd_pin --corner CORNER` of commit 5a07e1a | met |
+| `pd_input_capacitance`: PD pin | 150 fF max | 82 to 92 fF | 95 fF (fast) | as above | met |
 | Crossing rows of `signoff/crossings.toml` | as each row | | every figure within its limit | extracted, `python3 crossings/crossings.py --jobs 8` on the design of commit 78c75c7 | met |
 
 Every sample of the 300-sample run keeps its adjacent phase within 88.44 to 91.53 deg, and every sampling edge drifts by at most 0.027 deg.
