@@ -91,7 +91,7 @@ Each figure below names its view and its run. Rows that name the whole run of co
 | `model_agreement`: model against transistors, 2 GHz | 0.5 deg max | 0.041 deg | | model against extracted, whole run e1c35ea | met |
 | `sndr`: model SNDR, 1.9 GHz at 8 GS/s, stretch | 40 dB min | 47.6 dB | | model with the extracted phase errors, whole run e1c35ea | met |
 | `jitter`: additive jitter from .noise, stretch | 200 fs max | 285 to 287 fs | 315 fs (slow) | extracted, whole run e1c35ea | unmet, pending |
-| `core_quadrature`: quadrature at the CML1 inputs, core alone | 88.5 to 91.5 deg | 90.02 to 90.66 deg | 90.69 deg (fast) | extracted, `signoff run signoff/core.toml` of commit e1c35ea | met |
+| `core_quadrature`: quadrature at the CML1 inputs, core alone | 88.5 to 91.5 deg | 89.56 to 90.28 deg | 89.55 deg (slow) | extracted, `signoff run signoff/core.toml` in the clean-clone `.ci/run` of commit cf3ed20 (SIGNOFF PASS) | met |
 | `cml1_offset`, `cml1_offset_wake`: mean at the CML1 inputs | 0.3 mV max | 0.004 mV | 0.006 mV (slow) | extracted, whole run e1c35ea | met |
 | `pd_rest`: output legs below VCC while down | 20 mV max | 0.17 mV | 0.17 mV (tt) | extracted, whole run e1c35ea | met |
 | `ppf_signal`: loaded signal at every CML1 input | 90 mV min | 114.6 to 128.6 mV | 113.1 mV (slow, 2.4 GHz) | extracted, whole run e1c35ea | met |
