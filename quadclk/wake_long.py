@@ -6,10 +6,13 @@ from pathlib import Path
 from quadclk import measure, model, post
 from quadclk.post import report
 
-SERVOS = [f"xdut.xloops.xservo{k}" for k in range(4)]
+SERVOS = [f"{post.DUT}.xservo{k}" for k in range(4)]
 HELD = ("int", "x1", "xr")
 PD_FALL = 3.05e-9
 LAST = 10e-9
+
+# end of the wake deck's transient
+STOP = 55e-9
 
 
 def held_names():
@@ -29,7 +32,7 @@ def held_conditions(path):
 
 
 def figures(path, frequency):
-    table = measure.read_table(path, post.load_names() + ["v(inp)", "v(inn)"])
+    table = measure.read_table(path, post.load_names() + ["v(inp)", "v(inn)"], until=STOP)
     time = table["time"]
     stop = time[-1]
     if stop - PD_FALL < 5 * LAST:
