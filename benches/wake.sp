@@ -38,5 +38,12 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n) i(vcc) v(vcc) v(inp) v(inn) v(ck0n) v(ck0p) v(ck180n) v(ck180p) v(ck270n) v(ck270p) v(ck90n) v(ck90p) v(xdut.xloops.a0n) v(xdut.xloops.a0p) v(xdut.xloops.a1n) v(xdut.xloops.a1p) v(xdut.xloops.a2n) v(xdut.xloops.a2p) v(xdut.xloops.a3n) v(xdut.xloops.a3p) v(xdut.xloops.b0n) v(xdut.xloops.b0p) v(xdut.xloops.b1n) v(xdut.xloops.b1p) v(xdut.xloops.b2n) v(xdut.xloops.b2p) v(xdut.xloops.b3n) v(xdut.xloops.b3p) v(xdut.xloops.xcore.e0) v(xdut.xloops.xcore.e1) v(xdut.xloops.xcore.e2) v(xdut.xloops.xcore.e3) v(xdut.xloops.xcore.p0) v(xdut.xloops.xcore.p1) v(xdut.xloops.xcore.p2) v(xdut.xloops.xcore.p3) v(xdut.xloops.xcore.ta0) v(xdut.xloops.xcore.tb0) v(xdut.xloops.xcore.ta1) v(xdut.xloops.xcore.tb1) v(xdut.xloops.xcore.ta2) v(xdut.xloops.xcore.tb2) v(xdut.xloops.xcore.ta3) v(xdut.xloops.xcore.tb3) v(xdut.xloops.xmid0.tail3) v(xdut.xloops.xmid1.tail3) v(xdut.xloops.xmid2.tail3) v(xdut.xloops.xmid3.tail3) v(xdut.xloops.xout0.tail2) v(xdut.xloops.xout1.tail2) v(xdut.xloops.xout2.tail2) v(xdut.xloops.xout3.tail2) v(xdut.xloops.xbias.vbe) v(xdut.xloops.xbias.qc) v(xdut.xloops.xbias.ve)
+* Settled power-down: PD high through the operating point, then 5 ns with nothing moving. The
+* diode drains of each servo take some hundreds of ns to reach VCC in a power-down from running
+* (held drains note), longer than the 20 ns above, so the power-down current is read here.
+let pdhigh = v(vcc)[0]
+alter @vpd[pulse] = [ $&pdhigh $&pdhigh 3n 100p 100p 20n 1 ]
+tran 20p 5n 0 20p
+wrdata wake_down.dat i(vcc)
 .endc
 .end

@@ -9,8 +9,11 @@ vtha vtha 0 {vdd}
 
 * sine from 50 ohm per leg, DC-coupled at VCC
 * It starts at zero phase with a 1 ns amplitude ramp, so the operating point leaves no offset.
-bsp sp 0 v = {vdd} + 0.15*min(time*1e9, 1)*sin({2*pi*fin}*time)
-bsn sn 0 v = {vdd} - 0.15*min(time*1e9, 1)*sin({2*pi*fin}*time)
+* It ramps off from 39 to 40 ns, once every tail is off, so that the step can grow while the
+* held nodes settle. Off against on changes no held node by more than 0.01 mV (held drains note).
+.param off=39n
+bsp sp 0 v = {vdd} + 0.15*min(time*1e9, 1)*max(0, min(1, ({off} - time)*1e9 + 1))*sin({2*pi*fin}*time)
+bsn sn 0 v = {vdd} - 0.15*min(time*1e9, 1)*max(0, min(1, ({off} - time)*1e9 + 1))*sin({2*pi*fin}*time)
 rsp sp inp 50
 rsn sn inn 50
 
@@ -20,8 +23,10 @@ iref vcc iref {100u*iref_scale}
 rref vcc iref 200k
 ciref iref 0 {iref_pin_cap}
 * PD rises from the running state and stays high
-* The held nodes are read 17 ns after PD rises, when the diode drains are near VCC and each held
-* node moves by less than 1 mV per ns. Their later droop through leakage is not simulated here.
+* While down, the diode drains D1, INTO and XRD charge to VCC through the held mirrors over some
+* hundreds of ns, and each held gate follows its drains through the channel charge (held drains
+* note). The held nodes are read at the end, 600 ns after PD rises, once the post step has found
+* them still over the last 100 ns. Their later droop through leakage is not simulated here.
 vpd pdsrc 0 pwl(0 0 3n 0 3.1n {vdd})
 rpd pdsrc pd 100
 
@@ -31,7 +36,9 @@ xload1 ck90p ck90n ld1p ld1n pd vtha 0 clkload
 xload2 ck180p ck180n ld2p ld2n pd vtha 0 clkload
 xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 
-.tran 2p 20n 0 2p
+* Nothing switches once the macro is down, so the step may grow to 50 ps. The held nodes are
+* judged by their values, not by edge times.
+.tran 2p 603n 0 50p
 
 .control
 save v(xdut.xloops.xservo0.int) v(xdut.xloops.xservo0.x1) v(xdut.xloops.xservo0.xr) v(xdut.xloops.xservo1.int) v(xdut.xloops.xservo1.x1) v(xdut.xloops.xservo1.xr) v(xdut.xloops.xservo2.int) v(xdut.xloops.xservo2.x1) v(xdut.xloops.xservo2.xr) v(xdut.xloops.xservo3.int) v(xdut.xloops.xservo3.x1) v(xdut.xloops.xservo3.xr)

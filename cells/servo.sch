@@ -175,3 +175,10 @@ C {lab_pin.sym} 2220 -820 2 0 {name=lMHRDb lab=VCC}
 C {lab_pin.sym} 2220 -790 0 0 {name=lMHRDd lab=XR}
 C {lab_pin.sym} 700 -300 3 0 {name=l9x lab=X1}
 C {lab_pin.sym} 2380 -330 3 0 {name=l75x lab=XR}
+T {9 pF on each held diode gate, as CINT. While down, the held mirrors' drains rise to VCC and their channel charge lifts X1 by 54 mV and XR by 63 mV at typical, and a wake after a long power-down undid that only over hundreds of ns, with 0.058 deg of edge drift in its last 10 ns. With these the lifts are 31 and 27 mV and the drift 0.017 deg (held drains note). CX1 also lowers the mirror doublet, and the phase margin rises.} 2500 -1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 -820 0 0 {name=CXR model=cap_cmim w=78e-6 l=78e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2700 -850 0 0 {name=lCXRt lab=VCC}
+C {lab_pin.sym} 2700 -790 0 0 {name=lCXRb lab=XR}
+C {sg13g2_pr/cap_cmim.sym} 2900 -820 0 0 {name=CX1 model=cap_cmim w=78e-6 l=78e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 -850 0 0 {name=lCX1t lab=VCC}
+C {lab_pin.sym} 2900 -790 0 0 {name=lCX1b lab=X1}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan added four more cases (S1 to S4). The table keeps each case, what was done about it, and the run or row that covers it. Rows named here are rows of ``signoff/quadclk.toml`` and its locked limits, and runs are ``signoff run`` or ``signoff sim`` runs of that configuration. Cases found while building the first cut are D1 to D3. A review of the first cut added F1 to F3, a review of AC coupling as a fix for F1 added C1 to C4, and a review of the offset servo added V1 to V4. Cases found while building the servo are D4 to D8, those found while drawing the core and closing the crossings are D9 to D12, and the jitter attempts are D13. A review of the drawn core, the model and the first release added L1 to L4, M1 to M4, H1 to H4 and N1, which are the last rows of the table.
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan added four more cases (S1 to S4). The table keeps each case, what was done about it, and the run or row that covers it. Rows named here are rows of ``signoff/quadclk.toml`` and its locked limits, and runs are ``signoff run`` or ``signoff sim`` runs of that configuration. Cases found while building the first cut are D1 to D3. A review of the first cut added F1 to F3, a review of AC coupling as a fix for F1 added C1 to C4, and a review of the offset servo added V1 to V4. Cases found while building the servo are D4 to D8, those found while drawing the core and closing the crossings are D9 to D12, and the jitter attempts are D13. A review of the drawn core, the model and the first release added L1 to L4, M1 to M4, H1 to H4 and N1. The clean-clone run after those repairs found D14 and D15, which are the last rows of the table.
 
 .. list-table::
    :header-rows: 1
@@ -250,8 +250,8 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - H1
      - In power-down the servo's reference diode gate XR and mirror gate X1 floated and drifted towards VCC (+0.20 V after 1 µs, +0.63 V after 36 ms at typical). Woken from that state, every falling edge stayed 6.3 deg off for at least 390 ns, and the 20 ns power-down of the ``wake`` bench never showed it.
      - costs a requirement
-     - X1 and XR are held like the integrator: MHX (a copy of the integrator switch) between the mirror's drain and its gates, MHR on the reference gate, and half-size dummies on HOLDB. A first cut with pull-ups on the diode drains lifted the held gates by 74 and 80 mV at entry and missed the drift row (0.086 deg), so the pull-ups were removed (held gates note). The ``wake_long`` bench reads the held nodes 17 ns into a power-down, then wakes from the powered-down operating point with them held by ``.ic``. At commit 02b81b1's servo it woke in 4.86 to 7.29 ns with 0.022 to 0.032 deg of drift over the last 10 ns at the four corners (``signoff sim signoff/quadclk.toml wake_long`` on a copy with the same servo netlist). The power-down current at fast and 85 C fell to 1.63 µA.
-     - ``wake_time_long`` and ``wake_drift_long``, project rows at every corner. The 0.5 µs run at typical was not made.
+     - X1 and XR are held like the integrator: MHX (a copy of the integrator switch) between the mirror's drain and its gates, MHR on the reference gate, and half-size dummies on HOLDB. A first cut with pull-ups on the diode drains lifted the held gates by 74 and 80 mV at entry and missed the drift row (0.086 deg), so the pull-ups were removed (held gates note). The ``wake_long`` bench reads the held nodes 17 ns into a power-down, then wakes from the powered-down operating point with them held by ``.ic``. Those first figures, 0.022 to 0.032 deg of drift, came from held nodes read 17 ns into the power-down, before they had settled (D15). The bench now reads them after 600 ns, and the servo has 9 pF on X1 and XR (D15).
+     - ``wake_time_long`` and ``wake_drift_long``, project rows at every corner. A wake watched for 0.5 µs was not simulated.
    * - H2
      - The hold switch stepped the integrator +10.4 mV at entry and -4.4 mV at release, so fast power-down cycles stack up.
      - costs margin
@@ -272,3 +272,13 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - blocks adoption
      - ``make`` stops when ``$PDK_ROOT`` holds no ihp-sg13g2, ``make typical`` names its view and commit, ``make plots`` names the command for a missing run, a waveform file that ends inside its window fails by name, the symbol's inputs are inputs, and the README gives its commands first. The datasheet gives the load range (1.4 times the testbench line and track-and-hold input meets the edge row at slow, 1.5 times does not), the PD levels and capacitance (``pd_pin`` bench with three project rows), the supply current at fast and the core's area. The trim and the drawn macro with its abstract come later.
      - ``tests/test_make.py``, ``tests/test_typical.py``, ``tests/test_symbol.py``, ``pd_input_*`` rows
+   * - D14
+     - Without the drain pull-ups, each servo's diode drains charge to VCC through the held mirrors over some hundreds of ns, and the ``wake`` bench read the supply 15 to 20 ns after PD rose: 6.04 µA at fast and 85 C against 5 µA, in the clean-clone run of commit a361291. The current falls to 0.53 µA 97 ns after PD rose and 0.065 µA after 437 ns (held drains note).
+     - costs a requirement
+     - The ``wake`` deck reads the power-down current from a second transient that starts at the operating point with PD high, and fails if the two halves of its window disagree. It reads 0.0216 µA at fast and 85 C. The early figure is printed as ``pd_current_early_ua``, and the datasheet gives both.
+     - ``pd_current``, ``tests/test_post.py``
+   * - D15
+     - The held gates follow their drains: as the held mirrors leave saturation, their channel charge lifts X1 by 44 to 61 mV and XR by 54 to 71 mV over about 300 ns. The ``wake_long`` hold run read them after 17 ns, when X1 had moved 2 to 6 mV. Read after 600 ns, the wake after a long power-down drifted 0.058, 0.069 and 0.066 deg over its last 10 ns at tt, slow and slow_cold, against 0.05.
+     - costs a requirement
+     - The hold run keeps PD high for 600 ns and fails if a held node still moves by 1 mV in its last 100 ns. Each servo has a 9 pF cap_cmim on X1 and on XR (CX1, CXR), which roughly halves the lifts. This was the third attempt: pull-ups read 0.086 deg, none read up to 0.069 deg (held drains note).
+     - ``wake_time_long`` and ``wake_drift_long`` at every corner, ``tests/test_wake_long.py``

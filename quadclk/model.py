@@ -2,6 +2,7 @@
 import contextlib
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -283,11 +284,18 @@ def skews_from_spacings(spacing, frequency):
 
 # Transistor reference
 
+FIN_PARAM = re.compile(r"^(\.param\s+fin=)2e9(?=\s)", re.M)
+
+
+def at_frequency(body, frequency):
+    # the four-phase deck sets fin=2e9 first on its .param line; other parameters may follow
+    if len(FIN_PARAM.findall(body)) != 1:
+        raise ModelError("the four-phase deck no longer sets fin=2e9 once, first on a .param line")
+    return FIN_PARAM.sub(rf"\g<1>{frequency:g}", body)
+
+
 def transistors(folder, header, netlist, frequency):
-    body = bench("quad.sp")
-    if ".param fin=2e9\n" not in body:
-        raise ModelError("the four-phase deck no longer sets fin on its own line")
-    body = body.replace(".param fin=2e9\n", f".param fin={frequency:g}\n", 1)
+    body = at_frequency(bench("quad.sp"), frequency)
     simulate(folder, "quad", deck_text("quadclk four-phase run", body, header, netlist))
     try:
         table = measure.read_table(folder / "quad.dat", post.load_names(), until=post.quad_stop(frequency))

@@ -22,6 +22,8 @@ DECK_FIN = 2e9
 
 # end of each deck's transient
 WAKE_STOP = 53e-9
+# end of the wake deck's settled power-down run
+DOWN_STOP = 5e-9
 
 
 def quad_stop(frequency):
@@ -171,6 +173,18 @@ def quad():
     report("vbc_max_v", vbc)
 
 
+def settled_current(path):
+    # mean supply current of the run that starts from the operating point with PD high;
+    # its two halves must agree, or the macro was not settled
+    table = measure.read_table(path, ["i(vcc)"], until=DOWN_STOP)
+    time, current = table["time"], -table["i(vcc)"]
+    first, second = (measure.cycle_mean(time, current, start, start + 2e-9) for start in (1e-9, 3e-9))
+    if abs(first - second) > max(0.02 * abs(second), 1e-9):
+        raise measure.MeasureError(f"{path}: the power-down current moves from {first * 1e6:.4g} uA "
+                                   f"to {second * 1e6:.4g} uA, so the macro is not settled")
+    return (first + second) / 2
+
+
 def wake():
     folder = run_folder()
     frequency = corner_value("fin", DECK_FIN)
@@ -182,11 +196,14 @@ def wake():
     stop = time[-1]
     print(f"PD high {PD_RISE * 1e9:.1f} to {PD_FALL * 1e9:.1f} ns, run to {stop * 1e9:.1f} ns", flush=True)
 
-    # supply current and output rest level while down
-    # The window ends before PD starts to fall, so no wake current enters it.
+    # supply current once the macro has settled down, and 15 to 20 ns after PD rose
+    # The early window ends before PD starts to fall, so no wake current enters it.
+    report("pd_current_ua", settled_current(os.path.join(folder, "wake_down.dat")) * 1e6)
     quiet = (PD_FALL - 5.5e-9, PD_FALL - 0.5e-9)
     current = -measure.cycle_mean(time, table["i(vcc)"], *quiet)
-    report("pd_current_ua", current * 1e6)
+    report("pd_current_early_ua", current * 1e6)
+
+    # output rest level while down
     inside = (time >= quiet[0]) & (time <= quiet[1])
     rest = max(np.max(np.abs(vdd - table[f"v(ck{phase}{leg})"][inside]))
                for phase in (0, 90, 180, 270) for leg in "pn")

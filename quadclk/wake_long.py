@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from quadclk import measure, model, post
 from quadclk.post import report
 
@@ -14,19 +16,33 @@ LAST = 10e-9
 # end of the wake deck's transient
 STOP = 55e-9
 
+# end of the hold run, and how still each held node must be over its last 100 ns
+HOLD_STOP = 603e-9
+STILL_WINDOW = 100e-9
+STILL_MOVE = 1e-3
+
 
 def held_names():
     return [f"v({servo}.{node})" for servo in SERVOS for node in HELD]
 
 
 def held_conditions(path):
-    # .ic lines that hold each servo node at its value at the end of the hold run
-    table = measure.read_table(path, held_names())
+    # .ic lines that hold each servo node at its value at the end of the hold run,
+    # once it has stopped following the diode drains
+    table = measure.read_table(path, held_names(), until=HOLD_STOP)
+    time = table["time"]
+    before = time[-1] - STILL_WINDOW
+    if before <= 0:
+        raise measure.MeasureError(f"{path} ends before its last {STILL_WINDOW * 1e9:.0f} ns")
     lines = []
     for name in held_names():
         value = float(table[name][-1])
         if not 0.0 < value < 3.0:
             raise measure.MeasureError(f"{path}: held {name} = {value:.4g} V is outside the supply")
+        moved = abs(value - float(np.interp(before, time, table[name])))
+        if moved > STILL_MOVE:
+            raise measure.MeasureError(f"{path}: held {name} moved {moved * 1e3:.2f} mV over the last "
+                                       f"{STILL_WINDOW * 1e9:.0f} ns, over {STILL_MOVE * 1e3:.1f} mV")
         lines.append(f".ic {name}={value:.6f}")
     return "\n".join(lines) + "\n"
 

@@ -257,3 +257,14 @@ def test_input_impedance_of_a_resistive_divider():
     print("two 100 ohm legs from INP and INN to ground read 200 ohm differential")
     voltages = {"inp": 0.5 * 100 / 150, "inn": -0.5 * 100 / 150}
     assert polyphase.input_impedance(voltages) == pytest.approx(200.0)
+
+
+def test_four_phase_deck_is_moved_to_the_model_frequency():
+    # the committed deck, with whatever parameters follow fin on its line
+    body = model.at_frequency(model.bench("quad.sp"), 1.6e9)
+    assert ".param fin=1.6e+09 " in body or ".param fin=1.6e+09\n" in body
+    assert "fin=2e9" not in body
+    with pytest.raises(ModelError):
+        model.at_frequency(".param vdd=2.5\n", 1.6e9)
+    with pytest.raises(ModelError):
+        model.at_frequency(".param fin=2e9\n.param fin=2e9\n", 1.6e9)

@@ -163,3 +163,24 @@ def test_first_lock_missing_fails(tmp_path, monkeypatch):
     assert post.main(["post", "first_lock"]) == 1
     write_first_lock(tmp_path, np.arange(0, 5e-9, 1e-12), [0.1] * 4)
     assert post.main(["post", "first_lock"]) == 1
+
+
+def write_down(path, time, current):
+    lines = ["time i(vcc)"] + [f"{t:.12e} {-i:.12e}" for t, i in zip(time, current)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_settled_power_down_current(tmp_path):
+    print("checking the settled power-down current and that a moving one fails")
+    time = np.linspace(0, post.DOWN_STOP, 251)
+    write_down(tmp_path / "down.dat", time, np.full_like(time, 65e-9))
+    assert post.settled_current(tmp_path / "down.dat") == pytest.approx(65e-9, rel=1e-6)
+    # a current still falling from 6 uA, as 20 ns into a power-down from running
+    write_down(tmp_path / "down.dat", time, 6e-6 * np.exp(-time / 20e-9))
+    with pytest.raises(MeasureError, match="not settled"):
+        post.settled_current(tmp_path / "down.dat")
+    write_down(tmp_path / "down.dat", time[time < 4e-9], np.full(np.sum(time < 4e-9), 65e-9))
+    with pytest.raises(MeasureError):
+        post.settled_current(tmp_path / "down.dat")
+    with pytest.raises(MeasureError):
+        post.settled_current(tmp_path / "missing.dat")

@@ -16,19 +16,35 @@ def write_table(path, time, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def held_columns(time, values):
-    return {name: np.linspace(2.4, value, len(time)) for name, value in zip(wake_long.held_names(), values)}
+HOLD_TIME = np.linspace(0, wake_long.HOLD_STOP, 101)
+
+
+def held_columns(time, values, settle=200e-9):
+    # each node follows its drains up by 50 mV from 3 ns, with a time constant of settle / 5
+    rise = 0.05 * (1 - np.exp(-np.clip(time - 3e-9, 0, None) / (settle / 5)))
+    return {name: value - 0.05 + rise for name, value in zip(wake_long.held_names(), values)}
 
 
 def test_held_conditions(tmp_path):
     print("checking the .ic lines take the last value of every held node")
-    time = np.linspace(0, 20e-9, 5)
     values = [1.5 + 0.01 * k for k in range(12)]
-    write_table(tmp_path / "held.dat", time, held_columns(time, values))
+    write_table(tmp_path / "held.dat", HOLD_TIME, held_columns(HOLD_TIME, values))
     lines = wake_long.held_conditions(tmp_path / "held.dat").splitlines()
     assert len(lines) == 12
     assert lines[0] == ".ic v(xdut.xloops.xservo0.int)=1.500000"
     assert lines[-1] == ".ic v(xdut.xloops.xservo3.xr)=1.610000"
+
+
+def test_held_conditions_fail_while_nodes_move(tmp_path):
+    print("checking that a held node still following its drains fails, and a short hold run too")
+    values = [1.6] * 12
+    write_table(tmp_path / "held.dat", HOLD_TIME, held_columns(HOLD_TIME, values, settle=3e-6))
+    with pytest.raises(MeasureError, match="moved"):
+        wake_long.held_conditions(tmp_path / "held.dat")
+    short = HOLD_TIME[HOLD_TIME < 500e-9]
+    write_table(tmp_path / "held.dat", short, held_columns(short, values))
+    with pytest.raises(MeasureError):
+        wake_long.held_conditions(tmp_path / "held.dat")
 
 
 def test_held_conditions_fail(tmp_path):
@@ -38,8 +54,7 @@ def test_held_conditions_fail(tmp_path):
     (tmp_path / "held.dat").write_text("time v(xdut.xloops.xservo0.int)\n0 1.6\n1e-9 oops\n")
     with pytest.raises(MeasureError):
         wake_long.held_conditions(tmp_path / "held.dat")
-    time = np.linspace(0, 20e-9, 5)
-    write_table(tmp_path / "held.dat", time, held_columns(time, [1.6] * 11 + [float("nan")]))
+    write_table(tmp_path / "held.dat", HOLD_TIME, held_columns(HOLD_TIME, [1.6] * 11 + [float("nan")]))
     with pytest.raises(MeasureError):
         wake_long.held_conditions(tmp_path / "held.dat")
 

@@ -84,7 +84,7 @@ Each figure below names its view and its run. Rows that name the whole run of co
 | `skew_sigma_01` to `_30`: 30 fixed-seed samples | 0.7 deg max | 0.421 to 0.509 deg | 0.509 deg (CK0 to CK90) | extracted, whole run e1c35ea | met |
 | Skew sigma, 300 fixed-seed samples | 0.7 deg max | 0.447 to 0.472 deg | 0.472 deg | extracted, `signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 300 --out build/signoff/mc300` (the command of commit f674977 wrote into the whole run's folder, without `--out`) | met |
 | `wake_time`: wake-up to within 5 deg | 20 ns max | 5.66 ns | 6.94 ns (slow) | extracted, whole run e1c35ea | met |
-| `pd_current`: power-down current, fast, 85 C | 5 µA max | | 3.23 µA | extracted, whole run e1c35ea | met |
+| `pd_current`: power-down current, fast, 85 C, settled | 5 µA max | | 0.0216 µA (6.11 µA 15 to 20 ns after PD rises) | extracted, `signoff sim signoff/quadclk.toml wake --corner fast --at temp=85 --samples 0` on a copy equal to the commit that added CX1 and CXR (held drains note) | met |
 | `power`: power at typical | 80 mW max | 71.3 mW | | extracted, whole run e1c35ea | met |
 | `vce_max_cold`, `vce_max_hot`: largest HBT Vce | 1.5 V max | | 1.392 V (fast, -40 C) | extracted, whole run e1c35ea | met |
 | `servo_stability`: offset servo phase margin | 60 deg min | 70.7 deg | 67.4 deg (slow_cold) | extracted, whole run e1c35ea | met |
@@ -100,8 +100,8 @@ Each figure below names its view and its run. Rows that name the whole run of co
 | `correction_range`: offset each servo nulls | 15 mV min | 20.48 mV | 19.77 mV (slow_cold) | extracted, whole run e1c35ea | met |
 | `edge_drift`, `edge_drift_samples`: sampling-edge drift | 0.05 deg max | 0.030 deg | 0.041 deg (slow) | extracted, whole run e1c35ea | met |
 | `wake_time_samples`: five mismatch samples | 20 ns max | 5.54 to 5.66 ns | 5.66 ns | extracted, whole run e1c35ea | met |
-| `wake_time_long`: wake after a long power-down, held nodes at their held values | 20 ns max | 5.89 ns | 7.29 ns (slow) | extracted, `signoff sim signoff/quadclk.toml wake_long` at each corner, servo netlist of commit 02b81b1 | met |
-| `wake_drift_long`: edge drift over the last 10 ns of 52 ns after that wake | 0.05 deg max | 0.030 deg | 0.032 deg (slow) | as above | met |
+| `wake_time_long`: wake after a long power-down, held nodes at their values 600 ns into it | 20 ns max | 5.89 ns | 7.29 ns (slow) | extracted, `signoff sim signoff/quadclk.toml wake_long` at each corner, on a copy equal to the commit that added CX1 and CXR (held drains note) | met |
+| `wake_drift_long`: edge drift over the last 10 ns of 52 ns after that wake | 0.05 deg max | 0.017 deg | 0.026 deg (fast) | as above | met |
 | `model_probe`: model against transistors, change for 10 fF on P1 | 0.1 deg max | 0.044 deg | | model against extracted, `signoff sim signoff/quadclk.toml model --corner tt` of commit 11acf34 | met |
 | `model_band`: model against transistors at 1.6 and 2.4 GHz | 0.15 deg max | 0.027, 0.049 deg | | as above | met |
 | `pd_input_low`, `pd_input_high`: PD levels | 0.7 V min, 1.7 V max | 0.99, 1.33 V | 0.94 V (slow_cold), 1.36 V (fast) | schematic bias cell, `signoff sim signoff/quadclk.toml pd_pin --corner CORNER` of commit 5a07e1a | met |
@@ -116,7 +116,7 @@ The `model` bench builds the polyphase network from the extracted core's devices
 
 Wake-up time runs from PD falling to the first sampling edge after which every sampling edge of every output stays within 5 degrees of its final phase. Phase error is the spacing of every adjacent pair on both edges for every cycle of the window. Skew sigma uses the falling edges. The edge time is taken on P minus N at the load, because the track-and-hold pair switches on the difference.
 
-The servos hold their correction while the macro is powered down, so a wake needs no new lock. The first lock after power-up takes several microseconds, because every integrator starts at VCC (design notes, first lock of the servos). Allow 10 µs after the first power-up before you rely on the phases. The held correction leaks away slowly, and a power-down of up to about 36 ms keeps the 20 ns wake at fast and 85 C, an estimate from the leakage of the hold switch that was not simulated over 36 ms.
+The servos hold their correction while the macro is powered down, so a wake needs no new lock. The first lock after power-up takes about 1.6 to 1.8 µs from VCC at typical and fast, because every integrator starts at VCC. That is an estimate from runs with the integrators forced across their range (design notes, first lock of the servos). Allow 5 µs after the first power-up before you rely on the phases. The held correction leaks away slowly: the integrator droops 61 mV/ms at fast and 85 C, so a power-down of up to about 1 ms keeps the 20 ns wake there. That is an estimate from the droop and was not simulated over 1 ms.
 
 ## Planted faults
 
