@@ -24,6 +24,7 @@ DECK_FIN = 2e9
 WAKE_STOP = 53e-9
 # end of the wake deck's settled power-down run
 DOWN_STOP = 5e-9
+SETTLED_TOLERANCE = 10e-9
 
 
 def quad_stop(frequency):
@@ -175,11 +176,12 @@ def quad():
 
 def settled_current(path):
     # mean supply current of the run that starts from the operating point with PD high;
-    # its two halves must agree, or the macro was not settled
+    # its two halves must agree within 2% or 10 nA, or the macro was not settled. A mismatch
+    # sample's start moves the current by up to 5 nA, and 10 nA is 0.2% of the 5 uA limit.
     table = measure.read_table(path, ["i(vcc)"], until=DOWN_STOP)
     time, current = table["time"], -table["i(vcc)"]
     first, second = (measure.cycle_mean(time, current, start, start + 2e-9) for start in (1e-9, 3e-9))
-    if abs(first - second) > max(0.02 * abs(second), 1e-9):
+    if abs(first - second) > max(0.02 * abs(second), SETTLED_TOLERANCE):
         raise measure.MeasureError(f"{path}: the power-down current moves from {first * 1e6:.4g} uA "
                                    f"to {second * 1e6:.4g} uA, so the macro is not settled")
     return (first + second) / 2

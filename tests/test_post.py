@@ -175,6 +175,9 @@ def test_settled_power_down_current(tmp_path):
     time = np.linspace(0, post.DOWN_STOP, 251)
     write_down(tmp_path / "down.dat", time, np.full_like(time, 65e-9))
     assert post.settled_current(tmp_path / "down.dat") == pytest.approx(65e-9, rel=1e-6)
+    # a mismatch sample's start moves a few nA, far under the limit
+    write_down(tmp_path / "down.dat", time, 5e-9 + 6e-9 * np.exp(-time / 0.5e-9))
+    assert post.settled_current(tmp_path / "down.dat") == pytest.approx(5e-9, abs=0.5e-9)
     # a current still falling from 6 uA, as 20 ns into a power-down from running
     write_down(tmp_path / "down.dat", time, 6e-6 * np.exp(-time / 20e-9))
     with pytest.raises(MeasureError, match="not settled"):

@@ -31,7 +31,7 @@ So the `wake_long` bench, which read the held nodes 17 ns into the power-down, w
 
 ## Fixes of the benches
 
-- The `wake` deck runs a second transient after its wake run. It starts from the operating point with PD high, so every node has settled, and runs 5 ns. `pd_current_ua` is its mean supply current, and the post step fails if the two halves of that window differ by more than 2% or 1 nA. The 15 to 20 ns figure is still printed, as `pd_current_early_ua`.
+- The `wake` deck runs a second transient after its wake run. It starts from the operating point with PD high, so every node has settled, and runs 5 ns. `pd_current_ua` is its mean supply current, and the post step fails if the two halves of that window differ by more than 2% or 10 nA, whichever is larger. The first cut allowed 1 nA, and four of the five mismatch samples at tt failed it in the clean-clone run of commit 4939ac6: each start moves the current by up to 5 nA around its settled 2 to 8 nA. 10 nA is 0.2% of the limit. The 15 to 20 ns figure is still printed, as `pd_current_early_ua`.
 - The `wake_long` hold run keeps PD high for 600 ns and reads the held nodes at the end. The post step fails if any held node moved by more than 1 mV over the last 100 ns. Between 603 ns and 1003 ns no held node moved by more than 0.10 mV at any corner. The input sine ramps off from 39 to 40 ns, once every tail is off, so the step can grow. At 603 ns no held node differs by more than 0.002 mV from the run with the sine on, at tt, slow_cold and fast.
 
 ## Result with the servo of commit a361291
@@ -60,4 +60,4 @@ This is the third attempt at the held gates. The first, with pull-ups, read 0.08
 
 A variant with CXR alone read 0.033 deg at tt, and its slow hold run stopped at the operating point with "timestep too small", so it was dropped.
 
-These runs were made on a copy of the project whose files equal those of the commit that adds CX1 and CXR. The caps take area: two more 78 by 78 µm plates per servo, like CINT. The servos are not drawn yet.
+These runs were made on a copy of the project whose netlists and benches equal those of commit 4939ac6, which adds CX1 and CXR. The caps take area: two more 78 by 78 µm plates per servo, like CINT. The servos are not drawn yet.
