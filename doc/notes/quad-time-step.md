@@ -17,3 +17,16 @@ The four spacings and the adjacent extremes move by at most 0.0012 degrees (1.7 
 The systematic error of 0.38, 0.06 and 0.36 degrees at 1.6, 2.0 and 2.4 GHz is therefore not a time-step effect. The spacings alternate in sign around the four outputs, which is a quadrature error between the I and Q pairs, and the `ppf_ac` testbench at tt reads the small-signal quadrature at the CML1 inputs as 269.65, 270.06 and 270.33 degrees at the same three frequencies. The polyphase filter's own quadrature error away from its pole frequencies accounts for the systematic error, within 0.03 degrees, and the 2 ps step stays.
 
 Runs: `signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 0` for the deck as signoff writes it, then ngspice on copies of that deck at 2.0 and 1.6 GHz with the `.tran` step limit at 2 ps and 0.5 ps, and `signoff sim signoff/quadclk.toml ppf_ac --corner tt --at fin=1.6e9,2e9,2.4e9`.
+
+## A coarser step to shorten CI
+
+To see whether a larger step limit could shorten CI, the typical deck at 2 GHz from `signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 0` (commit a361291's design) was run again on copies with the limit at 5 ps and 10 ps, and both copies went through the same post step:
+
+| Figure | 2 ps | 5 ps | 10 ps |
+|---|---|---|---|
+| Spacings 0-90, 90-180, 180-270, 270-0 | 90.086, 89.884, 90.177, 89.861 deg | 90.093, 89.884, 90.179, 89.851 deg | 90.033, 89.930, 90.128, 89.915 deg |
+| Drift | 0.0226 deg | 0.0225 deg | 0.0224 deg |
+| 20 to 80% edge | 15.96 ps | 17.14 ps | 18.34 ps |
+| Wall time, one thread | 67 s | 29 s | 28 s |
+
+At 5 ps a run takes 2.3 times less, but the edge reads 1.2 ps slower, and at 10 ps the spacings move by up to 0.05 deg. The 2 ps step stays.
