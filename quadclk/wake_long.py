@@ -32,8 +32,6 @@ def held_conditions(path):
     table = measure.read_table(path, held_names(), until=HOLD_STOP)
     time = table["time"]
     before = time[-1] - STILL_WINDOW
-    if before <= 0:
-        raise measure.MeasureError(f"{path} ends before its last {STILL_WINDOW * 1e9:.0f} ns")
     lines = []
     for name in held_names():
         value = float(table[name][-1])
