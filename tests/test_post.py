@@ -9,11 +9,16 @@ from quadclk.measure import MeasureError
 FREQUENCY = 2e9
 
 
-def write_quad(folder, time, columns):
+def write_table(path, time, columns):
+    # a wrdata table with a time column and one column per name
     names = ["time"] + list(columns)
     rows = np.column_stack([time] + [columns[name] for name in columns])
     lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    (folder / "quad.dat").write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_quad(folder, time, columns):
+    write_table(folder / "quad.dat", time, columns)
 
 
 def quad_columns(time, swapped=False):
@@ -138,10 +143,7 @@ def write_first_lock(folder, time, slopes):
     columns["v(inn)"] = 2.5 - 0.15 * np.sin(2 * np.pi * FREQUENCY * time)
     for k, slope in enumerate(slopes):
         columns[f"v(xdut.xloops.xservo{k}.int)"] = 1.6 + slope * 1e6 * time
-    names = ["time"] + list(columns)
-    rows = np.column_stack([time] + [columns[name] for name in columns])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    (folder / "first_lock.dat").write_text("\n".join(lines) + "\n")
+    write_table(folder / "first_lock.dat", time, columns)
 
 
 def test_first_lock_known(tmp_path, monkeypatch, capsys):
@@ -166,8 +168,8 @@ def test_first_lock_missing_fails(tmp_path, monkeypatch):
 
 
 def write_down(path, time, current):
-    lines = ["time i(vcc)"] + [f"{t:.12e} {-i:.12e}" for t, i in zip(time, current)]
-    path.write_text("\n".join(lines) + "\n")
+    # the supply current drawn from VCC, as ngspice signs the source's branch current
+    write_table(path, time, {"i(vcc)": -np.asarray(current)})
 
 
 def test_settled_power_down_current(tmp_path):
