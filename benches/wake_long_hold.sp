@@ -1,5 +1,4 @@
 quadclk held servo state after power-down entry
-.param fin=2e9
 .include $ROOT/spice/quadclk.spice
 .include $ROOT/spice/testbench.spice
 
@@ -7,13 +6,11 @@ quadclk held servo state after power-down entry
 vcc vcc 0 {vdd}
 vtha vtha 0 {vdd}
 
-* sine from 50 ohm per leg, DC-coupled at VCC
-* It starts at zero phase with a 1 ns amplitude ramp, so the operating point leaves no offset.
-* It ramps off from 39 to 40 ns, once every tail is off, so that the step can grow while the
-* held nodes settle. Off against on changes no held node by more than 0.01 mV (held drains note).
-.param off=39n
-bsp sp 0 v = {vdd} + 0.15*min(time*1e9, 1)*max(0, min(1, ({off} - time)*1e9 + 1))*sin({2*pi*fin}*time)
-bsn sn 0 v = {vdd} - 0.15*min(time*1e9, 1)*max(0, min(1, ({off} - time)*1e9 + 1))*sin({2*pi*fin}*time)
+* no input: INP and INN at VCC through 50 ohm per leg
+* Running without an input leaves the servos at the balanced point, which is their lock within
+* the servo's small running share, and lets the step grow once the macro is down.
+vsp sp 0 {vdd}
+vsn sn 0 {vdd}
 rsp sp inp 50
 rsn sn inn 50
 
@@ -27,7 +24,7 @@ ciref iref 0 {iref_pin_cap}
 * hundreds of ns, and each held gate follows its drains through the channel charge (held drains
 * note). The held nodes are read at the end, 600 ns after PD rises, once the post step has found
 * them still over the last 100 ns. Their later droop through leakage is not simulated here.
-vpd pdsrc 0 pwl(0 0 3n 0 3.1n {vdd})
+vpd pdsrc 0 pwl(0 0 1n 0 1.1n {vdd})
 rpd pdsrc pd 100
 
 xdut inp inn iref pd ck0p ck0n ck90p ck90n ck180p ck180n ck270p ck270n vcc 0 quadclk
@@ -36,15 +33,15 @@ xload1 ck90p ck90n ld1p ld1n pd vtha 0 clkload
 xload2 ck180p ck180n ld2p ld2n pd vtha 0 clkload
 xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 
-* Nothing switches once the macro is down, so the step may grow to 50 ps. The held nodes are
-* judged by their values, not by edge times.
-.tran 2p 603n 0 50p
+* Nothing switches once the macro is down, so only the truncation error bounds the step.
+* The held nodes are judged by their values, not by edge times.
+.tran 20p 601n 0 1n
 
 .control
-save v(xdut.xloops.xservo0.int) v(xdut.xloops.xservo0.x1) v(xdut.xloops.xservo0.xr) v(xdut.xloops.xservo1.int) v(xdut.xloops.xservo1.x1) v(xdut.xloops.xservo1.xr) v(xdut.xloops.xservo2.int) v(xdut.xloops.xservo2.x1) v(xdut.xloops.xservo2.xr) v(xdut.xloops.xservo3.int) v(xdut.xloops.xservo3.x1) v(xdut.xloops.xservo3.xr)
+save v(xdut.xloops.xservo0.int) v(xdut.xloops.xservo0.x1) v(xdut.xloops.xservo0.xr) v(xdut.xloops.xservo1.int) v(xdut.xloops.xservo1.x1) v(xdut.xloops.xservo1.xr) v(xdut.xloops.xservo2.int) v(xdut.xloops.xservo2.x1) v(xdut.xloops.xservo2.xr) v(xdut.xloops.xservo3.int) v(xdut.xloops.xservo3.x1) v(xdut.xloops.xservo3.xr) i(vcc)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata held.dat v(xdut.xloops.xservo0.int) v(xdut.xloops.xservo0.x1) v(xdut.xloops.xservo0.xr) v(xdut.xloops.xservo1.int) v(xdut.xloops.xservo1.x1) v(xdut.xloops.xservo1.xr) v(xdut.xloops.xservo2.int) v(xdut.xloops.xservo2.x1) v(xdut.xloops.xservo2.xr) v(xdut.xloops.xservo3.int) v(xdut.xloops.xservo3.x1) v(xdut.xloops.xservo3.xr)
+wrdata held.dat v(xdut.xloops.xservo0.int) v(xdut.xloops.xservo0.x1) v(xdut.xloops.xservo0.xr) v(xdut.xloops.xservo1.int) v(xdut.xloops.xservo1.x1) v(xdut.xloops.xservo1.xr) v(xdut.xloops.xservo2.int) v(xdut.xloops.xservo2.x1) v(xdut.xloops.xservo2.xr) v(xdut.xloops.xservo3.int) v(xdut.xloops.xservo3.x1) v(xdut.xloops.xservo3.xr) i(vcc)
 .endc
 .end

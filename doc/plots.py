@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from quadclk import measure
-from quadclk.post import CLOCKS, PD_FALL, differential, load_names, printed_figures
+from quadclk.post import CLOCKS, LOCK_CYCLES, differential, load_names, pd_edges, printed_figures
 
 HERE = Path(__file__).parent
 CORNERS = ["tt", "slow", "slow_cold", "fast"]
@@ -118,17 +118,21 @@ def plot_histograms(run, many, source, many_source):
 
 def plot_wake(run, source):
     folder = run / "spec" / "wake" / "tt"
-    table = measure.read_table(folder / "wake.dat", load_names() + ["v(inp)", "v(inn)"])
+    table = measure.read_table(folder / "wake.dat", load_names() + ["v(pd)", "v(inp)", "v(inn)"])
     time = table["time"]
-    marks = measure.crossings(time, table["v(inp)"] - table["v(inn)"], 0.0, "fall")
+    reference = table["v(inp)"] - table["v(inn)"]
+    marks = measure.crossings(time, reference, 0.0, "fall")
+    pd_rise, pd_fall = pd_edges(time, table["v(pd)"], float(np.max(table["v(pd)"])))
+    clocks = [differential(table, clock) for clock in CLOCKS]
+    lock = measure.lock_phases(time, clocks, reference, 2e9, pd_rise - LOCK_CYCLES / 2e9, pd_rise)
     wake = figures(folder / "post.log").get("wake_ns")
     if not wake:
         raise SystemExit(f"{folder} has no wake time")
     figure, axis = plt.subplots(figsize=(6.5, 3.4))
     largest = 0.0
-    for k, (label, clock) in enumerate(zip(LABELS, CLOCKS)):
-        edges, error = measure.settling_error(time, differential(table, clock), marks, 2e9, PD_FALL, label)
-        axis.plot((edges - PD_FALL) * 1e9, error, ".-", label=label, markersize=3 + k, linewidth=0.8,
+    for k, (label, clock) in enumerate(zip(LABELS, clocks)):
+        edges, error = measure.settling_error(time, clock, marks, 2e9, pd_fall, label, lock[k])
+        axis.plot((edges - pd_fall) * 1e9, error, ".-", label=label, markersize=3 + k, linewidth=0.8,
                   marker="os^v"[k], fillstyle="none")
         largest = max(largest, float(np.max(np.abs(error))))
     limits(axis, -5, 5)
@@ -137,7 +141,7 @@ def plot_wake(run, source):
     axis.annotate(f"wake {wake[0]:.2f} ns", (wake[0], 0.8 * largest), xytext=(6, 0), textcoords="offset points",
                   fontsize=8)
     axis.set_xlabel("time after PD falls (ns)")
-    axis.set_ylabel("sampling-edge phase error (deg)")
+    axis.set_ylabel("sampling-edge error against the lock (deg)")
     axis.set_title("Wake from power-down, typical, extracted core")
     axis.set_ylim(-1.1 * largest, 1.1 * largest)
     axis.legend(ncol=4, fontsize=8, loc="lower right")

@@ -287,33 +287,66 @@ def edge_phase(time, clock, reference, frequency, start, stop):
     return float(np.degrees(np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle)))) % 360.0)
 
 
-def settling_error(time, clock, marks, frequency, pd_fall, name):
-    """Sampling edges after wake and each edge's phase error against the final phase, in degrees."""
+def settling_error(time, clock, marks, frequency, pd_fall, name, final=None):
+    """Sampling edges after wake and each edge's phase error against the final phase, in degrees.
+
+    Without a final phase, the circular mean of the last four cycles stands in for it.
+    """
     _check_signal(time, clock, name)
     edges = crossings(time, clock, 0.0, "fall")
     edges = edges[edges >= pd_fall]
     if len(edges) < 4:
         raise MeasureError(f"{name} has fewer than four falling crossings after wake")
 
-    # take the final phase as the circular mean of the last four cycles
     phase = _phase(edges, marks, frequency)
-    final = (phase[-1] + np.mean(_wrap(phase[-4:] - phase[-1]))) % 360.0
+    if final is None:
+        final = (phase[-1] + np.mean(_wrap(phase[-4:] - phase[-1]))) % 360.0
     return edges, _wrap(phase - final)
 
 
-def wake_time(time, clocks, reference, frequency, pd_fall, limit_deg, lookback=4e-9, drift_limit_deg=0.5):
+def _lock_list(lock, count):
+    if lock is None:
+        return [None] * count
+    lock = [float(value) for value in lock]
+    if len(lock) != count or not all(np.isfinite(lock)):
+        raise MeasureError(f"the lock holds {len(lock)} phases for {count} outputs, or one that is not finite")
+    return lock
+
+
+def lock_phases(time, clocks, reference, frequency, start, stop):
+    """Sampling-edge phase of every output over a running window, the lock that a wake is judged against."""
+    return [edge_phase(time, clock, reference, frequency, start, stop) for clock in clocks]
+
+
+def lock_error(time, clocks, reference, frequency, lock, start, stop):
+    """Each output's sampling-edge phase over a window minus its lock phase, wrapped, in degrees."""
+    lock = _lock_list(lock, len(clocks))
+    return [float(_wrap(edge_phase(time, clock, reference, frequency, start, stop) - final))
+            for clock, final in zip(clocks, lock)]
+
+
+def spacing_change(errors):
+    """Largest change of adjacent spacing, CK0 to CK90 and so on, for the outputs' phase errors."""
+    if len(errors) != 4:
+        raise MeasureError(f"{len(errors)} phase errors, expected 4")
+    return max(abs(float(_wrap(errors[(k + 1) % 4] - errors[k]))) for k in range(4))
+
+
+def wake_time(time, clocks, reference, frequency, pd_fall, limit_deg, lock=None, lookback=4e-9,
+              drift_limit_deg=0.5):
     time = np.asarray(time, dtype=float)
     _check_signal(time, reference, "reference")
     period = 1.0 / frequency
     marks = crossings(time, reference, 0.0, "fall")
     if not len(marks):
         raise MeasureError("reference has no falling crossing")
+    lock = _lock_list(lock, len(clocks))
 
     wake = 0.0
     drift = 0.0
     settled = True
     for k, clock in enumerate(clocks):
-        edges, error = settling_error(time, clock, marks, frequency, pd_fall, f"output {k}")
+        edges, error = settling_error(time, clock, marks, frequency, pd_fall, f"output {k}", lock[k])
         error = np.abs(error)
 
         # The settled run starts after the last edge outside the limit, and no
@@ -332,10 +365,11 @@ def wake_time(time, clocks, reference, frequency, pd_fall, limit_deg, lookback=4
             wake = max(wake, float(time[-1] - pd_fall))
             settled = False
 
-        # compare the phase one lookback before the end
+        # A phase still moving one lookback before the end is not settled, whatever the lock.
         before = np.flatnonzero(edges <= time[-1] - lookback)
         if len(before):
-            drift = max(drift, float(error[before[-1]]))
+            _, own = settling_error(time, clock, marks, frequency, pd_fall, f"output {k}")
+            drift = max(drift, abs(float(own[before[-1]])))
         else:
             drift = float("inf")
 

@@ -14,17 +14,18 @@ CORE = DUT + ".xcore"
 BIAS = DUT + ".xbias"
 GROUND = "0"
 SETTLE = 4e-9
-PD_RISE = 3.05e-9
-PD_FALL = 23.15e-9
 
 # fin of the decks when no row sets it
 DECK_FIN = 2e9
 
 # end of each deck's transient
-WAKE_STOP = 53e-9
-# end of the wake deck's settled power-down run
-DOWN_STOP = 5e-9
-SETTLED_TOLERANCE = 10e-9
+WAKE_STOP = 38.2e-9
+# least running window ahead of PD, and least run after wake, in the wake deck
+LOCK_CYCLES = 4
+AFTER_WAKE = 22e-9
+# end of the wake deck's long power-down, and the window of its power-down current
+DOWN_STOP = 601e-9
+DOWN_WINDOW = 100e-9
 
 
 def quad_stop(frequency):
@@ -174,17 +175,24 @@ def quad():
     report("vbc_max_v", vbc)
 
 
-def settled_current(path):
-    # mean supply current of the run that starts from the operating point with PD high;
-    # its two halves must agree within 2% or 10 nA, or the macro was not settled. A mismatch
-    # sample's start moves the current by up to 5 nA, and 10 nA is 0.2% of the 5 uA limit.
-    table = measure.read_table(path, ["i(vcc)"], until=DOWN_STOP)
-    time, current = table["time"], -table["i(vcc)"]
-    first, second = (measure.cycle_mean(time, current, start, start + 2e-9) for start in (1e-9, 3e-9))
-    if abs(first - second) > max(0.02 * abs(second), SETTLED_TOLERANCE):
-        raise measure.MeasureError(f"{path}: the power-down current moves from {first * 1e6:.4g} uA "
-                                   f"to {second * 1e6:.4g} uA, so the macro is not settled")
-    return (first + second) / 2
+def pd_edges(time, pd, vdd):
+    # rising and falling mid-supply crossings of the PD pin
+    rises = measure.crossings(time, pd, vdd / 2, "rise")
+    falls = measure.crossings(time, pd, vdd / 2, "fall")
+    if len(rises) != 1 or len(falls) != 1 or falls[0] <= rises[0]:
+        raise measure.MeasureError(f"PD crosses mid-supply {len(rises)} times rising and {len(falls)} falling, "
+                                   "expected once each, rising first")
+    return float(rises[0]), float(falls[0])
+
+
+def down_current(path, vdd):
+    # mean supply current over the last window of the long power-down
+    table = measure.read_table(path, ["i(vcc)", "v(pd)"], until=DOWN_STOP)
+    time = table["time"]
+    rises = measure.crossings(time, table["v(pd)"], vdd / 2, "rise")
+    if len(rises) != 1 or time[-1] - rises[0] < 5 * DOWN_WINDOW:
+        raise measure.MeasureError(f"{path}: PD must rise once and stay high for {5 * DOWN_WINDOW * 1e9:.0f} ns")
+    return -measure.cycle_mean(time, table["i(vcc)"], time[-1] - DOWN_WINDOW, time[-1])
 
 
 def wake():
@@ -192,16 +200,23 @@ def wake():
     frequency = corner_value("fin", DECK_FIN)
     vdd = corner_value("vdd")
     names = load_names()
-    names += ["i(vcc)", "v(inp)", "v(inn)"] + level_names()
+    names += ["i(vcc)", "v(pd)", "v(inp)", "v(inn)"] + level_names()
     table = measure.read_table(os.path.join(folder, "wake.dat"), names, until=WAKE_STOP)
     time = table["time"]
     stop = time[-1]
-    print(f"PD high {PD_RISE * 1e9:.1f} to {PD_FALL * 1e9:.1f} ns, run to {stop * 1e9:.1f} ns", flush=True)
+    pd_rise, pd_fall = pd_edges(time, table["v(pd)"], vdd)
+    lock_start = pd_rise - LOCK_CYCLES / frequency
+    if lock_start < SETTLE or stop - pd_fall < AFTER_WAKE:
+        raise measure.MeasureError(f"PD high {pd_rise * 1e9:.2f} to {pd_fall * 1e9:.2f} ns leaves no "
+                                   f"{LOCK_CYCLES} cycles after {SETTLE * 1e9:.0f} ns of settling, or no "
+                                   f"{AFTER_WAKE * 1e9:.0f} ns after wake")
+    print(f"lock {lock_start * 1e9:.2f} to {pd_rise * 1e9:.2f} ns, PD high {pd_rise * 1e9:.2f} to "
+          f"{pd_fall * 1e9:.2f} ns, run to {stop * 1e9:.2f} ns", flush=True)
 
-    # supply current once the macro has settled down, and 15 to 20 ns after PD rose
+    # supply current late in a long power-down, and just before wake
     # The early window ends before PD starts to fall, so no wake current enters it.
-    report("pd_current_ua", settled_current(os.path.join(folder, "wake_down.dat")) * 1e6)
-    quiet = (PD_FALL - 5.5e-9, PD_FALL - 0.5e-9)
+    report("pd_current_ua", down_current(os.path.join(folder, "wake_down.dat"), vdd) * 1e6)
+    quiet = (pd_fall - 5.5e-9, pd_fall - 0.5e-9)
     current = -measure.cycle_mean(time, table["i(vcc)"], *quiet)
     report("pd_current_early_ua", current * 1e6)
 
@@ -211,16 +226,21 @@ def wake():
                for phase in (0, 90, 180, 270) for leg in "pn")
     report("rest_mv", rest * 1e3)
 
-    # wake time against the input's phase
+    # wake time against the lock of the same run
     clocks = [differential(table, c) for c in CLOCKS]
     reference = table["v(inp)"] - table["v(inn)"]
-    result = measure.wake_time(time, clocks, reference, frequency, PD_FALL, 5.0)
+    lock = measure.lock_phases(time, clocks, reference, frequency, lock_start, pd_rise)
+    result = measure.wake_time(time, clocks, reference, frequency, pd_fall, 5.0, lock=lock)
     if result["settled"]:
         report("wake_ns", result["wake"] * 1e9)
     else:
         # A phase still moving 4 ns before the end counts as not awake in the whole window.
-        print(f"phase still moves {result['drift_deg']:.2f} deg 4 ns before the end", flush=True)
-        report("wake_ns", (stop - PD_FALL) * 1e9)
+        print(f"phase still moves {result['drift_deg']:.2f} deg 4 ns before the end, or ends off its lock",
+              flush=True)
+        report("wake_ns", (stop - pd_fall) * 1e9)
+    errors = measure.lock_error(time, clocks, reference, frequency, lock, stop - 4 / frequency, stop)
+    print("error against the lock over the last four cycles: "
+          + ", ".join(f"CK{90 * k} {error:+.3f} deg" for k, error in enumerate(errors)), flush=True)
 
     # levels over running, power-down and wake, and the final offset
     vce, vbc = transistor_levels(table)
@@ -446,8 +466,44 @@ def jitter(folder=None):
     return totals
 
 
+REPEAT_STOP = 506e-9
+REPEAT_WINDOW = 2e-9
+
+
+def pd_repeat(folder=None):
+    # error against the lock at the end of every running stretch between short power-downs
+    folder = Path(folder or run_folder())
+    frequency = corner_value("fin", DECK_FIN)
+    vdd = corner_value("vdd")
+    integrators = [f"v({DUT}.xservo{k}.int)" for k in range(4)]
+    table = measure.read_table(folder / "pd_repeat.dat", load_names() + ["v(pd)", "v(inp)", "v(inn)"] + integrators,
+                               until=REPEAT_STOP)
+    time = table["time"]
+    rises = measure.crossings(time, table["v(pd)"], vdd / 2, "rise")
+    falls = measure.crossings(time, table["v(pd)"], vdd / 2, "fall")
+    if len(rises) < 2 or len(rises) != len(falls) or np.any(falls <= rises):
+        raise measure.MeasureError(f"PD rises {len(rises)} and falls {len(falls)} times, expected pairs")
+    clocks = [differential(table, clock) for clock in CLOCKS]
+    reference = table["v(inp)"] - table["v(inn)"]
+    lock = measure.lock_phases(time, clocks, reference, frequency, rises[0] - LOCK_CYCLES / frequency, rises[0])
+
+    # each stretch ends at the next entry, the last at the end of the run
+    ends = list(rises[1:]) + [time[-1]]
+    errors = []
+    for cycle, end in enumerate(ends, start=1):
+        cycle_errors = measure.lock_error(time, clocks, reference, frequency, lock, end - REPEAT_WINDOW, end)
+        held = [float(np.interp(end, time, table[name])) for name in integrators]
+        errors.append(max(abs(error) for error in cycle_errors))
+        print(f"after power-down {cycle}: error " + ", ".join(f"{error:+.3f}" for error in cycle_errors)
+              + f" deg, spacing change {measure.spacing_change(cycle_errors):.3f} deg, integrators "
+              + ", ".join(f"{value:.4f}" for value in held) + " V", flush=True)
+    report("repeat_error_first_deg", errors[0])
+    report("repeat_error_last_deg", errors[-1])
+    report("repeat_count", len(errors))
+
+
 def main(argv):
-    benches = {"quad": quad, "wake": wake, "jitter": jitter, "first_lock": first_lock}
+    benches = {"quad": quad, "wake": wake, "jitter": jitter, "first_lock": first_lock, "pd_repeat": pd_repeat}
     if len(argv) != 2 or argv[1] not in benches:
         print("usage: python3 -m quadclk.post " + "|".join(benches), file=sys.stderr)
         return 2

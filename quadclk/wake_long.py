@@ -10,14 +10,15 @@ from quadclk.post import report
 
 SERVOS = [f"{post.DUT}.xservo{k}" for k in range(4)]
 HELD = ("int", "x1", "xr")
-PD_FALL = 3.05e-9
 LAST = 10e-9
 
-# end of the wake deck's transient
+# end of the wake deck's transient, and the moment and length of the error window after wake
 STOP = 55e-9
+ERROR_AT = 20e-9
+ERROR_WINDOW = 1e-9
 
 # end of the hold run, and how still each held node must be over its last 100 ns
-HOLD_STOP = 603e-9
+HOLD_STOP = 601e-9
 STILL_WINDOW = 100e-9
 STILL_MOVE = 1e-3
 
@@ -45,21 +46,38 @@ def held_conditions(path):
     return "\n".join(lines) + "\n"
 
 
-def figures(path, frequency):
-    table = measure.read_table(path, post.load_names() + ["v(inp)", "v(inn)"], until=STOP)
+def lock(path, frequency):
+    # sampling-edge phase of every output, running without a power-down
+    table = measure.read_table(path, post.load_names() + ["v(inp)", "v(inn)"], until=post.quad_stop(frequency))
+    time = table["time"]
+    clocks = [post.differential(table, clock) for clock in post.CLOCKS]
+    reference = table["v(inp)"] - table["v(inn)"]
+    return measure.lock_phases(time, clocks, reference, frequency, post.SETTLE, time[-1])
+
+
+def figures(path, frequency, locked):
+    table = measure.read_table(path, post.load_names() + ["v(pd)", "v(inp)", "v(inn)"], until=STOP)
     time = table["time"]
     stop = time[-1]
-    if stop - PD_FALL < 5 * LAST:
-        raise measure.MeasureError(f"{path} ends {(stop - PD_FALL) * 1e9:.1f} ns after wake, "
+    falls = measure.crossings(time, table["v(pd)"], 0.5 * float(np.max(table["v(pd)"])), "fall")
+    if len(falls) != 1:
+        raise measure.MeasureError(f"{path}: PD falls {len(falls)} times, expected once")
+    pd_fall = float(falls[0])
+    if stop - pd_fall < 5 * LAST:
+        raise measure.MeasureError(f"{path} ends {(stop - pd_fall) * 1e9:.1f} ns after wake, "
                                    f"under {5 * LAST * 1e9:.0f} ns")
     clocks = [post.differential(table, clock) for clock in post.CLOCKS]
     reference = table["v(inp)"] - table["v(inn)"]
 
-    # wake time as in the wake bench, and the drift over the last cycles
-    result = measure.wake_time(time, clocks, reference, frequency, PD_FALL, 5.0)
-    wake = result["wake"] if result["settled"] else stop - PD_FALL
+    # wake time against the lock, and the drift over the last cycles
+    result = measure.wake_time(time, clocks, reference, frequency, pd_fall, 5.0, lock=locked)
+    wake = result["wake"] if result["settled"] else stop - pd_fall
     drift = measure.edge_drift(time, clocks, reference, frequency, stop - LAST, stop)
-    return wake, drift
+
+    # error against the lock 20 ns after wake, each output and the adjacent spacings
+    start = pd_fall + ERROR_AT
+    errors = measure.lock_error(time, clocks, reference, frequency, locked, start, start + ERROR_WINDOW)
+    return {"wake": wake, "drift": drift, "errors": errors, "spacing": measure.spacing_change(errors)}
 
 
 def main():
@@ -69,6 +87,12 @@ def main():
     if not header or not netlist:
         raise measure.MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
     frequency = post.corner_value("fin", post.DECK_FIN)
+
+    # lock from a run that never powers down
+    model.simulate(folder, "lock", model.deck_text("quadclk four-phase run", model.bench("quad.sp"),
+                                                   header, netlist))
+    locked = lock(folder / "quad.dat", frequency)
+    print("lock: " + ", ".join(f"CK{90 * k} {phase:.3f} deg" for k, phase in enumerate(locked)), flush=True)
 
     # held values from a run into power-down
     model.simulate(folder, "hold", model.deck_text("quadclk held servo state", model.bench("wake_long_hold.sp"),
@@ -80,9 +104,13 @@ def main():
     # wake from the powered-down operating point
     model.simulate(folder, "wake_long", model.deck_text("quadclk wake after a long power-down",
                                                         model.bench("wake_long.sp"), header, netlist))
-    wake, drift = figures(folder / "wake_long.dat", frequency)
-    report("wake_ns", wake * 1e9)
-    report("late_drift_deg", drift)
+    result = figures(folder / "wake_long.dat", frequency, locked)
+    print(f"error against the lock {ERROR_AT * 1e9:.0f} ns after wake: "
+          + ", ".join(f"CK{90 * k} {error:+.3f} deg" for k, error in enumerate(result["errors"])), flush=True)
+    report("wake_ns", result["wake"] * 1e9)
+    report("late_drift_deg", result["drift"])
+    report("error_20ns_deg", max(abs(error) for error in result["errors"]))
+    report("spacing_change_20ns_deg", result["spacing"])
 
 
 if __name__ == "__main__":

@@ -12,8 +12,11 @@ from quadclk.measure import (
     edge_drift,
     edge_phase,
     edge_time,
+    lock_error,
+    lock_phases,
     phase_figures,
     read_table,
+    spacing_change,
     swing,
     wake_time,
     worst,
@@ -306,6 +309,74 @@ def test_wake_rejects():
     garbled[0][len(time) // 2] = np.nan
     with pytest.raises(MeasureError):
         wake_time(time, garbled, reference, FREQUENCY, PD_FALL, 5.0)
+
+
+def two_step(time, first_deg, second_deg, second):
+    return [np.where(time < START, -0.3, clock(time, 90 * k + np.where(time < second, first_deg, second_deg)))
+            for k in range(4)]
+
+
+def test_wake_against_lock():
+    print("7 degrees off until 10.08 ns, then 3: against its own end the wake comes at the silent start,")
+    print("against a lock at the ideal phases it waits for CK180's first edge on 3 degrees, 10.504 ns")
+    time = uneven_time(16e-9)
+    reference = np.sin(OMEGA * time)
+    clocks = two_step(time, 7.0, 3.0, 10e-9 + 60 / 360 * PERIOD)
+    own = wake_time(time, clocks, reference, FREQUENCY, PD_FALL, 5.0)
+    locked = wake_time(time, clocks, reference, FREQUENCY, PD_FALL, 5.0, lock=[90.0 * k for k in range(4)])
+    print(f"  own end {own}, lock {locked}")
+    assert own["wake"] == pytest.approx(4.5e-9 + 7 / 360 * PERIOD - PD_FALL, abs=1e-12)
+    assert locked["wake"] == pytest.approx(10.5e-9 + 3 / 360 * PERIOD - PD_FALL, abs=1e-12)
+    assert locked["settled"] == 1
+
+
+def test_wake_lock_never_reached():
+    print("CK180 ends 6 degrees from its lock, so the macro never wakes within the window")
+    time = uneven_time(16e-9)
+    reference = np.sin(OMEGA * time)
+    clocks = two_step(time, 7.0, 3.0, 10e-9 + 60 / 360 * PERIOD)
+    lock = [0.0, 90.0, 177.0, 270.0]
+    result = wake_time(time, clocks, reference, FREQUENCY, PD_FALL, 5.0, lock=lock)
+    print(f"  {result}")
+    assert result["settled"] == 0
+    assert result["wake"] == pytest.approx(time[-1] - PD_FALL)
+
+
+@pytest.mark.parametrize("errors", [[0.5, -0.3, 0.2, 0.0], [0.0, 0.2, -0.3, 0.5]])
+def test_lock_error_known(errors):
+    print(f"outputs {errors} degrees from their lock: the largest spacing change is 0.8 degrees")
+    time = uneven_time(6.2e-9)
+    reference = np.sin(OMEGA * time)
+    clocks = [clock(time, 90 * k + errors[k]) for k in range(4)]
+    lock = lock_phases(time, quad(time), reference, FREQUENCY, 4e-9, 6e-9)
+    measured = lock_error(time, clocks, reference, FREQUENCY, lock, 4e-9, 6e-9)
+    print(f"  lock {np.round(lock, 4)}, errors {np.round(measured, 4)}")
+    assert lock == pytest.approx([0.0, 90.0, 180.0, 270.0], abs=0.01)
+    assert measured == pytest.approx(errors, abs=0.01)
+    assert spacing_change(measured) == pytest.approx(0.8, abs=0.02)
+
+
+def test_lock_error_wraps():
+    print("a lock at 359.8 degrees and an edge at 0.1 degrees differ by +0.3 degrees")
+    time = uneven_time(6.2e-9)
+    reference = np.sin(OMEGA * time)
+    clocks = [clock(time, 90 * k + (0.1 if k == 0 else 0.0)) for k in range(4)]
+    measured = lock_error(time, clocks, reference, FREQUENCY, [359.8, 90.0, 180.0, 270.0], 4e-9, 6e-9)
+    print(f"  errors {np.round(measured, 4)}")
+    assert measured[0] == pytest.approx(0.3, abs=0.01)
+
+
+def test_lock_rejects():
+    print("a lock of three phases, a NaN in the lock and three errors must raise")
+    time = uneven_time(16e-9)
+    reference = np.sin(OMEGA * time)
+    clocks = waking(time, 0.0)
+    with pytest.raises(MeasureError):
+        wake_time(time, clocks, reference, FREQUENCY, PD_FALL, 5.0, lock=[0.0, 90.0, 180.0])
+    with pytest.raises(MeasureError):
+        lock_error(time, clocks, reference, FREQUENCY, [0.0, 90.0, np.nan, 270.0], 12e-9, 14e-9)
+    with pytest.raises(MeasureError):
+        spacing_change([0.1, 0.2, 0.3])
 
 
 def test_drift_known():

@@ -167,25 +167,145 @@ def test_first_lock_missing_fails(tmp_path, monkeypatch):
     assert post.main(["post", "first_lock"]) == 1
 
 
-def write_down(path, time, current):
+def write_down(path, time, current, pd_rise=1e-9):
     # the supply current drawn from VCC, as ngspice signs the source's branch current
-    write_table(path, time, {"i(vcc)": -np.asarray(current)})
+    pd = np.where(time < pd_rise, 0.0, 2.5)
+    write_table(path, time, {"i(vcc)": -np.asarray(current), "v(pd)": pd})
 
 
-def test_settled_power_down_current(tmp_path):
-    print("checking the settled power-down current and that a moving one fails")
-    time = np.linspace(0, post.DOWN_STOP, 251)
-    write_down(tmp_path / "down.dat", time, np.full_like(time, 65e-9))
-    assert post.settled_current(tmp_path / "down.dat") == pytest.approx(65e-9, rel=1e-6)
-    # a mismatch sample's start moves a few nA, far under the limit
-    write_down(tmp_path / "down.dat", time, 5e-9 + 6e-9 * np.exp(-time / 0.5e-9))
-    assert post.settled_current(tmp_path / "down.dat") == pytest.approx(5e-9, abs=0.5e-9)
-    # a current still falling from 6 uA, as 20 ns into a power-down from running
-    write_down(tmp_path / "down.dat", time, 6e-6 * np.exp(-time / 20e-9))
-    with pytest.raises(MeasureError, match="not settled"):
-        post.settled_current(tmp_path / "down.dat")
-    write_down(tmp_path / "down.dat", time[time < 4e-9], np.full(np.sum(time < 4e-9), 65e-9))
+def test_down_current_late(tmp_path):
+    print("checking that the power-down current is read over the last 100 ns of the long power-down")
+    time = np.linspace(0, post.DOWN_STOP, 6011)
+    write_down(tmp_path / "down.dat", time, 20e-9 + 6e-6 * np.exp(-time / 100e-9))
+    expected = 20e-9 + 6e-6 * (np.exp(-5.01) - np.exp(-6.01))
+    assert post.down_current(tmp_path / "down.dat", 2.5) == pytest.approx(expected, rel=1e-3)
+
+
+def test_down_current_rejects(tmp_path):
+    print("checking that a short power-down, a PD that never rises and a missing table fail")
+    time = np.linspace(0, post.DOWN_STOP, 6011)
+    early = time < 300e-9
+    write_down(tmp_path / "down.dat", time[early], np.full(np.sum(early), 20e-9))
     with pytest.raises(MeasureError):
-        post.settled_current(tmp_path / "down.dat")
+        post.down_current(tmp_path / "down.dat", 2.5)
+    write_down(tmp_path / "down.dat", time, np.full_like(time, 20e-9), pd_rise=1.0)
     with pytest.raises(MeasureError):
-        post.settled_current(tmp_path / "missing.dat")
+        post.down_current(tmp_path / "down.dat", 2.5)
+    with pytest.raises(MeasureError):
+        post.down_current(tmp_path / "missing.dat", 2.5)
+
+
+LOCK = [0.3, 90.1, 179.8, 270.2]
+PD_RISE, PD_FALL = 6.05e-9, 16.15e-9
+
+
+def wake_columns(time, late=26e-9):
+    # Each output runs on its lock, rests while down, wakes 5.5 degrees off until
+    # the late step and 1 degree off after it.
+    columns = {}
+    pd = np.interp(time, [0, 6e-9, 6.1e-9, 16.1e-9, 16.2e-9, 1], [0, 0, 2.5, 2.5, 0, 0])
+    down = (time >= 6.1e-9) & (time < 17e-9)
+    for k, clock in enumerate(post.CLOCKS):
+        phase = LOCK[k] + np.where(time < 17e-9, 0.0, np.where(time < late, 5.5, 1.0))
+        wave = 0.15 * np.tanh(8 * np.sin(2 * np.pi * FREQUENCY * time - np.radians(phase)))
+        wave = np.where(down, -0.001, wave)
+        columns[f"v({clock}p)"] = 2.3 + wave
+        columns[f"v({clock}n)"] = 2.3 - wave
+    columns["i(vcc)"] = np.where(down, -5e-6, -0.0276)
+    columns["v(pd)"] = pd
+    columns["v(inp)"] = 2.5 + 0.15 * np.sin(2 * np.pi * FREQUENCY * time)
+    columns["v(inn)"] = 2.5 - 0.15 * np.sin(2 * np.pi * FREQUENCY * time)
+    for name in post.level_names():
+        columns[name] = np.full_like(time, 1.0)
+    for phase in (0, 90, 180, 270):
+        for leg in "pn":
+            columns[f"v(ck{phase}{leg})"] = np.full_like(time, 2.4998)
+    columns["v(vcc)"] = np.full_like(time, 2.5)
+    return columns
+
+
+def run_wake(tmp_path, monkeypatch, capsys, time, columns):
+    write_table(tmp_path / "wake.dat", time, columns)
+    down = np.linspace(0, post.DOWN_STOP, 6011)
+    write_down(tmp_path / "wake_down.dat", down, np.full_like(down, 25e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
+    status = post.main(["post", "wake"])
+    return status, post.printed_figures(capsys.readouterr().out)
+
+
+def test_wake_figures(tmp_path, monkeypatch, capsys):
+    print("checking the wake figures: 5.5 degrees off the lock until 26 ns counts as not awake")
+    time = np.arange(0, post.WAKE_STOP + 1e-13, 4e-12)
+    status, figures = run_wake(tmp_path, monkeypatch, capsys, time, wake_columns(time))
+    print(f"  {figures}")
+    assert status == 0
+
+    # first falling edge of each output at or after 26 ns, at its phase plus 1 degree
+    period = 1 / FREQUENCY
+    edges = [(np.ceil((26e-9 / period) - 0.5 - (LOCK[k] + 1) / 360) + 0.5 + (LOCK[k] + 1) / 360) * period
+             for k in range(4)]
+    assert figures["wake_ns"][0] == pytest.approx((max(edges) - PD_FALL) * 1e9, abs=0.01)
+    assert figures["pd_current_ua"][0] == pytest.approx(0.025, rel=1e-6)
+    assert figures["pd_current_early_ua"][0] == pytest.approx(5.0, rel=1e-3)
+    assert figures["rest_mv"][0] == pytest.approx(0.2, abs=1e-3)
+
+
+def test_wake_needs_lock_window(tmp_path, monkeypatch, capsys):
+    print("checking that a PD rising before four cycles of running after settling fails")
+    time = np.arange(0, post.WAKE_STOP + 1e-13, 4e-12)
+    columns = wake_columns(time)
+    columns["v(pd)"] = np.interp(time, [0, 5e-9, 5.1e-9, 16.1e-9, 16.2e-9, 1], [0, 0, 2.5, 2.5, 0, 0])
+    status, _ = run_wake(tmp_path, monkeypatch, capsys, time, columns)
+    assert status == 1
+
+
+def repeat_columns(time, rises, falls, steps):
+    # loads on LOCK while running, resting while down, off by steps[n] degrees after power-down n
+    pd = np.zeros_like(time)
+    shift = np.zeros_like(time)
+    down = np.zeros_like(time, dtype=bool)
+    for n, (rise, fall) in enumerate(zip(rises, falls)):
+        pd = np.where((time >= rise) & (time < fall), 2.5, pd)
+        down |= (time >= rise) & (time < fall + 0.9e-9)
+        shift = np.where(time >= fall, steps[n], shift)
+    columns = {}
+    for k, clock in enumerate(post.CLOCKS):
+        wave = 0.15 * np.tanh(8 * np.sin(2 * np.pi * FREQUENCY * time - np.radians(LOCK[k] + shift)))
+        wave = np.where(down, -0.001, wave)
+        columns[f"v({clock}p)"] = 2.3 + wave
+        columns[f"v({clock}n)"] = 2.3 - wave
+    columns["v(pd)"] = pd
+    columns["v(inp)"] = 2.5 + 0.15 * np.sin(2 * np.pi * FREQUENCY * time)
+    columns["v(inn)"] = 2.5 - 0.15 * np.sin(2 * np.pi * FREQUENCY * time)
+    for k in range(4):
+        columns[f"v(xdut.xloops.xservo{k}.int)"] = np.full_like(time, 1.6)
+    return columns
+
+
+@pytest.mark.parametrize("steps", [[0.2, 0.4, 0.9], [0.9, 0.4, 0.2]])
+def test_pd_repeat_known(tmp_path, monkeypatch, capsys, steps):
+    print(f"checking the error after each of three short power-downs, {steps} degrees off the lock")
+    time = np.arange(0, 60e-9, 4e-12)
+    rises, falls = [6.05e-9, 24.05e-9, 42.05e-9], [10.05e-9, 28.05e-9, 46.05e-9]
+    write_table(tmp_path / "pd_repeat.dat", time, repeat_columns(time, rises, falls, steps))
+    monkeypatch.setattr(post, "REPEAT_STOP", time[-1])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
+    assert post.main(["post", "pd_repeat"]) == 0
+    figures = post.printed_figures(capsys.readouterr().out)
+    print(f"  {figures}")
+    assert figures["repeat_error_first_deg"][0] == pytest.approx(steps[0], abs=0.01)
+    assert figures["repeat_error_last_deg"][0] == pytest.approx(steps[-1], abs=0.01)
+    assert figures["repeat_count"][0] == 3
+
+
+def test_pd_repeat_rejects(tmp_path, monkeypatch):
+    print("checking that a run with no power-down, or none at all, fails")
+    time = np.arange(0, 60e-9, 4e-12)
+    monkeypatch.setattr(post, "REPEAT_STOP", time[-1])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
+    assert post.main(["post", "pd_repeat"]) == 1
+    write_table(tmp_path / "pd_repeat.dat", time, repeat_columns(time, [], [], []))
+    assert post.main(["post", "pd_repeat"]) == 1

@@ -59,32 +59,51 @@ def test_held_conditions_fail(tmp_path):
         wake_long.held_conditions(tmp_path / "held.dat")
 
 
-def clocks(time, error_deg):
-    # ideal quadrature loads, every sampling edge late by error_deg(time)
+PD_FALL = 3.05e-9
+LOCK = [0.0, 90.0, 180.0, 270.0]
+
+
+def clocks(time, error_deg, lock=LOCK):
+    # loads on their lock phases, every sampling edge late by error_deg(time), PD falling at 3.05 ns
     columns = {}
     shift = np.radians(error_deg(time))
-    on = time > wake_long.PD_FALL + 0.5e-9
+    on = time > PD_FALL + 0.5e-9
     for k, clock in enumerate(post.CLOCKS):
-        wave = 0.15 * np.tanh(8 * np.sin(2 * np.pi * FREQUENCY * time - np.radians(90 * k) - shift))
+        wave = 0.15 * np.tanh(8 * np.sin(2 * np.pi * FREQUENCY * time - np.radians(lock[k]) - shift))
         columns[f"v({clock}p)"] = np.where(on, 2.3 + wave, 2.5)
         columns[f"v({clock}n)"] = np.where(on, 2.3 - wave, 2.5)
+    columns["v(pd)"] = np.interp(time, [0, 3e-9, 3.1e-9, 1], [2.5, 2.5, 0, 0])
     columns["v(inp)"] = 2.5 + 0.15 * np.sin(2 * np.pi * FREQUENCY * time)
     columns["v(inn)"] = 2.5 - 0.15 * np.sin(2 * np.pi * FREQUENCY * time)
     return columns
 
 
 def test_figures_known_answer(tmp_path):
-    print("checking wake time and late drift on a phase that settles, then walks")
+    print("checking wake time, late drift and the error 20 ns after wake on a phase that settles, then walks")
     time = np.arange(0, 55e-9, 1e-12)
 
-    # 8 deg off until 10 ns, then a walk of 0.1 deg over the last 10 ns
+    # 8 deg off until 10 ns, 0.4 deg off after, then a walk of 0.1 deg over the last 10 ns
     def error(t):
-        return np.where(t < 10e-9, 8.0, 0.0) + np.clip((t - 45e-9) / 10e-9, 0, 1) * 0.1
+        return np.where(t < 10e-9, 8.0, 0.4) + np.clip((t - 45e-9) / 10e-9, 0, 1) * 0.1
 
     write_table(tmp_path / "wake_long.dat", time, clocks(time, error))
-    wake, drift = wake_long.figures(tmp_path / "wake_long.dat", FREQUENCY)
-    assert wake == pytest.approx(10e-9 - wake_long.PD_FALL, abs=0.6e-9)
-    assert drift == pytest.approx(0.1, abs=0.01)
+    result = wake_long.figures(tmp_path / "wake_long.dat", FREQUENCY, LOCK)
+    print(f"  {result}")
+    assert result["wake"] == pytest.approx(10e-9 - PD_FALL, abs=0.6e-9)
+    assert result["drift"] == pytest.approx(0.1, abs=0.01)
+    assert result["errors"] == pytest.approx([0.4] * 4, abs=0.01)
+    assert result["spacing"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_figures_against_lock(tmp_path):
+    print("checking that the error is taken against the lock, not against the end of the run")
+    time = np.arange(0, 55e-9, 1e-12)
+    locked = [0.0, 90.0, 179.3, 270.0]
+    write_table(tmp_path / "wake_long.dat", time, clocks(time, lambda t: 0 * t))
+    result = wake_long.figures(tmp_path / "wake_long.dat", FREQUENCY, locked)
+    print(f"  {result}")
+    assert result["errors"] == pytest.approx([0.0, 0.0, 0.7, 0.0], abs=0.01)
+    assert result["spacing"] == pytest.approx(0.7, abs=0.01)
 
 
 def test_figures_walk_either_sign(tmp_path):
@@ -95,14 +114,36 @@ def test_figures_walk_either_sign(tmp_path):
             return sign * np.clip((t - 45e-9) / 10e-9, 0, 1) * 0.3
 
         write_table(tmp_path / "wake_long.dat", time, clocks(time, error))
-        wake, drift = wake_long.figures(tmp_path / "wake_long.dat", FREQUENCY)
-        assert drift == pytest.approx(0.3, abs=0.02)
-        assert wake < 1.5e-9
+        result = wake_long.figures(tmp_path / "wake_long.dat", FREQUENCY, LOCK)
+        assert result["drift"] == pytest.approx(0.3, abs=0.02)
+        assert result["wake"] < 1.5e-9
 
 
 def test_figures_short_run_fails(tmp_path):
-    print("checking that a run shorter than 50 ns after wake fails")
+    print("checking that a run shorter than 50 ns after wake, or one with no PD edge, fails")
     time = np.arange(0, 30e-9, 1e-12)
     write_table(tmp_path / "wake_long.dat", time, clocks(time, lambda t: 0 * t))
     with pytest.raises(MeasureError):
-        wake_long.figures(tmp_path / "wake_long.dat", FREQUENCY)
+        wake_long.figures(tmp_path / "wake_long.dat", FREQUENCY, LOCK)
+    time = np.arange(0, 55e-9, 1e-12)
+    columns = clocks(time, lambda t: 0 * t)
+    columns["v(pd)"] = np.full_like(time, 2.5)
+    write_table(tmp_path / "wake_long.dat", time, columns)
+    with pytest.raises(MeasureError):
+        wake_long.figures(tmp_path / "wake_long.dat", FREQUENCY, LOCK)
+
+
+def test_lock_known(tmp_path):
+    print("checking the lock phases of a run that never powers down")
+    time = np.arange(0, post.quad_stop(FREQUENCY) + 1e-13, 1e-12)
+    locked = [0.2, 90.0, 180.0, 269.7]
+    columns = clocks(time, lambda t: 0 * t, locked)
+    for clock in post.CLOCKS:
+        for leg in "pn":
+            columns[f"v({clock}{leg})"] = np.where(time > 0.5e-9, columns[f"v({clock}{leg})"], 2.3)
+    write_table(tmp_path / "quad.dat", time, {name: value for name, value in columns.items() if name != "v(pd)"})
+    assert wake_long.lock(tmp_path / "quad.dat", FREQUENCY) == pytest.approx(locked, abs=0.01)
+    short = time < 5e-9
+    write_table(tmp_path / "quad.dat", time[short], {name: value[short] for name, value in columns.items()})
+    with pytest.raises(MeasureError):
+        wake_long.lock(tmp_path / "quad.dat", FREQUENCY)
