@@ -33,8 +33,8 @@ xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 * with PD high, and the held servo nodes start at the values that the hold run left.
 .include held.ic
 
-* The step limit was set against the earlier deck (time step note).
-.tran 5p {stop} 0 5p
+* A coarser step reads a late drift that is not there (time step note).
+.tran 2p {stop} 0 2p
 .param stop=55n
 
 .control

@@ -47,7 +47,7 @@ def held_conditions(path):
 
 
 def lock(path, frequency):
-    # sampling-edge phase of every output, running without a power-down
+    # sampling-edge phase of every output, running without a power-down, over four cycles after settling
     table = measure.read_table(path, post.load_names() + ["v(inp)", "v(inn)"], until=post.quad_stop(frequency))
     time = table["time"]
     clocks = [post.differential(table, clock) for clock in post.CLOCKS]
@@ -88,10 +88,10 @@ def main():
         raise measure.MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
     frequency = post.corner_value("fin", post.DECK_FIN)
 
-    # lock from a run that never powers down
-    model.simulate(folder, "lock", model.deck_text("quadclk four-phase run", model.bench("quad.sp"),
+    # lock from a run that never powers down, with the wake run's step limit
+    model.simulate(folder, "lock", model.deck_text("quadclk running lock", model.bench("wake_long_lock.sp"),
                                                    header, netlist))
-    locked = lock(folder / "quad.dat", frequency)
+    locked = lock(folder / "lock.dat", frequency)
     print("lock: " + ", ".join(f"CK{90 * k} {phase:.3f} deg" for k, phase in enumerate(locked)), flush=True)
 
     # held values from a run into power-down
