@@ -22,8 +22,8 @@ ciref iref 0 {iref_pin_cap}
 * PD rises from the running state and stays high
 * While down, the diode drains D1, INTO and XRD charge to VCC through the held mirrors over some
 * hundreds of ns, and each held gate follows its drains through the channel charge (held drains
-* note). The held nodes are read at the end, 600 ns after PD rises, once the post step has found
-* them still over the last 100 ns. Their later droop through leakage is not simulated here.
+* note). The held nodes are read at the end, 600 ns after PD rises unless the run asks for a longer
+* power-down, once the post step has found them still over the last 100 ns.
 vpd pdsrc 0 pwl(0 0 1n 0 1.1n {vdd})
 rpd pdsrc pd 100
 
@@ -34,8 +34,10 @@ xload2 ck180p ck180n ld2p ld2n pd vtha 0 clkload
 xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 
 * Nothing switches once the macro is down, so only the truncation error bounds the step.
-* The held nodes are judged by their values, not by edge times.
-.tran 20p 601n 0 1n
+* The held nodes are judged by their values, not by edge times. The long wake sets hold_stop
+* for longer power-downs, up to 1 ms outside CI.
+.param hold_stop=601n
+.tran 20p {hold_stop} 0 {hold_stop/600}
 
 .control
 save v(xdut.xloops.xservo0.int) v(xdut.xloops.xservo0.x1) v(xdut.xloops.xservo0.xr) v(xdut.xloops.xservo1.int) v(xdut.xloops.xservo1.x1) v(xdut.xloops.xservo1.xr) v(xdut.xloops.xservo2.int) v(xdut.xloops.xservo2.x1) v(xdut.xloops.xservo2.xr) v(xdut.xloops.xservo3.int) v(xdut.xloops.xservo3.x1) v(xdut.xloops.xservo3.xr) i(vcc)

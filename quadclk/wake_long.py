@@ -1,5 +1,6 @@
 # Wake-up after a long power-down
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -17,8 +18,13 @@ STOP = 55e-9
 ERROR_AT = 20e-9
 ERROR_WINDOW = 1e-9
 
-# end of the hold run, and how still each held node must be over its last 100 ns
-HOLD_STOP = 601e-9
+# PD rises 1 ns into the hold run, which holds 600 ns unless the run sets down_us
+PD_RISE = 1e-9
+DOWN = 600e-9
+HOLD_STOP = PD_RISE + DOWN
+HOLD_PARAM = re.compile(r"^\.param hold_stop=601n$", re.M)
+
+# how still each held node must be over the last 100 ns of the hold run
 STILL_WINDOW = 100e-9
 STILL_MOVE = 1e-3
 
@@ -27,10 +33,19 @@ def held_names():
     return [f"v({servo}.{node})" for servo in SERVOS for node in HELD]
 
 
-def held_conditions(path):
+def hold_deck(body, down):
+    # the hold deck with its power-down set to down seconds
+    if len(HOLD_PARAM.findall(body)) != 1:
+        raise measure.MeasureError("the hold deck no longer sets hold_stop=601n once, on a line of its own")
+    if not 100e-9 <= down <= 10e-3:
+        raise measure.MeasureError(f"a power-down of {down * 1e6:g} us is outside 0.1 us to 10 ms")
+    return HOLD_PARAM.sub(f".param hold_stop={PD_RISE + down:.6g}", body)
+
+
+def held_conditions(path, stop=HOLD_STOP):
     # .ic lines that hold each servo node at its value at the end of the hold run,
     # once it has stopped following the diode drains
-    table = measure.read_table(path, held_names(), until=HOLD_STOP)
+    table = measure.read_table(path, held_names(), until=stop)
     time = table["time"]
     before = time[-1] - STILL_WINDOW
     lines = []
@@ -94,10 +109,12 @@ def main():
     locked = lock(folder / "lock.dat", frequency)
     print("lock: " + ", ".join(f"CK{90 * k} {phase:.3f} deg" for k, phase in enumerate(locked)), flush=True)
 
-    # held values from a run into power-down
-    model.simulate(folder, "hold", model.deck_text("quadclk held servo state", model.bench("wake_long_hold.sp"),
-                                                   header, netlist))
-    conditions = held_conditions(folder / "held.dat")
+    # held values from a run into power-down, 600 ns unless the run sets down_us
+    down = post.corner_value("down_us", DOWN * 1e6) * 1e-6
+    body = hold_deck(model.bench("wake_long_hold.sp"), down)
+    print(f"power-down of {down * 1e6:g} us", flush=True)
+    model.simulate(folder, "hold", model.deck_text("quadclk held servo state", body, header, netlist))
+    conditions = held_conditions(folder / "held.dat", PD_RISE + down)
     (folder / "held.ic").write_text(conditions)
     print(conditions, end="", flush=True)
 

@@ -1,10 +1,14 @@
 # Long power-down wake tests
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from quadclk import post, wake_long
 from quadclk.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 FREQUENCY = 2e9
 
@@ -147,3 +151,23 @@ def test_lock_known(tmp_path):
     write_table(tmp_path / "quad.dat", time[short], {name: value[short] for name, value in columns.items()})
     with pytest.raises(MeasureError):
         wake_long.lock(tmp_path / "quad.dat", FREQUENCY)
+
+
+def test_hold_deck_sets_power_down():
+    print("checking that the committed hold deck takes a 10 us power-down, and the default stays 600 ns")
+    body = (ROOT / "benches" / "wake_long_hold.sp").read_text()
+    longer = wake_long.hold_deck(body, 10e-6)
+    assert ".param hold_stop=1.0001e-05\n" in longer
+    assert ".param hold_stop=6.01e-07\n" in wake_long.hold_deck(body, 600e-9)
+    assert longer.replace(".param hold_stop=1.0001e-05", ".param hold_stop=601n") == body
+
+
+def test_hold_deck_rejects():
+    print("checking that a deck without its hold_stop line, or a power-down out of range, fails")
+    body = (ROOT / "benches" / "wake_long_hold.sp").read_text()
+    with pytest.raises(MeasureError):
+        wake_long.hold_deck(body.replace(".param hold_stop=601n", ".param hold=601n"), 1e-3)
+    with pytest.raises(MeasureError):
+        wake_long.hold_deck(body + ".param hold_stop=601n\n", 1e-3)
+    with pytest.raises(MeasureError):
+        wake_long.hold_deck(body, 1.0)
