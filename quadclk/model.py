@@ -12,14 +12,19 @@ import numpy as np
 
 from quadclk import interleave, measure, polyphase, post
 from quadclk.post import report
+from quadclk.node_caps import capacitor
 from quadclk.polyphase import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCIES = np.linspace(1.6e9, 2.4e9, 17)
 MAIN = 2e9
 DRIVE = 0.3
-BUFFER_RUNS = 3
-SETTLE = 3e-9
+SETTLE = 4e-9
+
+# buffer input amplitudes, peak differential at the source, in the order that the deck steps through
+# them, two cycles each
+LEVELS = (0.12, 0.10, 0.14, 0.11, 0.13)
+LEVEL_CYCLES = 2
 
 # kit capacitor added on P1 in both views, about 10 fF
 PROBE = "xprobe p1 vss cap_cmim w=2.53u l=2.53u"
@@ -124,25 +129,86 @@ def two_ports(folder, header, types):
     return table
 
 
+# First pairs of the extracted core
+
+LANE_PORTS = ([f"p{k}" for k in range(4)] + [f"e{k}" for k in range(4)]
+              + [f"a{k}{leg}" for k in range(4) for leg in "pn"] + ["nb", "holdb"]
+              + [f"{name}{k}" for name in ("ca", "cb", "pb") for k in range(4)] + ["vcc", "vss"])
+SUPPLIES = {"vcc", "vss", "0"}
+
+
+def core_ports(lines):
+    # port list of the core subcircuit, continuation lines joined
+    ports = None
+    for line in lines:
+        fields = line.lower().split()
+        if fields[:2] == [".subckt", "core"]:
+            ports = fields[2:]
+        elif ports is not None and line.startswith("+"):
+            ports += line[1:].lower().split()
+        elif ports is not None:
+            return ports
+    raise ModelError("the netlist holds no core subcircuit")
+
+
+def lanes_cell(lines):
+    """The extracted core without its polyphase, as subcircuit lanes, its P and E nodes as ports.
+
+    The nodal solve owns the polyphase devices and every wiring capacitor between its own nodes.
+    A capacitor from a polyphase node to a lane net is kept on the lane side to ground, except
+    one from a P node to an emitter, which belongs to the follower's input admittance.
+    """
+    ports = core_ports(lines)
+    expected = set(LANE_PORTS) - {f"p{k}" for k in range(4)} - {f"e{k}" for k in range(4)}
+    if set(ports) != expected | set(polyphase.INPUTS):
+        raise ModelError(f"the core's ports are not those the lanes expect: {' '.join(ports)}")
+    network = set(polyphase.NODES)
+    polyphase_devices, _ = polyphase.read_core(lines)
+    dropped = {device["name"] for device in polyphase_devices}
+    body = [f".subckt lanes {' '.join(LANE_PORTS)}"]
+    moved = inert = 0
+    for line in polyphase.core_lines(lines):
+        fields = line.split()
+        if not fields or fields[0].startswith("*") or fields[0] in dropped:
+            continue
+        if fields[0][0] in "Cc":
+            try:
+                first, second, value = capacitor(line)
+            except ValueError as error:
+                raise ModelError(str(error)) from None
+            if first in network and second in network:
+                continue
+            if first in network or second in network:
+                near, far = (first, second) if first in network else (second, first)
+                if far in SUPPLIES:
+                    continue
+                if not (near in polyphase.LOADS and far in polyphase.FOLLOWERS):
+                    body.append(f"{fields[0]} {far} vss {value:.6g}")
+                    moved += 1
+                    continue
+            body.append(line)
+            continue
+        nodes = [field.lower() for field in fields[1:]]
+        nodes = nodes[:next((i for i, field in enumerate(nodes) if "=" in field), len(nodes)) - 1]
+        if network & set(nodes) - set(polyphase.LOADS):
+            raise ModelError(f"a device other than the polyphase's own sits on its inner nodes: {line}")
+
+        # a dummy with every terminal on one net carries nothing and only costs time
+        if fields[0][0] in "Xx" and len(set(nodes)) == 1:
+            inert += 1
+            continue
+        body.append(line)
+    body.append(".ends lanes")
+    print(f"lanes: {len(body) - 2} elements of the extracted core, {len(dropped)} polyphase devices and "
+          f"{inert} dummies left out, {moved} capacitors to the polyphase moved to ground", flush=True)
+    return "\n".join(body) + "\n"
+
+
 # Follower loads
 
-def wiring_lines(capacitors, known):
-    # extracted capacitors on the emitter nodes; nets the bench does not have go to ground
-    lines = []
-    for k, (a, b, value) in enumerate(polyphase.follower_wiring(capacitors)):
-        nets = [net if net in known else "0" for net in (a, b)]
-        if nets[0] != nets[1]:
-            lines.append(f"cwire{k} {nets[0]} {nets[1]} {value:.6g}")
-    return lines
-
-
-FOLLOWER_NETS = {f"{name}{k}" for name in ("p", "e", "ta", "tb", "rail") for k in range(4)}
-FOLLOWER_NETS |= {f"a{k}{leg}" for k in range(4) for leg in "pn"} | {"nb", "holdb", "vcc"}
-
-
-def follower_loads(folder, header, netlist, capacitors):
+def follower_loads(folder, header, netlist, lanes):
     text = deck_text("quadclk follower input admittance", bench("model/follower.sp"), header, netlist,
-                     [sweep()] + wiring_lines(capacitors, FOLLOWER_NETS))
+                     [f".include {lanes}", sweep()])
     simulate(folder, "follower", text)
     names = []
     for quantity in "yg":
@@ -182,38 +248,64 @@ def reference_time(phasor, frequency):
 
 
 def buffer_points(table, frequency, start, stop):
-    # input amplitude and delay to the falling crossing at the load, for each buffer
+    """Input amplitude and delay to the falling crossing at the load, for each buffer.
+
+    The inputs of buffers 0 and 2 hold their amplitude from start to stop, those of buffers 1 and 3
+    from a quarter period earlier. A fall counts when the input crossing that it follows comes at
+    least 3/8 period after the buffer's start and the fall itself comes 1/8 period before its stop,
+    because a step of amplitude moves every edge that it overlaps.
+    """
     time = table["time"]
     period = 1 / frequency
+    cycles = int(np.floor((stop - start) / period + 1e-6)) - 1
+    if cycles < 1:
+        raise ModelError("an amplitude is held for less than two cycles")
     points = []
     for k in range(4):
+        shift = -period / 4 if k % 2 else 0.0
+        first, last = start + shift, stop + shift
         wave = table[f"v(p{k})"] - table[f"v(p{(k + 2) % 4})"]
-        phasor = fundamental(time, wave, frequency, start, stop)
+        phasor = fundamental(time, wave, frequency, first + period / 2, first + (cycles + 0.5) * period)
+        reference = reference_time(phasor, frequency)
         output = table[f"v(ld{k}p)"] - table[f"v(ld{k}n)"]
         falls = measure.crossings(time, output, 0.0, "fall")
-        falls = falls[(falls >= start) & (falls <= stop)]
-        if len(falls) < 2:
-            raise ModelError(f"buffer {k} has fewer than two falling crossings in the window")
-        delays = (falls - reference_time(phasor, frequency)) % period
+        delays = (falls - reference) % period
+        kept = (falls - delays >= first + 3 * period / 8) & (falls <= last - period / 8)
+        if not np.any(kept):
+            raise ModelError(f"buffer {k} has no falling crossing at a steady amplitude")
+
         # circular mean, so a delay near a whole period does not split
-        angle = np.angle(np.mean(np.exp(2j * np.pi * delays / period)))
+        angle = np.angle(np.mean(np.exp(2j * np.pi * delays[kept] / period)))
         points.append((abs(phasor), (angle % (2 * np.pi)) * period / (2 * np.pi)))
     return points
 
 
-def buffer_delay(folder, header, netlist, capacitors, frequency):
+def amplitude_steps(frequency):
+    """Start of the first read window, a whole number of periods from zero, and the deck's end."""
+    period = 1 / frequency
+    first = np.ceil(SETTLE * frequency - 1e-6) * period
+    return first, first + (LEVEL_CYCLES * len(LEVELS) - 1) * period
+
+
+def buffer_delay(folder, header, netlist, lanes, frequency):
+    """Delay against amplitude of each buffer, one fit per lane."""
+    first, stop = amplitude_steps(frequency)
+    amplitudes = " ".join(f"amp{k}={amplitude:g}" for k, amplitude in enumerate(LEVELS))
     text = deck_text("quadclk buffer delay against input amplitude", bench("model/buffer.sp"), header, netlist,
-                     [f".param fin={frequency:g}"] + wiring_lines(capacitors, FOLLOWER_NETS))
+                     [f".include {lanes}", f".param fin={frequency:g} first={first:.12g} {amplitudes}"])
     simulate(folder, "buffer", text)
     names = [f"v(p{k})" for k in range(4)] + [f"v(ld{k}{leg})" for k in range(4) for leg in "pn"]
-    points = []
-    for run in range(BUFFER_RUNS):
-        try:
-            table = measure.read_table(folder / f"buffer_{run}.dat", names, until=3e-9 + 4 / frequency)
-        except measure.MeasureError as error:
-            raise ModelError(str(error)) from None
-        points += buffer_points(table, frequency, SETTLE, table["time"][-1])
-    return fit_delay(points)
+    try:
+        table = measure.read_table(folder / "buffer.dat", names, until=stop)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    points = [[] for _ in range(4)]
+    period = 1 / frequency
+    for level in range(len(LEVELS)):
+        start = first + (LEVEL_CYCLES * level - 1) * period
+        for k, point in enumerate(buffer_points(table, frequency, start, start + LEVEL_CYCLES * period)):
+            points[k].append(point)
+    return [fit_delay(lane) for lane in points]
 
 
 def fit_delay(points):
@@ -244,12 +336,14 @@ def spacings(times, frequency):
             for pair in measure.PAIRS}
 
 
-def model_times(inputs, frequency, fit):
-    # each output's sampling time: the buffer input's crossing plus its delay at that amplitude
+def model_times(inputs, frequency, fits):
+    # each output's sampling time: the buffer input's crossing plus that buffer's delay at its amplitude
+    if len(fits) != 4:
+        raise ModelError("the model needs one delay fit per buffer")
     times = []
     for buffer in BUFFER_OF_CLOCK:
         phasor = inputs[buffer]
-        times.append(reference_time(phasor, frequency) + delay_at(fit, abs(phasor)))
+        times.append(reference_time(phasor, frequency) + delay_at(fits[buffer], abs(phasor)))
     return times
 
 
@@ -258,10 +352,10 @@ def polyphase_nodes(devices, ports, capacitors, loads, gains, index):
                                    loads[index], gains[index], DRIVE)
 
 
-def model_spacing(devices, ports, capacitors, loads, gains, index, fit):
+def model_spacing(devices, ports, capacitors, loads, gains, index, fits):
     voltages = polyphase_nodes(devices, ports, capacitors, loads, gains, index)
     inputs = polyphase.buffer_inputs(voltages)
-    return spacings(model_times(inputs, FREQUENCIES[index], fit), FREQUENCIES[index]), inputs, voltages
+    return spacings(model_times(inputs, FREQUENCIES[index], fits), FREQUENCIES[index]), inputs, voltages
 
 
 def changes(before, after):
@@ -294,18 +388,47 @@ def at_frequency(body, frequency):
     return FIN_PARAM.sub(rf"\g<1>{frequency:g}", body)
 
 
+def cml1_names():
+    return [f"v({post.CORE}.e{k})" for k in range(4)]
+
+
+def cml1_amplitudes(table, frequency, start, stop):
+    """Peak fundamental of E(k) - E(k+2) at each CML1 input, in volts."""
+    amplitudes = []
+    for k in range(4):
+        wave = table[f"v({post.CORE}.e{k})"] - table[f"v({post.CORE}.e{(k + 2) % 4})"]
+        amplitudes.append(float(abs(fundamental(table["time"], wave, frequency, start, stop))))
+    return amplitudes
+
+
+def model_amplitudes(voltages, gains):
+    # each follower output is its P node times the follower's simulated gain
+    emitters = [gains[f"p{k}"] * voltages[f"p{k}"] for k in range(4)]
+    return [float(abs(emitters[k] - emitters[(k + 2) % 4])) for k in range(4)]
+
+
+def amplitude_error(model, measured):
+    """Largest relative difference of the CML1 input amplitudes, in percent."""
+    if len(model) != 4 or len(measured) != 4:
+        raise ModelError("both views need the amplitude at four CML1 inputs")
+    if min(measured) <= 0 or not np.all(np.isfinite(list(model) + list(measured))):
+        raise ModelError("a CML1 input amplitude is zero or not a number")
+    return max(abs(ours / theirs - 1) * 100 for ours, theirs in zip(model, measured))
+
+
 def transistors(folder, header, netlist, frequency):
     body = at_frequency(bench("quad.sp"), frequency)
     simulate(folder, "quad", deck_text("quadclk four-phase run", body, header, netlist))
     try:
-        table = measure.read_table(folder / "quad.dat", post.load_names(), until=post.quad_stop(frequency))
+        table = measure.read_table(folder / "quad.dat", post.load_names() + cml1_names(),
+                                   until=post.quad_stop(frequency))
         clocks = [post.differential(table, clock) for clock in post.CLOCKS]
         figures = measure.phase_figures(table["time"], clocks, frequency, post.SETTLE, table["time"][-1])
     except measure.MeasureError as error:
         raise ModelError(f"transistor run: {error}") from None
     if not figures["function_ok"]:
         raise ModelError("the transistor run does not give four ordered phases")
-    return figures["spacing_deg"]
+    return figures["spacing_deg"], cml1_amplitudes(table, frequency, post.SETTLE, table["time"][-1])
 
 
 def jitter(folder, header, netlist):
@@ -375,33 +498,45 @@ def main():
     print(f"core: {len(devices)} polyphase devices of {len(types)} sizes with the probe, "
           f"{len(capacitors)} wiring capacitors", flush=True)
 
-    # block simulations at this corner
+    # block simulations at this corner, the first pairs taken from the extracted core
+    lanes = blocks / "lanes.spice"
+    blocks.mkdir(parents=True, exist_ok=True)
+    lanes.write_text(lanes_cell(lines))
     ports = two_ports(blocks, header, types)
-    loads, gains = follower_loads(blocks, header, netlist, capacitors)
-    fit = buffer_delay(blocks, header, netlist, capacitors, FREQUENCIES[index])
-    middle = np.mean(fit["range"])
-    slope = np.polyval(np.polyder(fit["coefficients"]), middle)
-    print(f"buffer delay at {FREQUENCIES[index] / 1e9:.2f} GHz and {middle * 1e3:.0f} mV, "
-          f"slope {slope * 1e12:.1f} fs/mV, fit residual {fit['residual'] * 1e15:.0f} fs", flush=True)
+    loads, gains = follower_loads(blocks, header, netlist, lanes)
+    fits = buffer_delay(blocks, header, netlist, lanes, FREQUENCIES[index])
+    for buffer, fit in enumerate(fits):
+        middle = np.mean(fit["range"])
+        slope = np.polyval(np.polyder(fit["coefficients"]), middle)
+        print(f"buffer {buffer} delay at {FREQUENCIES[index] / 1e9:.2f} GHz and {middle * 1e3:.0f} mV: "
+              f"{delay_at(fit, middle) * 1e12:.3f} ps, slope {slope * 1e12:.1f} fs/mV, "
+              f"fit residual {fit['residual'] * 1e15:.1f} fs over {len(fit['points'])} points", flush=True)
     load = loads[index]["p0"]
     print(f"follower input at {FREQUENCIES[index] / 1e9:.2f} GHz: {1 / load.real:.0f} ohm in parallel with "
           f"{load.imag / (2 * np.pi * FREQUENCIES[index]) * 1e15:.1f} fF", flush=True)
 
     # model and transistors at fin
-    model, inputs, voltages = model_spacing(devices, ports, capacitors, loads, gains, index, fit)
-    measured = transistors(folder / "quad", header, netlist, FREQUENCIES[index])
+    model, inputs, voltages = model_spacing(devices, ports, capacitors, loads, gains, index, fits)
+    measured, measured_amplitudes = transistors(folder / "quad", header, netlist, FREQUENCIES[index])
     for pair in measure.PAIRS:
         print(f"spacing {pair} at {FREQUENCIES[index] / 1e9:.2f} GHz: model {model[pair]:.3f} deg, "
               f"transistors {measured[pair]:.3f} deg", flush=True)
     report("model_error_deg", worst_error(model, measured))
+
+    # signal at each CML1 input, E(k) - E(k+2)
+    amplitudes = model_amplitudes(voltages, gains[index])
+    for k in range(4):
+        print(f"CML1 input {k} at {FREQUENCIES[index] / 1e9:.2f} GHz: model {amplitudes[k] * 1e3:.2f} mV, "
+              f"transistors {measured_amplitudes[k] * 1e3:.2f} mV", flush=True)
+    report("amplitude_error_pct", amplitude_error(amplitudes, measured_amplitudes))
     if not main_run:
         return 0
-    report("buffer_delay_ps", delay_at(fit, middle) * 1e12)
+    report("buffer_delay_ps", float(np.mean([delay_at(fit, np.mean(fit["range"])) for fit in fits])) * 1e12)
 
     # model spacing over the band, with the delay fitted at 2 GHz
     curve = []
     for point, band in enumerate(FREQUENCIES):
-        spacing, band_inputs, band_voltages = model_spacing(devices, ports, capacitors, loads, gains, point, fit)
+        spacing, band_inputs, band_voltages = model_spacing(devices, ports, capacitors, loads, gains, point, fits)
         impedance = polyphase.input_impedance(band_voltages, DRIVE)
         curve.append({"frequency": float(band), "spacing": spacing,
                       "amplitude_mv": [float(abs(value) * 1e3) for value in band_inputs],
@@ -413,8 +548,8 @@ def main():
     probe = next(device for device in probe_devices if device["name"].lower() == PROBE.split()[0])
     probe_farad = ports[index][(probe["kind"], probe["size"])][0, 0].imag / (2 * np.pi * MAIN)
     print(f"probe on P1: {probe_farad * 1e15:.2f} fF at 2 GHz", flush=True)
-    model_probed, _, _ = model_spacing(probe_devices, ports, capacitors, loads, gains, index, fit)
-    measured_probed = transistors(folder / "quad_probe", header, str(probed), MAIN)
+    model_probed, _, _ = model_spacing(probe_devices, ports, capacitors, loads, gains, index, fits)
+    measured_probed, _ = transistors(folder / "quad_probe", header, str(probed), MAIN)
     model_change = changes(model, model_probed)
     measured_change = changes(measured, measured_probed)
     for pair in measure.PAIRS:
@@ -444,7 +579,10 @@ def main():
     axis, power = interleave.spectrum(samples, RATE)
     (folder / "model.json").write_text(json.dumps({
         "curve": curve, "transistors": measured, "model": model, "jitter_s": jitter_s,
-        "delay_points": fit["points"], "delay_coefficients": list(fit["coefficients"]),
+        "delay_points": [fit["points"] for fit in fits],
+        "delay_coefficients": [list(fit["coefficients"]) for fit in fits],
+        "amplitude_mv": {"model": [value * 1e3 for value in amplitudes],
+                         "transistors": [value * 1e3 for value in measured_amplitudes]},
         "input_hz": converter_hz, "spectrum_hz": list(axis), "spectrum_db": list(power),
         "spurs": figures["spurs"],
         "probe": {"model": model_change, "transistors": measured_change},

@@ -96,7 +96,7 @@ def test_follower_table_reads_sign_and_scale(tmp_path, monkeypatch):
         (folder / "follower.dat").write_text("\n".join(rows) + "\n")
 
     monkeypatch.setattr(model, "simulate", fake)
-    loads, gains = model.follower_loads(tmp_path, "header.spice", "cells.spice", [])
+    loads, gains = model.follower_loads(tmp_path, "header.spice", "cells.spice", "lanes.spice")
     for k in range(4):
         assert loads[5][f"p{k}"] == pytest.approx(known[k][0], rel=1e-9)
         assert gains[5][f"p{k}"] == pytest.approx(known[k][1], rel=1e-9)
@@ -169,7 +169,7 @@ def test_sampling_time_follows_each_input_amplitude():
     print("buffers at 110, 150, 110 and 150 mV, all crossing together, 0.5 ps/mV")
     fit = linear_fit()
     inputs = [0.11 + 0j, 0.15 + 0j, -0.11 + 0j, -0.15 + 0j]
-    times = model.model_times(inputs, FREQUENCY, fit)
+    times = model.model_times(inputs, FREQUENCY, [fit] * 4)
     for clock, buffer in enumerate(model.BUFFER_OF_CLOCK):
         delay = 330e-12 - 0.5e-9 * abs(inputs[buffer])
         assert times[clock] == pytest.approx(model.reference_time(inputs[buffer], FREQUENCY) + delay, abs=1e-16)
@@ -207,7 +207,7 @@ def test_ideal_polyphase_gives_four_quarter_steps_in_clock_order():
         ports[("cap_cmim", stage)] = np.array([[1, -1], [-1, 1]]) * 2j * np.pi * frequency * capacitance
     voltages = polyphase.node_voltages(frequency, devices, ports, [], NO_LOADS, UNIT_GAINS, model.DRIVE)
     fit = linear_fit(slope=0.0)
-    times = model.model_times(polyphase.buffer_inputs(voltages), frequency, fit)
+    times = model.model_times(polyphase.buffer_inputs(voltages), frequency, [fit] * 4)
     spacing = model.spacings(times, frequency)
     print("  " + ", ".join(f"{pair} {value:.4f}" for pair, value in spacing.items()))
     for pair in ("01", "12", "23", "30"):
@@ -233,14 +233,14 @@ def test_probe_goes_inside_the_core_only():
         model.with_probe([".subckt core INP INN VCC", "X1 INP p1 VSS rppd w=1u l=1u", "+ VSS", ".ends core"])
 
 
-STAND_INS = """* stand-ins for the follower deck: each P node sees 2 kohm and 50 fF, each emitter follows at 0.9
+LANES = ("* stand-in first pairs: each P node sees 2 kohm and 50 fF, each emitter follows it at 0.9\n"
+         + f".subckt lanes {' '.join(model.LANE_PORTS)}\n"
+         + "".join(f"rp{k} p{k} vss 2k\ncp{k} p{k} vss 50f\nee{k} e{k} vss p{k} vss 0.9\n" for k in range(4))
+         + "".join(f"r{net} {net} vss 1meg\n" for net in model.LANE_PORTS[8:-1])
+         + ".ends lanes\n")
+
+STAND_INS = """* stand-ins for the rest of the follower deck
 .param vdd=1.2
-.subckt lim_in p e ep ap an nb holdb ca cb pb vcc vss ta tb rail cs
-r1 p vss 2k
-c1 p vss 50f
-e1 e vss p vss 0.9
-""" + "".join(f"r{net} {net} vss 1meg\n" for net in ("ep", "ap", "an", "nb", "holdb", "ca", "cb", "pb", "ta", "tb",
-                                                     "rail", "cs")) + """.ends lim_in
 .subckt lim_mid ip in op on nb vcc vss
 rip ip vss 1meg
 rin in vss 1meg
@@ -270,7 +270,9 @@ def test_follower_deck_reads_a_known_load(tmp_path):
     header.write_text(STAND_INS)
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no cells\n")
-    loads, gains = model.follower_loads(tmp_path / "run", header, netlist, [])
+    lanes = tmp_path / "lanes.spice"
+    lanes.write_text(LANES)
+    loads, gains = model.follower_loads(tmp_path / "run", header, netlist, lanes)
     for index, frequency in enumerate(model.FREQUENCIES):
         for node in polyphase.LOADS:
             assert loads[index][node] == pytest.approx(1 / 2e3 + 2j * np.pi * frequency * 50e-15, rel=1e-6)

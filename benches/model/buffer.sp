@@ -1,6 +1,6 @@
 quadclk buffer delay against input amplitude
-* The model puts the corner, the cells, fin and the extracted wiring of the
-* emitter nodes ahead of this text.
+* The model puts the corner, the cells, the first pairs of the extracted core
+* (subcircuit lanes) and the parameters fin, first and amp0 to amp4 ahead of this text.
 .include $ROOT/spice/testbench.spice
 
 * supplies
@@ -20,22 +20,27 @@ xrca vcc steer 0 rppd w=1e-6 l=69e-6 m=1 b=0
 xrcb steer 0 0 rppd w=1e-6 l=27e-6 m=1 b=0
 
 * four phases from about the polyphase's own output impedance
-* Pair 0/2 and pair 1/3 take their own amplitude, so one run gives two points.
-.param amp02=0.13 amp13=0.13 rsource=100
-bs0 s0 0 v = {vdd} + {amp02/2}*min(time*1e9, 1)*sin({2*pi*fin}*time)
-bs1 s1 0 v = {vdd} + {amp13/2}*min(time*1e9, 1)*sin({2*pi*fin}*time + {pi/2})
-bs2 s2 0 v = {vdd} - {amp02/2}*min(time*1e9, 1)*sin({2*pi*fin}*time)
-bs3 s3 0 v = {vdd} - {amp13/2}*min(time*1e9, 1)*sin({2*pi*fin}*time + {pi/2})
+* Every input holds each of five amplitudes for two cycles and steps to the next at its own rising
+* zero crossing, so that one run gives five points per buffer without a kink in the wave.
+.param rsource=100 period={1/fin}
+.param step1={first + period} step2={first + 3*period} step3={first + 5*period} step4={first + 7*period}
+.param stop={first + 9*period}
+bs0 s0 0 v = {vdd} + 0.5*min(time*1e9, 1)*(({amp0}) + ({amp1 - amp0})*u(time - ({step1}))
++ + ({amp2 - amp1})*u(time - ({step2})) + ({amp3 - amp2})*u(time - ({step3}))
++ + ({amp4 - amp3})*u(time - ({step4}))) * sin({2*pi*fin}*time)
+bs1 s1 0 v = {vdd} + 0.5*min(time*1e9, 1)*(({amp0}) + ({amp1 - amp0})*u(time - ({step1 - period/4}))
++ + ({amp2 - amp1})*u(time - ({step2 - period/4})) + ({amp3 - amp2})*u(time - ({step3 - period/4}))
++ + ({amp4 - amp3})*u(time - ({step4 - period/4}))) * sin({2*pi*fin}*time + ({pi/2}))
+bs2 s2 0 v = {2*vdd} - v(s0)
+bs3 s3 0 v = {2*vdd} - v(s1)
 rs0 s0 p0 {rsource}
 rs1 s1 p1 {rsource}
 rs2 s2 p2 {rsource}
 rs3 s3 p3 {rsource}
 
-* followers and first pairs wired as in the core
-xin0 p0 e0 e2 a0p a0n nb holdb steer steer pb vcc 0 ta0 tb0 rail0 cs0 lim_in
-xin1 p1 e1 e3 a1p a1n nb holdb steer steer pb vcc 0 ta1 tb1 rail1 cs1 lim_in
-xin2 p2 e2 e0 a2p a2n nb holdb steer steer pb vcc 0 ta2 tb2 rail2 cs2 lim_in
-xin3 p3 e3 e1 a3p a3n nb holdb steer steer pb vcc 0 ta3 tb3 rail3 cs3 lim_in
+* followers and first pairs of the drawn core
+xlanes p0 p1 p2 p3 e0 e1 e2 e3 a0p a0n a1p a1n a2p a2n a3p a3n nb holdb
++ steer steer steer steer steer steer steer steer pb pb pb pb vcc 0 lanes
 
 * middle and output pairs, each buffer named by its node
 xmid0 a0p a0n b0p b0n nb vcc 0 lim_mid
@@ -53,25 +58,17 @@ xload1 ck1p ck1n ld1p ld1n pd vtha 0 clkload
 xload2 ck2p ck2n ld2p ld2n pd vtha 0 clkload
 xload3 ck3p ck3n ld3p ld3n pd vtha 0 clkload
 
-.tran 1p {3n + 4/fin} 0 2p
+* KLU gives the same delays as the sparse default to 0.1 fs and runs a little faster. The deck
+* has no noise analysis, which KLU breaks.
+.option klu
+.tran 1p {stop} 0 2p
 
 .control
 set num_threads=1
+save v(p0) v(p1) v(p2) v(p3) v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n)
+run
 set wr_singlescale
 set wr_vecnames
-save v(p0) v(p1) v(p2) v(p3) v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n)
-
-* three runs, six amplitudes around the loaded polyphase output
-compose amps02 values 0.100 0.115 0.130
-compose amps13 values 0.160 0.145 0.130
-foreach run 0 1 2
-  let amp02 = amps02[$run]
-  let amp13 = amps13[$run]
-  alterparam amp02 = $&amp02
-  alterparam amp13 = $&amp13
-  reset
-  run
-  wrdata buffer_{$run}.dat v(p0) v(p1) v(p2) v(p3) v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n)
-end
+wrdata buffer.dat v(p0) v(p1) v(p2) v(p3) v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n)
 .endc
 .end

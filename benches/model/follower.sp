@@ -1,6 +1,6 @@
 quadclk follower input admittance
-* The model puts the corner, the cells and the extracted wiring of the
-* emitter nodes ahead of this text.
+* The model puts the corner, the cells and the first pairs of the extracted core
+* (subcircuit lanes) ahead of this text.
 
 * supply
 vcc vcc 0 {vdd}
@@ -23,11 +23,9 @@ vp1 p1 0 dc {vdd} ac 1 90
 vp2 p2 0 dc {vdd} ac 1 180
 vp3 p3 0 dc {vdd} ac 1 270
 
-* followers and first pairs wired as in the core
-xin0 p0 e0 e2 a0p a0n nb holdb steer steer pb vcc 0 ta0 tb0 rail0 cs0 lim_in
-xin1 p1 e1 e3 a1p a1n nb holdb steer steer pb vcc 0 ta1 tb1 rail1 cs1 lim_in
-xin2 p2 e2 e0 a2p a2n nb holdb steer steer pb vcc 0 ta2 tb2 rail2 cs2 lim_in
-xin3 p3 e3 e1 a3p a3n nb holdb steer steer pb vcc 0 ta3 tb3 rail3 cs3 lim_in
+* followers and first pairs of the drawn core
+xlanes p0 p1 p2 p3 e0 e1 e2 e3 a0p a0n a1p a1n a2p a2n a3p a3n nb holdb
++ steer steer steer steer steer steer steer steer pb pb pb pb vcc 0 lanes
 
 * middle pairs as the first pairs' load
 xmid0 a0p a0n b0p b0n nb vcc 0 lim_mid
