@@ -21,8 +21,8 @@ MAIN = 2e9
 DRIVE = 0.3
 SETTLE = 4e-9
 
-# buffer input amplitudes, peak differential at the source, in the order that the deck steps through
-# them, two cycles each
+# buffer input amplitudes, peak differential at the source, in the order that the buffer deck steps
+# through them, two cycles each; the deck has exactly five
 LEVELS = (0.12, 0.10, 0.14, 0.11, 0.13)
 LEVEL_CYCLES = 2
 
@@ -281,7 +281,11 @@ def buffer_points(table, frequency, start, stop):
 
 
 def amplitude_steps(frequency):
-    """Start of the first read window, a whole number of periods from zero, and the deck's end."""
+    """The deck's first, a whole period at or after the settling time, and the deck's end.
+
+    The first amplitude is read over the cycle that ends at first, and amplitude i starts at
+    first + (2 i - 1) periods.
+    """
     period = 1 / frequency
     first = np.ceil(SETTLE * frequency - 1e-6) * period
     return first, first + (LEVEL_CYCLES * len(LEVELS) - 1) * period

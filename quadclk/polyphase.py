@@ -89,11 +89,6 @@ def device_types(devices):
     return sorted({(device["kind"], device["size"]) for device in devices})
 
 
-def follower_wiring(capacitors):
-    """Extracted capacitors with an emitter node on one side, for the follower bench."""
-    return [(a, b, value) for a, b, value in capacitors if a in FOLLOWERS or b in FOLLOWERS]
-
-
 def admittance_matrix(frequency, devices, two_ports, capacitors, loads, gains):
     """Nodal admittance of the polyphase at one frequency.
 

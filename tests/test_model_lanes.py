@@ -1,4 +1,8 @@
 # Model lane tests
+import json
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -108,6 +112,21 @@ def fake_deck(table):
         folder.mkdir(parents=True, exist_ok=True)
         write_table(folder / "buffer.dat", table)
     return simulate
+
+
+def test_deck_steps_as_the_model_reads():
+    print("the buffer deck's steps and end against the model's schedule")
+    deck = model.bench("model/buffer.sp")
+    found = re.findall(r"step(\d)=\{first \+ (\d*)\*?period\}", deck)
+    steps = {int(number): int(periods or 1) for number, periods in found}
+    assert steps == {level: model.LEVEL_CYCLES * level - 1 for level in range(1, len(model.LEVELS))}
+    stop = re.search(r"stop=\{first \+ (\d+)\*period\}", deck)
+    assert stop and int(stop.group(1)) == model.LEVEL_CYCLES * len(model.LEVELS) - 1
+    assert all(f"amp{level}" in deck for level in range(len(model.LEVELS))) and f"amp{len(model.LEVELS)}" not in deck
+    first, end = model.amplitude_steps(FREQUENCY)
+    assert first == pytest.approx(4e-9, abs=1e-18) and end == pytest.approx(8.5e-9, abs=1e-18)
+    first, end = model.amplitude_steps(1.6e9)
+    assert first == pytest.approx(7 / 1.6e9, abs=1e-18) and end == pytest.approx(16 / 1.6e9, abs=1e-18)
 
 
 def test_each_lane_gets_its_own_delay_and_slope(tmp_path, monkeypatch):
@@ -230,3 +249,58 @@ def test_amplitude_error_in_both_orders_and_on_bad_input():
         model.amplitude_error(measured, [0.0] + measured[1:])
     with pytest.raises(ModelError):
         model.amplitude_error([float("nan")] + measured[1:], measured)
+
+
+# Recorded run at typical and 2 GHz
+
+CASE = Path(__file__).resolve().parent / "cases" / "model_tt_2ghz.json"
+
+
+def load_case():
+    case = json.loads(CASE.read_text())
+    devices = [dict(device, size=tuple(device["size"])) for device in case["devices"]]
+    ports = {(port["kind"], tuple(port["size"])): np.array([complex(*value) for value in port["admittance"]]).reshape(2, 2)
+             for port in case["ports"]}
+    capacitors = [tuple(capacitor) for capacitor in case["capacitors"]]
+    loads = {node: complex(*value) for node, value in case["loads"].items()}
+    gains = {node: complex(*value) for node, value in case["gains"].items()}
+    fits = [dict(fit, coefficients=np.array(fit["coefficients"]), range=tuple(fit["range"])) for fit in case["fits"]]
+    return case, devices, ports, capacitors, loads, gains, fits
+
+
+def recorded_model(load_scale=1.0, order=(0, 1, 2, 3)):
+    case, devices, ports, capacitors, loads, gains, fits = load_case()
+    scaled = {node: value * load_scale for node, value in loads.items()}
+    voltages = polyphase.node_voltages(case["frequency"], devices, ports, capacitors, scaled, gains, model.DRIVE)
+    times = model.model_times(polyphase.buffer_inputs(voltages), case["frequency"], [fits[k] for k in order])
+    spacing = model.spacings(times, case["frequency"])
+    amplitudes = model.model_amplitudes(voltages, gains)
+    return case["transistors"], spacing, amplitudes
+
+
+def test_recorded_run_meets_the_agreement_and_amplitude_rows():
+    measured, spacing, amplitudes = recorded_model()
+    error = model.worst_error(spacing, measured["spacing"])
+    amplitude = model.amplitude_error(amplitudes, measured["amplitudes"])
+    print(f"recorded run: spacing within {error:.4f} deg, CML1 amplitude within {amplitude:.3f}%")
+
+    # the run printed model_error_deg = 0.0210146 and amplitude_error_pct = 0.101626
+    assert error == pytest.approx(0.0210146, abs=1e-6)
+    assert amplitude == pytest.approx(0.101626, abs=1e-5)
+    assert error < 0.03 and amplitude < 1
+
+
+@pytest.mark.parametrize("scale", [0.0, 2.0])
+def test_removed_or_doubled_follower_loads_miss_the_amplitude_row(scale):
+    measured, spacing, amplitudes = recorded_model(load_scale=scale)
+    amplitude = model.amplitude_error(amplitudes, measured["amplitudes"])
+    print(f"follower loads times {scale:g}: CML1 amplitude off by {amplitude:.2f}%, spacing within "
+          f"{model.worst_error(spacing, measured['spacing']):.4f} deg")
+    assert amplitude > 1
+
+
+def test_lanes_swapped_within_each_pair_miss_the_agreement_aim():
+    measured, spacing, _ = recorded_model(order=(2, 3, 0, 1))
+    error = model.worst_error(spacing, measured["spacing"])
+    print(f"fits of buffers 0 and 2, and of 1 and 3, swapped: spacing within {error:.4f} deg")
+    assert error > 0.03

@@ -12,7 +12,7 @@ def complex_pair(value):
     return [float(value.real), float(value.imag)]
 
 
-def main(run, out):
+def main(run, out, source):
     run = Path(run)
     index = int(np.argmin(abs(model.FREQUENCIES - model.MAIN)))
 
@@ -20,7 +20,10 @@ def main(run, out):
     model.simulate = lambda folder, name, text: None
     lines = (run / "cells.spice").read_text().splitlines()
     devices, capacitors = polyphase.read_core(lines)
-    types = polyphase.device_types(devices)
+
+    # the device deck ran every size of the core with the probe, in this order
+    probed, _ = polyphase.read_core((run / "probed.spice").read_text().splitlines())
+    types = polyphase.device_types(probed)
     print(f"reading {run}: {len(devices)} polyphase devices, {len(capacitors)} capacitors", flush=True)
     ports = model.two_ports(run / "blocks", "header.spice", types)[index]
     loads, gains = model.follower_loads(run / "blocks", "header.spice", "cells.spice", "lanes.spice")
@@ -36,12 +39,12 @@ def main(run, out):
     # keep only the capacitors that the nodal solve reads
     network = set(polyphase.NODES)
     case = {
-        "run": str(run),
+        "run": source,
         "frequency": model.MAIN,
         "devices": [dict(device, size=list(device["size"])) for device in devices],
         "ports": [{"kind": kind, "size": list(size),
                    "admittance": [complex_pair(value) for value in ports[(kind, size)].ravel()]}
-                  for kind, size in types],
+                  for kind, size in polyphase.device_types(devices)],
         "capacitors": [[a, b, value] for a, b, value in capacitors if a in network or b in network],
         "loads": {node: complex_pair(value) for node, value in loads[index].items()},
         "gains": {node: complex_pair(value) for node, value in gains[index].items()},
@@ -55,6 +58,6 @@ def main(run, out):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 tests/cases/record_model_case.py RUN_FOLDER CASE.json")
-    main(*sys.argv[1:3])
+    if len(sys.argv) != 4:
+        sys.exit("usage: python3 tests/cases/record_model_case.py RUN_FOLDER CASE.json 'COMMAND AND COMMIT'")
+    main(*sys.argv[1:4])

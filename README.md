@@ -88,7 +88,7 @@ Each figure below names its view and its run. "Extracted" is the whole macro as 
 | `power`: power at typical | 80 mW max | 71.3 mW | | extracted, clean-clone CI 4939ac6 | met |
 | `vce_max_cold`, `vce_max_hot`: largest HBT Vce | 1.5 V max | | 1.320 V (fast, -40 C) | extracted, clean-clone CI 4939ac6 | met |
 | `servo_stability`: offset servo phase margin | 60 deg min | 76.7 deg | 69.5 deg (fast) | extracted, clean-clone CI 4939ac6 | met |
-| `model_agreement`: model against transistors, 2 GHz | 0.5 deg max | 0.058 deg | | model against extracted, clean-clone CI 4939ac6 | met |
+| `model_agreement`: model against transistors, 2 GHz | 0.5 deg max | 0.021 deg | | model against extracted, `signoff sim signoff/quadclk.toml model --corner tt --at fin=2e9 -j 1` of commit df7e27c | met |
 | `sndr`: model SNDR, 1.9 GHz at 8 GS/s, stretch | 40 dB min | 48.8 dB | | model with the extracted phase errors, clean-clone CI 4939ac6 | met |
 | `jitter`: additive jitter from .noise, stretch | 200 fs max | 287 to 288 fs | 316 fs (slow) | extracted, clean-clone CI 4939ac6 | unmet, pending |
 | `core_quadrature`: quadrature at the CML1 inputs, core alone | 88.5 to 91.5 deg | 89.55 to 90.28 deg | 89.55 deg (slow) | extracted, `signoff run signoff/core.toml` in the same clean-clone CI (SIGNOFF PASS) | met |
@@ -102,8 +102,9 @@ Each figure below names its view and its run. "Extracted" is the whole macro as 
 | `wake_time_samples`: five mismatch samples at tt | 20 ns max | 5.79 to 5.91 ns | 5.91 ns | extracted, clean-clone CI a4a645f | met |
 | `wake_time_long`: wake after a long power-down, held nodes at their values 600 ns into it | 20 ns max | 5.89 ns | 7.29 ns (slow) | extracted, clean-clone CI 4939ac6 | met |
 | `wake_drift_long`: edge drift over the last 10 ns of 52 ns after that wake | 0.05 deg max | 0.017 deg | 0.026 deg (fast) | extracted, clean-clone CI 4939ac6 | met |
-| `model_probe`: model against transistors, change for 10 fF on P1 | 0.1 deg max | 0.043 deg | | model against extracted, clean-clone CI 4939ac6 | met |
-| `model_band`: model against transistors at 1.6 and 2.4 GHz | 0.15 deg max | 0.039, 0.068 deg | | as above | met |
+| `model_probe`: model against transistors, change for 10 fF on P1 | 0.1 deg max | 0.044 deg | | model against extracted, `signoff sim signoff/quadclk.toml model --corner tt --at fin=2e9 -j 1` of commit df7e27c | met |
+| `model_amplitude`: model against transistors, signal at every CML1 input, 2 GHz | 1% max | 0.10% | | as above | met |
+| `model_band`: model against transistors at 1.6 and 2.4 GHz | 0.15 deg max | 0.023, 0.028 deg | | model against extracted, the same command with `--at fin=1.6e9` and `--at fin=2.4e9` | met |
 | `pd_input_low`, `pd_input_high`: PD levels | 0.7 V min, 1.7 V max | 0.99, 1.33 V | 0.94 V (slow_cold), 1.36 V (fast) | schematic bias cell, clean-clone CI 4939ac6 | met |
 | `pd_input_capacitance`: PD pin | 150 fF max | 82 to 92 fF | 95 fF (fast) | as above | met |
 | Crossing rows of `signoff/crossings.toml` | as each row | | every figure within its limit | extracted, `signoff run signoff/crossings.toml` in the same clean-clone CI (SIGNOFF PASS) | met |
@@ -112,7 +113,7 @@ Every sample of the 300-sample run of commit f674977 keeps its adjacent phase wi
 
 The jitter figure is an estimate, because ngspice has no periodic noise analysis. The `jitter` testbench integrates noise at the balanced point from 1 MHz to 100 GHz with `.noise` and divides it by the slope at the falling crossing in a short transient, at nodes where the chain is still linear: all noise ahead of CML1 at the CML1 input, then the own noise of CML1, of the middle pair and of CML2 with its load, each at that stage's output. Each output's figure is the root sum of squares of the four terms, without the 50 ohm source's own noise. Three attempts at the design did not bring it under 200 fs at slow or typical (design notes, jitter attempts).
 
-The `model` bench builds the polyphase network from the extracted core's devices and wiring, loads it with the follower input admittance simulated at the corner, turns each buffer input into a sampling time through the buffer delay against amplitude simulated at the corner, and compares the four adjacent spacings with a whole-macro run at typical and 2 GHz. Its converter part takes the transistors' phase errors and the jitter estimate to an SNDR at 1.9 GHz and 8 GS/s. The datasheet gives its equations and parameters.
+The `model` bench builds the polyphase network from the extracted core's devices and wiring, loads it with the follower input admittance simulated at the corner, turns each buffer input into a sampling time through that buffer's own delay against amplitude simulated at the corner, and compares the four adjacent spacings and the signal at every CML1 input with a whole-macro run at typical and 2 GHz. Its follower and buffer benches simulate the followers and first pairs of the extracted core with the polyphase left out, so each lane keeps its own devices and wiring. Its converter part takes the transistors' phase errors and the jitter estimate to an SNDR at 1.9 GHz and 8 GS/s. The datasheet gives its equations and parameters.
 
 Wake-up time runs from PD falling to the first sampling edge after which every sampling edge of every output stays within 5 degrees of its final phase. Phase error is the spacing of every adjacent pair on both edges for every cycle of the window. Skew sigma uses the falling edges. The edge time is taken on P minus N at the load, because the track-and-hold pair switches on the difference.
 

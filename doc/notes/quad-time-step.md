@@ -30,3 +30,19 @@ To see whether a larger step limit could shorten CI, the typical deck at 2 GHz f
 | Wall time, one thread | 67 s | 29 s | 28 s |
 
 At 5 ps a run takes 2.3 times less, but the edge reads 1.2 ps slower, and at 10 ps the spacings move by up to 0.05 deg. The 2 ps step stays.
+
+## The model's buffer deck
+
+The model's buffer deck (`benches/model/buffer.sp`) used to run three transients of 3 ns settling and four cycles, each at one pair of constant amplitudes. It now runs one transient that settles for 4 ns and steps every input through five amplitudes, two cycles each, with the same 2 ps step limit and KLU in place of the sparse solver (model lane fit note). To see what the steps and the shorter read windows cost, the new deck was run again with all five amplitudes equal, at 100, 120 and 140 mV, and each lane's delay was read late in those runs (6.5 to 8.5 ns), where it no longer moves. The stepped fit was compared with those delays, and the model's spacings with each set of delays, on the blocks of the 2 GHz run at tt.
+
+| Figure | Stepped deck (fit) | Constant amplitude, read late |
+|---|---|---|
+| Delay at 120 mV, lanes 0 to 3 | 272.475, 272.476, 272.413, 272.405 ps | 272.472, 272.480, 272.415, 272.414 ps |
+| Delay at 100 mV, lanes 0 to 3 | 271.892, 271.890, 271.821, 271.813 ps | 271.852, 271.852, 271.789, 271.778 ps |
+| Delay at 140 mV, lanes 0 to 3 | 273.254, 273.260, 273.232, 273.224 ps | 273.294, 273.314, 273.244, 273.254 ps |
+| Slope at 120 mV, lanes 0 to 3 | 33.9, 34.1, 35.1, 35.0 fs/mV | 35.8, 36.3, 36.2, 36.7 fs/mV |
+| Model spacings 01, 12, 23, 30 at 2 GHz | 90.0658, 89.8877, 90.1648, 89.8817 deg | 90.0752, 89.8838, 90.1642, 89.8769 deg |
+
+The spacings move by at most 0.0093 deg, within the 0.01 deg allowed. At 120 mV, where the macro runs, every lane reads within 9 fs of its settled delay. The stepped slope is about 5% flatter, because part of the delay's change with amplitude settles more slowly than the two cycles that each amplitude is held, so the ends of the range read up to 54 fs towards the middle. KLU and the sparse solver gave the same delays to 0.1 fs on a pair of otherwise identical runs. The model's rows run at tt only, so tt is also their binding corner.
+
+Runs: the 2 GHz point of `signoff sim signoff/quadclk.toml model --corner tt --at fin=2e9 -j 1` of commit df7e27c, then ngspice on its buffer deck with the five amplitudes set equal, on the same header and netlist, read by the model's own `buffer_points`.
