@@ -170,6 +170,7 @@ def test_an_edge_across_a_step_is_left_out(tmp_path, monkeypatch):
 
 
 def test_buffer_delay_fails_on_a_short_or_missing_table(tmp_path, monkeypatch):
+    print("a buffer table cut at half its length, and no table at all")
     table = stepped_table()
     short = {name: values[: len(values) // 2] for name, values in table.items()}
     monkeypatch.setattr(model, "simulate", fake_deck(short))
@@ -229,6 +230,7 @@ def test_cml1_amplitudes_of_known_emitter_waves():
 
 
 def test_model_amplitudes_take_each_followers_gain():
+    print("P nodes at 60 and 61 mV with follower gains of 0.99, 0.98, 0.97 and 0.96")
     voltages = {"p0": 0.06 + 0j, "p1": 0.061j, "p2": -0.06 + 0j, "p3": -0.061j}
     gains = {"p0": 0.99, "p1": 0.98, "p2": 0.97, "p3": 0.96}
     amplitudes = model.model_amplitudes(voltages, gains)
@@ -236,6 +238,7 @@ def test_model_amplitudes_take_each_followers_gain():
 
 
 def test_amplitude_error_in_both_orders_and_on_bad_input():
+    print("one input 1.2% high, another 2% low, each view as the reference, then three inputs, a zero and a NaN")
     measured = [0.117, 0.1175, 0.117, 0.1175]
     high = [0.117, 0.1175 * 1.012, 0.117, 0.1175]
     low = [0.117, 0.1175, 0.117, 0.1175 * 0.98]

@@ -21,7 +21,8 @@ xrcb steer 0 0 rppd w=1e-6 l=27e-6 m=1 b=0
 
 * four phases from about the polyphase's own output impedance
 * Every input holds each of five amplitudes for two cycles and steps to the next at its own rising
-* zero crossing, so that one run gives five points per buffer without a kink in the wave.
+* zero crossing, so that one run gives five points per buffer without a jump in the wave.
+* Every brace expression inside a B-source sits in parentheses, because ngspice puts it in as text.
 .param rsource=100 period={1/fin}
 .param step1={first + period} step2={first + 3*period} step3={first + 5*period} step4={first + 7*period}
 .param stop={first + 9*period}
