@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan added four more cases (S1 to S4). The table keeps each case, what was done about it, and the run or row that covers it. Rows named here are rows of ``signoff/quadclk.toml`` and its locked limits, and runs are ``signoff run`` or ``signoff sim`` runs of that configuration. Cases found while building the first cut are D1 to D3. A review of the first cut added F1 to F3, a review of AC coupling as a fix for F1 added C1 to C4, and a review of the offset servo added V1 to V4. Cases found while building the servo are D4 to D8, those found while drawing the core and closing the crossings are D9 to D12, and the jitter attempts are D13. A review of the drawn core, the model and the first release added L1 to L4, M1 to M4, H1 to H4 and N1. The clean-clone run after those repairs found D14 and D15, which are the last rows of the table.
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan added four more cases (S1 to S4). The table keeps each case, what was done about it, and the run or row that covers it. Rows named here are rows of ``signoff/quadclk.toml`` and its locked limits, and runs are ``signoff run`` or ``signoff sim`` runs of that configuration. Cases found while building the first cut are D1 to D3. A review of the first cut added F1 to F3, a review of AC coupling as a fix for F1 added C1 to C4, and a review of the offset servo added V1 to V4. Cases found while building the servo are D4 to D8, those found while drawing the core and closing the crossings are D9 to D12, and the jitter attempts are D13. A review of the drawn core, the model and the first release added L1 to L4, M1 to M4, H1 to H4 and N1. The clean-clone run after those repairs found D14 and D15. A review of the long power-down repairs added W1 to W5, Q1, Q2 and S1 (its G1 to G4 come with the drawn signal path), and a review of the revised plan added Y1 to Y5, of which Y1 and Y2 are here and Y3 to Y5 come with the trim. These are the last rows of the table.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +282,23 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - costs a requirement
      - The hold run keeps PD high for 600 ns and fails if a held node still moves by 1 mV in its last 100 ns. Each servo has a 9 pF cap_cmim on X1 and on XR (CX1, CXR), which roughly halves the lifts. This was the third attempt: pull-ups read 0.086 deg, none read up to 0.069 deg (held drains note).
      - ``wake_time_long`` and ``wake_drift_long`` at every corner, ``tests/test_wake_long.py``
+   * - W1
+     - The wake benches took the final phase from the end of their own run, which still carries the held nodes' lift, so an edge 1 deg off its lock 20 ns after a long power-down read as settled and no row showed it.
+     - costs a requirement
+     - Every wake figure is taken against the lock of the same corner and sample running without a power-down: the last four cycles before PD rises in ``wake``, and a 6 ns run with PD low at the wake run's step in ``wake_long``. The project row ``wake_error_long`` holds the error 20 ns after a wake from 600 ns down to 1 deg, and the bench prints the change of adjacent spacing at the same moment. With the servo of commit a183c0c it reads 1.161, 0.923, 1.156 and 1.402 deg at tt, slow, slow_cold and fast, with the outputs together within 0.014 deg (wake against the lock note).
+     - ``wake_error_long`` at every corner, ``wake_time``, ``wake_time_long``, ``wake_time_samples``, ``tests/test_measure.py``, ``tests/test_wake_long.py``, ``tests/test_post.py``
+   * - W4
+     - The settled power-down current came from a transient that started at its own operating point with PD high, so its two halves agreed by construction and its held nodes sat where the 1 TΩ rshunt put them.
+     - costs margin
+     - The ``wake`` deck's second transient starts from the running balanced point, raises PD and runs 600 ns, and ``pd_current_ua`` is the mean over its last 100 ns. The test of the two halves is gone. The figure 15 to 20 ns after PD rose is now 4.6 to 9.6 ns after, because the deck powers down for 10 ns, and is still printed as ``pd_current_early_ua``.
+     - ``pd_current``, ``tests/test_post.py``
+   * - Q1
+     - The model's rows could not see its follower loads or its delay against amplitude, because equal loads on all four P nodes leave quadrature unchanged.
+     - costs margin
+     - The project row ``model_amplitude`` compares the model's signal at every CML1 input with the fundamental of E(k) minus E(k+2) in the transistor run, within 1%. It reads 0.10% at tt and 2 GHz. With the follower loads removed it reads 2.06% and with them doubled 1.88%, so both fail (model lane fit note).
+     - ``model_amplitude``, ``tests/test_model_lanes.py``
+   * - Q2
+     - Buffer k+2's input was the exact negative of buffer k's and all four buffers shared one delay fit, so the model always gave spacing 01 equal to 23, which floored its agreement at about 0.06 deg.
+     - costs margin
+     - The follower and buffer benches take each lane's followers and first pairs from the extracted core with the polyphase left out, and every buffer gets its own quadratic fit from five amplitudes in one run. The agreement at tt and 2 GHz went from 0.058 to 0.021 deg, the band from 0.039 and 0.068 to 0.023 and 0.028 deg, and the model's fs/4 images from -89 to -70 dBc against the transistors' -70 dBc (model lane fit note). Swapping the fits of buffers 0 and 2 and of 1 and 3 raises the error to 0.111 deg.
+     - ``model_agreement``, ``model_band``, ``tests/test_model_lanes.py``
