@@ -66,12 +66,16 @@ typical: netlist layout
 	python3 -m quadclk.typical build/signoff/typical 2e9
 
 # Each configuration runs whole, and the last line of each is its verdict.
+# The run-minute table comes last, after a failed configuration too, and a
+# table that cannot be read fails the target.
 signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
-	echo "pending rows:"; cat signoff/pending; exit $$status
+	echo "pending rows:"; cat signoff/pending; \
+	echo "run-minutes:"; python3 -m quadclk.runtime $(CONFIGS:signoff/%.toml=build/signoff/%) || status=1; \
+	exit $$status
 
 check: test signoff
 

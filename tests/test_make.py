@@ -51,3 +51,13 @@ def test_plots_name_missing_run(tmp_path):
     result = subprocess.run(command[:2] + [str(many), str(tmp_path / "none")] + command[4:], capture_output=True,
                             text=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
     assert "--samples 300 --out build/signoff/mc300" in result.stderr
+
+
+def test_signoff_prints_run_minutes_last():
+    print("checking that make signoff prints the run-minute table after every configuration")
+    result = make("signoff", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    assert result.returncode == 0, result.stderr
+    recipe = result.stdout
+    table = "python3 -m quadclk.runtime build/signoff/core build/signoff/crossings build/signoff/quadclk || status=1"
+    assert table in recipe
+    assert recipe.index("done;") < recipe.index(table) < recipe.index("exit $status")
