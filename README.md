@@ -40,7 +40,7 @@ python3 -m pip install -r requirements.txt && make typical
 
 `make typical` netlists the cells, draws the core, and runs `quad` once at tt and 2 GHz with no mismatch samples, into `build/signoff/typical`, with the core extracted. It prints every row that the run judges, then the view (which cells came from the layout) and the commit, then the phase of each output's falling edge against CK0, the spacing to the next output and the duty cycle. It exits with 0 whenever the run gives its figures, even if a row is missed or pending, and fails only when the simulation or the measurement fails. From a fresh clone it took 50 s, netlisting, drawing and extraction included, and it leaves the clone clean.
 
-Pass the tests, which run the Python tests and then `signoff run` whole on each configuration in `signoff/`, and print the pending list:
+Pass the tests, which run the Python tests and then `signoff run` whole on each configuration in `signoff/`, and print the pending list and the run-minutes of each bench (section Simulation time):
 
 ```
 python3 -m pip install -r requirements.txt && make check
@@ -136,7 +136,17 @@ The bias cell also feeds the model's follower and buffer benches, so `tail_diode
 
 ## Simulation time
 
-In the whole run, with eight ngspice runs sharing 8 cores, the macro simulated at about 8 s per nanosecond at typical: a `quad` run (4 ns of settling and four cycles at 2 GHz) took 47 s, and a `wake` run (53 ns: running, 20 ns powered down, 30 ns after wake) took 440 s.
+CI's cost is counted in run-minutes, the sum of the durations of all simulations, where a run's duration is the span between the oldest and the newest file of its run folder. `make check`, and so `.ci/run`, ends by printing the run-minutes of each bench of each configuration, faults listed apart, after every configuration has run. You can print the same table for the runs that `signoff run` left:
+
+```
+python3 -m quadclk.runtime build/signoff/core build/signoff/crossings build/signoff/quadclk
+```
+
+It fails when a configuration's folder is missing or a run folder cannot be read, and `make check` fails with it.
+
+In the whole run, with eight ngspice runs sharing 8 cores, the macro simulated at about 8 s per nanosecond at typical: a `quad` run (4 ns of settling and four cycles at 2 GHz) took 47 s, and a `wake` run (53 ns: running, 20 ns powered down, 30 ns after wake) took 440 s. With two runs at a time on a machine shared with other work, a `quad` run took 57.8 s on average over the twelve corner and frequency points that CI runs (`signoff sim signoff/quadclk.toml quad --corner tt,slow,slow_cold,fast --at fin=1.6e9,2e9,2.4e9 --samples 0 -j 2` with the decks of commit a183c0c), and a `jitter` run 122.3 s over the four corners (the same for `jitter`). The design notes (CI run-minutes) give every run behind these figures, count the runs of each bench and estimate the whole CI.
+
+The `quad` deck keeps the SPARSE solver and its 2 ps step. KLU loses the operating point at slow and slow_cold, and a 2.5 or 3 ps step moves the adjacent phase at fast, 2.4 GHz by 0.013 or 0.023 deg (design notes, KLU and the operating point, and time step of the quad testbench).
 
 ## The macro in a schematic
 

@@ -30,3 +30,40 @@ To see whether a larger step limit could shorten CI, the typical deck at 2 GHz f
 | Wall time, one thread | 67 s | 29 s | 28 s |
 
 At 5 ps a run takes 2.3 times less, but the edge reads 1.2 ps slower, and at 10 ps the spacings move by up to 0.05 deg. The 2 ps step stays.
+
+## KLU and a coarser step
+
+The tool and kit notes (Simulation speed) measured KLU and a 3 ps step on one typical run. Both were then tried at all twelve points that CI runs the `quad` deck at (tt, slow, slow_cold and fast, each at 1.6, 2.0 and 2.4 GHz), against today's deck (commit a183c0c, 2 ps, SPARSE), and every run went through the same post step. A change is kept only if every adjacent spacing, the adjacent-phase extremes included, stays within 0.01 deg of today's deck, the drift within 0.005 deg, and the edge within 0.3 ps or slower by a recorded amount.
+
+| Deck | Largest spacing change | Largest drift change | Edge | Operating point | Wall time per run |
+|---|---|---|---|---|---|
+| 2 ps, SPARSE (today) | | | | every point | 57.8 s |
+| 2 ps, KLU, `pivrel=0.1` | none in any printed digit at the nine points that ran | none | unchanged | fails at slow (1.6, 2.0, 2.4 GHz) | 39.2 s |
+| 2.5 ps, KLU, `pivrel=0.1` | 0.0130 deg (fast, 2.4 GHz, adjacent extremes), 0.0068 deg elsewhere | -0.0043 deg (fast, 1.6 GHz) | 0.14 to 0.22 ps slower | fails at slow | 36.1 s |
+| 3 ps, KLU, `pivrel=1e-2` (slow_cold with `pivrel=0.1`) | 0.0229 deg (fast, 2.4 GHz), 0.0090 deg elsewhere | +0.0094 deg (fast, 2.4 GHz), +0.0049 deg (slow_cold, 2.4 GHz) | 0.23 to 0.46 ps slower | fails at slow_cold with `pivrel=1e-2` | 29.9 s |
+
+At the points where the rows bind, the 3 ps deck with KLU stays inside the rule:
+
+| Point | Binds | Today's deck | 3 ps, KLU |
+|---|---|---|---|
+| tt, 2.0 GHz | typical | spacings 90.086, 89.884, 90.177, 89.861 deg, drift 0.0231 deg, edge 15.96 ps | spacings within 0.0025 deg (adjacent extremes within 0.0080 deg), drift 0.0226 deg, edge 16.29 ps |
+| slow, 1.6 GHz | `edge_time`, `edge_drift` | edge 21.41 ps, drift 0.0425 deg | edge 21.64 ps, drift 0.0426 deg, spacings within 0.0009 deg |
+| slow, 2.0 GHz | `phase_error` extremes | 89.559 and 90.471 deg | 89.556 and 90.471 deg, spacings within 0.0026 deg |
+| slow_cold, 2.4 GHz | `duty_cycle` | duty 50.067 to 50.093% | duty within 0.0023%, spacings within 0.0090 deg, drift +0.0049 deg |
+
+The fast corner at 2.4 GHz, where no row binds today, breaks the rule at 3 ps and at 2.5 ps, because its edges are the fastest (12.3 ps) and a coarse step moves their interpolated crossings most. A step limit that reads a corner's phase 0.02 deg wrong cannot be kept, since that corner's figures are printed with the others and could bind after a design change.
+
+KLU does not find the operating point reliably with this kit (design notes, KLU and the operating point): with its default threshold it fails at slow and slow_cold, `pivrel=1e-2` fails at slow_cold, and `pivrel=0.1` fails at slow. A run that finds no operating point voids the CI, which costs far more than the third or more that KLU saves. SPARSE alone with a 3 ps step saved 10% at tt and 15% at slow 1.6 GHz in CPU time (48.9 to 43.9 s and 57.7 to 48.9 s, on a shared machine, and the tt run overlapped for about 15 s with two other runs of this comparison), with the same figures as the 3 ps KLU deck.
+
+On the single typical point, a 4 ps step moved spacing 0 to 90 by 0.0147 deg, with SPARSE and with KLU alike, and a 5 ps step with SPARSE moved spacing 270 to 0 by 0.0103 deg. A looser `reltol=1e-3` on the 2 ps SPARSE deck moved no spacing by more than 0.0002 deg at any of the twelve points and the edge by under 0.01 ps, but saved no time (693 s of CPU for the twelve runs against 682 s).
+
+The `quad` deck therefore keeps its 2 ps step, SPARSE and `reltol=1e-4`.
+
+The wall times are means over the runs that finished, two at a time on a machine shared with other work, so they compare the decks only roughly. Runs, on the working tree of branch ci-time at commit a183c0c, through copies of `signoff/quadclk.toml` whose `quad` bench names a copy of the deck with the one change (`build/cmp/cfg_*.toml`):
+
+- today's deck: `signoff sim build/cmp/cfg_base.toml quad --corner tt,slow,slow_cold,fast --at fin=1.6e9,2e9,2.4e9 --samples 0 -j 2 --out build/cmp/base_quad12`, and `signoff sim signoff/quadclk.toml quad --corner C --at fin=F --samples 0 --out build/cmp/base_C_F` for tt at 2 GHz and slow at 1.6 GHz, under `/usr/bin/time` for the CPU time
+- KLU at 2 and 2.5 ps: the same sweep with `build/cmp/cfg_kp2.toml` and `build/cmp/cfg_kp2.5.toml` (`--out build/cmp/kp2_quad12`, `build/cmp/kp2.5_quad12`)
+- KLU at 3 ps: the same sweep with the deck changed in the working tree (`--out build/cmp/new_quad12`), and `signoff sim build/cmp/cfg_p1em1.toml quad --corner slow_cold --at fin=1.6e9,2e9,2.4e9 --samples 0 -j 2 --out build/cmp/p1_slowcold`
+- SPARSE at 3, 4 and 5 ps: `signoff sim build/cmp/cfg_sN.toml quad --corner C --at fin=F --samples 0 --out build/cmp/sN_quad_C_F` for tt at 2 GHz and slow at 1.6 GHz, and KLU at 3 and 4 ps at tt (`cfg_k3.toml`, `cfg_k4.toml`)
+- `reltol=1e-3`: the sweep with `build/cmp/cfg_rt3.toml` (`--out build/cmp/rt3_quad12`)
+

@@ -1,0 +1,70 @@
+# CI run-minutes
+
+CI's cost is counted in run-minutes, the sum of the durations of every simulation that `signoff run` makes (architecture, CI time). A run's duration is the span between the oldest and the newest file of its run folder, `build/signoff/NAME/spec/BENCH/POINT/`, which starts with `cells.spice` and ends with the run's log and the post step's output. A planted fault's runs are written to `build/signoff/NAME/faults/FAULT/run/spec/BENCH/POINT/`. The budget is 130 run-minutes for today's content with the wake repairs.
+
+`make signoff`, and with it `.ci/run`, ends by printing the run-minutes of every bench of every configuration, faults listed apart:
+
+```
+python3 -m quadclk.runtime build/signoff/core build/signoff/crossings build/signoff/quadclk
+```
+
+The table is read from the run folders' file times after the configurations have run, whatever their verdicts. It fails, and `make signoff` with it, when a configuration's folder or its `spec` folder is missing, when a run folder holds no files, or when a bench folder holds a file where a run folder belongs. It never prints a zero for something it could not read.
+
+## Runs per CI
+
+Each row runs at every corner of its configuration unless it names its own, at each of its `at` points, and rows that ask for the same bench, corner, point and sample share one run. A row with samples runs them at tt, in addition to the nominal run.
+
+| Configuration | Bench | Runs | Made up of |
+|---|---|---|---|
+| `quadclk` | `quad` | 42 | 4 corners at 1.6, 2.0 and 2.4 GHz, and 30 samples at tt, 2 GHz (the four skew rows and `edge_drift_samples` share them) |
+| `quadclk` | `quad`, faults | 2 | `swapped_outputs` reruns `function_typical` and `tail_diode_units` reruns `power`, each at tt, 2 GHz |
+| `quadclk` | `jitter` | 4 | 4 corners |
+| `quadclk` | `ppf_ac` | 12 | 4 corners at 3 frequencies |
+| `quadclk` | `levels`, `servo`, `pd_pin` | 4 each | 4 corners |
+| `quadclk` | `model` | 3 | tt, tt at 1.6 GHz, tt at 2.4 GHz |
+| `quadclk` | `wake`, `wake_long` | 10, 4 | being reworked |
+| `crossings` | `quad` | 4 | three swing crossings and one forward-bias crossing, at 1.6 GHz |
+| `crossings` | `servo` | 1 | `fast_high_rc_cold` |
+| `crossings` | `wake` | 4 | being reworked |
+| `core` | `core_ac` | 4 | 4 corners, 3 frequencies in one run |
+
+A run of `signoff run signoff/quadclk.toml --only faults -j 2 --out build/cmp/faults_probe` (working tree of branch ci-time at commit a183c0c, with a changed `quad` deck) first ran a clean copy of the rows with an empty item list (`--only =spec --items=`), which went through all twelve `quad` points and into the samples before it was stopped. A whole run seems not to do this. The clean-clone CI of commit 4939ac6 took 34 minutes 27 seconds, of which the tests, `signoff/core.toml` and `signoff/crossings.toml` took about 8 and the spec rows of `signoff/quadclk.toml` 26, which leaves no time for a second pass over the spec. The table therefore counts two fault runs, and the table that CI prints will show whether that holds.
+
+## Estimate
+
+Every figure in this table except the last CI's is an estimate: the runs per CI above times the duration of one run measured here, with two runs at a time on a machine shared with other work (load average 7 to 12 on 8 cores). The last clean-clone CI ran eight at a time and is known only by three group totals (design review of the architecture, review of the long power-down repairs, S1). Its `quad` total, 65 run-minutes, is 1.4 times the estimate here, so the CI column scales the estimate by 1.4.
+
+No deck was changed (section Levers that were not taken), so every bench's run-minutes after this work equal those before it.
+
+| Bench | Runs | Seconds per run, here | Run-minutes, here | Run-minutes, scaled to CI | Last CI |
+|---|---|---|---|---|---|
+| `quad` | 48 | 57.8 | 46.2 | 65 | 65 |
+| `jitter` | 4 | 122.3 | 8.2 | 11.5 | |
+| `servo` | 5 | 20.6 | 1.7 | 2.4 | |
+| `levels` | 4 | 22.9 | 1.5 | 2.2 | |
+| `ppf_ac` | 12 | 5.3 | 1.1 | 1.5 | |
+| `pd_pin`, `core_ac` | 8 | 1.9 | 0.3 | 0.4 | |
+| `model` | 3 | not measured | | about 4, the rest of the last CI's 22 | |
+| Rest together | | | | | 22 |
+| `wake`, `wake_long` (quadclk and crossings) | 18 | being reworked | | | 157 |
+| Total without the wake benches | | | | 87 | 87 |
+
+Without the wake benches, CI stays at about 87 run-minutes, so the reworked wake benches must fit in about 43 run-minutes for CI to meet its 130.
+
+The seconds per run come from these runs, on the working tree of branch ci-time at commit a183c0c with today's decks:
+
+- `quad`: `signoff sim build/cmp/cfg_base.toml quad --corner tt,slow,slow_cold,fast --at fin=1.6e9,2e9,2.4e9 --samples 0 -j 2 --out build/cmp/base_quad12`, where `build/cmp/cfg_base.toml` is `signoff/quadclk.toml` with each bench's deck pointed at a copy of that commit's deck, mean of the twelve runs
+- `jitter`: `signoff sim signoff/quadclk.toml jitter --corner tt --samples 0 --out build/cmp/base_jitter_tt` and `signoff sim signoff/quadclk.toml jitter --corner slow,slow_cold,fast --samples 0 -j 2 --out build/cmp/base_jitter3`
+- `servo`, `levels`, `ppf_ac`: `signoff sim build/cmp/cfg_base.toml servo levels ppf_ac --corner tt,slow,slow_cold,fast --samples 0 -j 2 --out build/cmp/base_rest`, and the single-corner runs below
+- `servo`, `levels`, `pd_pin`: `signoff sim signoff/quadclk.toml B --corner C --samples 0 --out build/cmp/base_B_C` for each corner, `ppf_ac`: the same with `--at fin=2e9`, and `core_ac`: `signoff sim signoff/core.toml core_ac --corner C --samples 0 --out build/cmp/base_core_ac_C`
+
+Each mean is over every run of that bench listed here. The `model` bench belongs to the model's own work and was not run, since it starts several ngspice runs at once.
+
+## Levers that were not taken
+
+- KLU takes about a third off a 2 ps `quad` run and up to half off a `servo` or `levels` run, with the same figures, but it does not find the operating point reliably at slow and slow_cold (design notes, KLU and the operating point).
+- A 2.5 ps or 3 ps step limit on `quad` moves the adjacent phase at fast, 2.4 GHz by 0.013 and 0.023 deg (design notes, time step of the quad testbench). SPARSE with a 3 ps step would save only 10 to 15% anyway.
+- `reltol=1e-3` on the 2 ps SPARSE `quad` deck moved no spacing by more than 0.0002 deg at any of the twelve points and saved no time (693 s of CPU for the twelve runs against 682 s).
+- The `jitter` deck spends most of its time on operating points, because ngspice solves the operating point again before each of its 16 `noise` analyses. In a profiled run at tt, the first `op` took 6.9 s, each noise analysis about 5.9 s and the closing transient 21.7 s, out of 154 s, and 22208 of the run's 26171 Newton iterations were spent on operating points. `.option noopiter`, which skips the direct Newton attempt, lost the operating point at tt. A supplied starting point (`.nodeset`) or fewer noise analyses would change the figure's last digits or its method, so either needs a recorded comparison first. The `op` at the start of the deck feeds no measurement, and dropping it would save about 7 s a run, which was not tried.
+
+The profiled runs were copies of the deck that `signoff sim signoff/quadclk.toml jitter --corner tt --samples 0 --out build/cmp/base_jitter_tt` wrote, with `rusage` lines added (and `.option noopiter` in the second), run by ngspice directly in their own folders (`build/cmp/prof_A`, `build/cmp/prof_B`).
