@@ -67,40 +67,54 @@ def configuration_runs(config_folder):
     return runs
 
 
+def configuration_lines(folder, runs):
+    lines = [f"{folder}", f"  {'bench':<32} {'runs':>5} {'mean s':>8} {'run-minutes':>12}"]
+    count = 0
+    minutes = 0.0
+    for (group, bench), seconds in sorted(runs.items()):
+        label = f"{bench} ({group})" if group else bench
+        mean = sum(seconds) / len(seconds)
+        lines.append(f"  {label:<32} {len(seconds):>5} {mean:>8.1f} {sum(seconds) / 60:>12.1f}")
+        count += len(seconds)
+        minutes += sum(seconds) / 60
+    lines.append(f"  {'total':<32} {count:>5} {'':>8} {minutes:>12.1f}")
+    return lines, count, minutes
+
+
 def table(config_folders):
-    # read every configuration before printing, so a bad one prints nothing
-    read = [(Path(folder), configuration_runs(folder)) for folder in config_folders]
+    """Printed table and the list of configurations that could not be read."""
     lines = []
+    errors = []
     total_runs = 0
     total_minutes = 0.0
-    for folder, runs in read:
-        lines.append(f"{folder}")
-        lines.append(f"  {'bench':<32} {'runs':>5} {'mean s':>8} {'run-minutes':>12}")
-        count = 0
-        minutes = 0.0
-        for (group, bench), seconds in sorted(runs.items()):
-            label = f"{bench} ({group})" if group else bench
-            mean = sum(seconds) / len(seconds)
-            lines.append(f"  {label:<32} {len(seconds):>5} {mean:>8.1f} {sum(seconds) / 60:>12.1f}")
-            count += len(seconds)
-            minutes += sum(seconds) / 60
-        lines.append(f"  {'total':<32} {count:>5} {'':>8} {minutes:>12.1f}")
+    for folder in config_folders:
+        try:
+            runs = configuration_runs(folder)
+        except (LayoutError, OSError) as error:
+            errors.append(str(error))
+            continue
+        found, count, minutes = configuration_lines(folder, runs)
+        lines += found
         total_runs += count
         total_minutes += minutes
-    lines.append(f"all configurations: {total_runs} runs, {total_minutes:.1f} run-minutes")
-    return "\n".join(lines)
+
+    # a total over fewer configurations than asked for would read as the whole CI
+    if errors:
+        lines.append(f"all configurations: no total, {len(errors)} of {len(config_folders)} could not be read")
+    else:
+        lines.append(f"all configurations: {total_runs} runs, {total_minutes:.1f} run-minutes")
+    return "\n".join(lines), errors
 
 
 def main(arguments):
     if not arguments:
         print("usage: python3 -m quadclk.runtime build/signoff/NAME ...", file=sys.stderr)
         return 2
-    try:
-        print(table(arguments))
-    except (LayoutError, OSError) as error:
+    text, errors = table(arguments)
+    print(text)
+    for error in errors:
         print(f"run-minutes: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":

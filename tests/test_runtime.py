@@ -60,8 +60,9 @@ def test_table_totals(tmp_path):
     first = make_configuration(tmp_path / "quadclk")
     second = tmp_path / "core"
     make_run(second / "spec" / "core_ac" / "tt", [0, 12])
-    text = table([first, second])
+    text, errors = table([first, second])
     print(text)
+    assert errors == []
     lines = text.splitlines()
     assert lines[2].split() == ["quad", "2", "54.0", "1.8"]
     assert lines[3].split() == ["servo", "1", "30.0", "0.5"]
@@ -70,10 +71,13 @@ def test_table_totals(tmp_path):
 
 
 def test_missing_configuration_fails(tmp_path):
-    print("checking that a missing configuration folder fails")
+    print("checking that a missing configuration folder is reported and leaves no total")
     make_configuration(tmp_path / "quadclk")
-    with pytest.raises(LayoutError, match="no configuration folder"):
-        table([tmp_path / "quadclk", tmp_path / "crossings"])
+    text, errors = table([tmp_path / "quadclk", tmp_path / "crossings"])
+    print(text)
+    assert len(errors) == 1 and "no configuration folder" in errors[0]
+    assert text.splitlines()[-1] == "all configurations: no total, 1 of 2 could not be read"
+    assert "run-minutes" not in text.splitlines()[-1]
 
 
 def test_empty_run_folder_fails(tmp_path):
@@ -96,10 +100,16 @@ def test_unreadable_layout_fails(tmp_path):
 
 
 def test_command_fails_with_message(tmp_path):
-    print("checking the command's exit status and message on a missing folder")
-    command = [sys.executable, "-m", "quadclk.runtime", str(tmp_path / "none")]
+    print("checking the command's exit status and message on a missing folder, after the readable ones")
+    make_configuration(tmp_path / "quadclk")
+    command = [sys.executable, "-m", "quadclk.runtime", str(tmp_path / "quadclk"), str(tmp_path / "none")]
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     print(f"  {result.stderr.strip()}")
     assert result.returncode == 1
-    assert result.stdout == ""
+    assert "quad" in result.stdout
+    assert "no total" in result.stdout
     assert "no configuration folder" in result.stderr
+    command = [sys.executable, "-m", "quadclk.runtime", str(tmp_path / "quadclk")]
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[-1] == "all configurations: 3 runs, 2.3 run-minutes"

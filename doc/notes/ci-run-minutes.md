@@ -8,7 +8,7 @@ CI's cost is counted in run-minutes, the sum of the durations of every simulatio
 python3 -m quadclk.runtime build/signoff/core build/signoff/crossings build/signoff/quadclk
 ```
 
-The table is read from the run folders' file times after the configurations have run, whatever their verdicts. It fails, and `make signoff` with it, when a configuration's folder or its `spec` folder is missing, when a run folder holds no files, or when a bench folder holds a file where a run folder belongs. It never prints a zero for something it could not read.
+The table is read from the run folders' file times after the configurations have run, whatever their verdicts. It fails, and `make signoff` with it, when a configuration's folder or its `spec` folder is missing, when a run folder holds no files, or when a bench folder holds a file where a run folder belongs. It still prints the configurations that it could read, names the others, and then prints no total, so a partial sum is never taken for the whole CI.
 
 ## Runs per CI
 
