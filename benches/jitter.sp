@@ -35,8 +35,8 @@ xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 * Each noise run lists every noise generator's integrated share at its node,
 * so the post step can split the noise by stage. ngspice has no periodic
 * noise analysis, so noise at the balanced point over the crossing slope is
-* an estimate.
-op
+* an estimate. Each noise run solves its own operating point, so the deck
+* has no op of its own.
 
 * CML1 inputs, E0 - E2 for buffers 0 and 2, E1 - E3 for buffers 1 and 3
 noise v(xdut.xloops.xcore.e0, xdut.xloops.xcore.e2) vnoise dec 20 1e6 1e11 1

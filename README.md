@@ -144,7 +144,7 @@ python3 -m quadclk.runtime build/signoff/core build/signoff/crossings build/sign
 
 When a configuration's folder is missing or a run folder cannot be read, it prints the configurations that it could read and no total, and fails, and `make check` fails with it.
 
-In the whole run, with eight ngspice runs sharing 8 cores, the macro simulated at about 8 s per nanosecond at typical: a `quad` run (4 ns of settling and four cycles at 2 GHz) took 47 s, and a `wake` run (53 ns: running, 20 ns powered down, 30 ns after wake) took 440 s. With two runs at a time on a machine shared with other work, a `quad` run took 57.8 s on average over the twelve corner and frequency points that CI runs (`signoff sim signoff/quadclk.toml quad --corner tt,slow,slow_cold,fast --at fin=1.6e9,2e9,2.4e9 --samples 0 -j 2` with the decks of commit a183c0c), and a `jitter` run 122.3 s over the four corners (the same for `jitter`). The design notes (CI run-minutes) give every run behind these figures, count the runs of each bench and estimate the whole CI.
+In the whole run, with eight ngspice runs sharing 8 cores, the macro simulated at about 8 s per nanosecond at typical: a `quad` run (4 ns of settling and four cycles at 2 GHz) took 47 s, and a `wake` run (53 ns: running, 20 ns powered down, 30 ns after wake) took 440 s. With two runs at a time on a machine shared with other work, a `quad` run took 57.8 s on average over the twelve corner and frequency points that CI runs (`signoff sim signoff/quadclk.toml quad --corner tt,slow,slow_cold,fast --at fin=1.6e9,2e9,2.4e9 --samples 0 -j 2` with the decks of commit a183c0c), and a `jitter` run 122.3 s over the four corners (the same for `jitter`), or 119.2 s without the deck's own `op`, which it no longer has. The design notes (CI run-minutes) give every run behind these figures, count the runs of each bench and estimate the whole CI.
 
 The `quad` deck keeps the SPARSE solver and its 2 ps step. KLU loses the operating point at slow and slow_cold, and a 2.5 or 3 ps step moves the adjacent phase at fast, 2.4 GHz by 0.013 or 0.023 deg (design notes, KLU and the operating point, and time step of the quad testbench).
 

@@ -34,12 +34,13 @@ A run of `signoff run signoff/quadclk.toml --only faults -j 2 --out build/cmp/fa
 
 Every figure in this table except the last CI's is an estimate: the runs per CI above times the duration of one run measured here, with two runs at a time on a machine shared with other work (load average 7 to 12 on 8 cores). The last clean-clone CI ran eight at a time and is known only by three group totals (design review of the architecture, review of the long power-down repairs, S1). Its `quad` total, 65 run-minutes, is 1.4 times the estimate here, so the CI column scales the estimate by 1.4.
 
-No deck was changed (section Levers that were not taken), so every bench's run-minutes after this work equal those before it.
+Only the `jitter` deck changed. It no longer starts with an `op` of its own, because each of its noise analyses solves the operating point again, and every figure that its post step prints is unchanged at all four corners. Its runs took 119.2 s on average against 122.3 s, a saving of about 0.3 run-minutes per CI scaled as below, which is within the spread of a shared machine. The other decks are unchanged (section Levers that were not taken), so their run-minutes after this work equal those before it.
 
 | Bench | Runs | Seconds per run, here | Run-minutes, here | Run-minutes, scaled to CI | Last CI |
 |---|---|---|---|---|---|
 | `quad` | 48 | 57.8 | 46.2 | 65 | 65 |
-| `jitter` | 4 | 122.3 | 8.2 | 11.5 | |
+| `jitter`, with its `op` | 4 | 122.3 | 8.2 | 11.5 | |
+| `jitter`, without it | 4 | 119.2 | 7.9 | 11.2 | |
 | `servo` | 5 | 20.6 | 1.7 | 2.4 | |
 | `levels` | 4 | 22.9 | 1.5 | 2.2 | |
 | `ppf_ac` | 12 | 5.3 | 1.1 | 1.5 | |
@@ -47,14 +48,15 @@ No deck was changed (section Levers that were not taken), so every bench's run-m
 | `model` | 3 | not measured | | about 4, the rest of the last CI's 22 | |
 | Rest together | | | | | 22 |
 | `wake`, `wake_long` (quadclk and crossings) | 18 | being reworked | | | 157 |
-| Total without the wake benches | | | | 87 | 87 |
+| Total without the wake benches, after this work | | | | 87 | 87 |
 
 Without the wake benches, CI stays at about 87 run-minutes, so the reworked wake benches must fit in about 43 run-minutes for CI to meet its 130.
 
 The seconds per run come from these runs, on the working tree of branch ci-time at commit a183c0c with today's decks:
 
 - `quad`: `signoff sim build/cmp/cfg_base.toml quad --corner tt,slow,slow_cold,fast --at fin=1.6e9,2e9,2.4e9 --samples 0 -j 2 --out build/cmp/base_quad12`, where `build/cmp/cfg_base.toml` is `signoff/quadclk.toml` with each bench's deck pointed at a copy of that commit's deck, mean of the twelve runs
-- `jitter`: `signoff sim signoff/quadclk.toml jitter --corner tt --samples 0 --out build/cmp/base_jitter_tt` and `signoff sim signoff/quadclk.toml jitter --corner slow,slow_cold,fast --samples 0 -j 2 --out build/cmp/base_jitter3`
+- `jitter`, with its `op`: `signoff sim signoff/quadclk.toml jitter --corner tt --samples 0 --out build/cmp/base_jitter_tt` and `signoff sim signoff/quadclk.toml jitter --corner slow,slow_cold,fast --samples 0 -j 2 --out build/cmp/base_jitter3`
+- `jitter`, without it: `signoff sim build/cmp/cfg_noop.toml jitter --corner tt,slow,slow_cold,fast --samples 0 -j 2 --out build/cmp/noop_jitter4`, where `build/cmp/cfg_noop.toml` names a copy of the deck without the `op` line, which differs from the committed deck only in its comment
 - `servo`, `levels`, `ppf_ac`: `signoff sim build/cmp/cfg_base.toml servo levels ppf_ac --corner tt,slow,slow_cold,fast --samples 0 -j 2 --out build/cmp/base_rest`, and the single-corner runs below
 - `servo`, `levels`, `pd_pin`: `signoff sim signoff/quadclk.toml B --corner C --samples 0 --out build/cmp/base_B_C` for each corner, `ppf_ac`: the same with `--at fin=2e9`, and `core_ac`: `signoff sim signoff/core.toml core_ac --corner C --samples 0 --out build/cmp/base_core_ac_C`
 
@@ -65,6 +67,6 @@ Each mean is over every run of that bench listed here. The `model` bench belongs
 - KLU takes about a third off a 2 ps `quad` run and up to half off a `servo` or `levels` run, with the same figures, but it does not find the operating point reliably at slow and slow_cold (design notes, KLU and the operating point).
 - A 2.5 ps or 3 ps step limit on `quad` moves the adjacent phase at fast, 2.4 GHz by 0.013 and 0.023 deg (design notes, time step of the quad testbench). SPARSE with a 3 ps step would save only 10 to 15% anyway.
 - `reltol=1e-3` on the 2 ps SPARSE `quad` deck moved no spacing by more than 0.0002 deg at any of the twelve points and saved no time (693 s of CPU for the twelve runs against 682 s).
-- The `jitter` deck spends most of its time on operating points, because ngspice solves the operating point again before each of its 16 `noise` analyses. In a profiled run at tt, the first `op` took 6.9 s, each noise analysis about 5.9 s and the closing transient 21.7 s, out of 154 s, and 22208 of the run's 26171 Newton iterations were spent on operating points. `.option noopiter`, which skips the direct Newton attempt, lost the operating point at tt. A supplied starting point (`.nodeset`) or fewer noise analyses would change the figure's last digits or its method, so either needs a recorded comparison first. The `op` at the start of the deck feeds no measurement, and dropping it would save about 7 s a run, which was not tried.
+- The `jitter` deck spends most of its time on operating points, because ngspice solves the operating point again before each of its 16 `noise` analyses. In a profiled run at tt, the first `op` took 6.9 s, each noise analysis about 5.9 s and the closing transient 21.7 s, out of 154 s, and 22208 of the run's 26171 Newton iterations were spent on operating points. `.option noopiter`, which skips the direct Newton attempt, lost the operating point at tt. A supplied starting point (`.nodeset`) or fewer noise analyses would change the figure's last digits or its method, so either needs a recorded comparison first. The `op` at the start of the deck fed no measurement and has been dropped (above).
 
 The profiled runs were copies of the deck that `signoff sim signoff/quadclk.toml jitter --corner tt --samples 0 --out build/cmp/base_jitter_tt` wrote, with `rusage` lines added (and `.option noopiter` in the second), run by ngspice directly in their own folders (`build/cmp/prof_A`, `build/cmp/prof_B`).

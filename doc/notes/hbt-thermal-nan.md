@@ -2,7 +2,7 @@
 
 Every testbench run of the whole macro prints "The temperature limiting function received NaN" once. ngspice prints it from the temperature-step limiter that the VBIC model of npn13G2 applies to its self-heating node, when that node's value from the last Newton iteration is not a number. The limiter then sets the step to zero and marks the iteration as not converged, and it prints only the first such event of a process, without naming the device.
 
-The event belongs to the search for the first operating point. In every run log it appears before ngspice starts dynamic gmin stepping, in the `op` of the jitter testbench, the initial point of the `quad` and `wake` transients and the point under the `ppf_ac` sweep, at tt, slow, slow_cold, fast and at tt with 85 C. The direct Newton iteration from the zero start fails for this macro even with self-heating off (`selft=0` on every HBT), so the message is a symptom of that failed attempt and not its cause. AC and noise analyses use the small-signal values of the operating point and run no Newton iteration, so they cannot raise it.
+The event belongs to the search for the first operating point. In every run log it appears before ngspice starts dynamic gmin stepping, in the operating point that the jitter testbench solves before its first noise analysis, the initial point of the `quad` and `wake` transients and the point under the `ppf_ac` sweep, at tt, slow, slow_cold, fast and at tt with 85 C. The direct Newton iteration from the zero start fails for this macro even with self-heating off (`selft=0` on every HBT), so the message is a symptom of that failed attempt and not its cause. The small-signal sweeps of AC and noise analyses use the values of the operating point and run no Newton iteration, so they cannot raise it.
 
 No single device causes it. With self-heating left on in one group of HBTs and off in all others, one follower unit, one middle-pair unit, one CML2 unit or one track-and-hold unit is enough to print it, while the eight CML1 units of a buffer alone do not.
 
