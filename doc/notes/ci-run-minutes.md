@@ -67,6 +67,6 @@ Each mean is over every run of that bench listed here. The `model` bench belongs
 - KLU takes about a third off a 2 ps `quad` run and up to half off a `servo` or `levels` run, with the same figures, but it does not find the operating point reliably at slow and slow_cold (design notes, KLU and the operating point).
 - A 2.5 ps or 3 ps step limit on `quad` moves the adjacent phase at fast, 2.4 GHz by 0.013 and 0.023 deg (design notes, time step of the quad testbench). SPARSE with a 3 ps step would save only 10 to 15% anyway.
 - `reltol=1e-3` on the 2 ps SPARSE `quad` deck moved no spacing by more than 0.0002 deg at any of the twelve points and saved no time (693 s of CPU for the twelve runs against 682 s).
-- The `jitter` deck spends most of its time on operating points, because ngspice solves the operating point again before each of its 16 `noise` analyses. In a profiled run at tt, the first `op` took 6.9 s, each noise analysis about 5.9 s and the closing transient 21.7 s, out of 154 s, and 22208 of the run's 26171 Newton iterations were spent on operating points. `.option noopiter`, which skips the direct Newton attempt, lost the operating point at tt. A supplied starting point (`.nodeset`) or fewer noise analyses would change the figure's last digits or its method, so either needs a recorded comparison first. The `op` at the start of the deck fed no measurement and has been dropped (above).
+- The `jitter` deck spends most of its time on operating points, because ngspice solves the operating point again before each of its 16 `noise` analyses. In a profiled run at tt, the first `op` took 6.9 s, each noise analysis about 5.9 s and the closing transient 21.7 s, out of 154 s, and 22208 of the run's 26171 Newton iterations were spent on operating points. `.option noopiter`, which skips the direct Newton attempt, lost the operating point at tt on today's design ("DC solution failed"), although the HBT temperature limiting note found the same point with it at every corner of an earlier design. A supplied starting point (`.nodeset`) or fewer noise analyses would change the figure's last digits or its method, so either needs a recorded comparison first. The `op` at the start of the deck fed no measurement and has been dropped (above).
 
 The profiled runs were copies of the deck that `signoff sim signoff/quadclk.toml jitter --corner tt --samples 0 --out build/cmp/base_jitter_tt` wrote, with `rusage` lines added (and `.option noopiter` in the second), run by ngspice directly in their own folders (`build/cmp/prof_A`, `build/cmp/prof_B`).

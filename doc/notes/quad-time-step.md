@@ -59,7 +59,7 @@ On the single typical point, a 4 ps step moved spacing 0 to 90 by 0.0147 deg, wi
 
 The `quad` deck therefore keeps its 2 ps step, SPARSE and `reltol=1e-4`.
 
-The wall times are means over the runs that finished, two at a time on a machine shared with other work, so they compare the decks only roughly. Runs, on the working tree of branch ci-time at commit a183c0c, through copies of `signoff/quadclk.toml` whose `quad` bench names a copy of the deck with the one change (`build/cmp/cfg_*.toml`):
+The wall times are means over the runs that finished, two at a time on a machine shared with other work, so they compare the decks only roughly. Each CPU time is the user time of the whole `signoff sim` command under `/usr/bin/time`, which includes about 2 s of extraction and the post step besides ngspice. Runs, on the working tree of branch ci-time at commit a183c0c, through copies of `signoff/quadclk.toml` whose `quad` bench names a copy of the deck with the one change (`build/cmp/cfg_*.toml`):
 
 - today's deck: `signoff sim build/cmp/cfg_base.toml quad --corner tt,slow,slow_cold,fast --at fin=1.6e9,2e9,2.4e9 --samples 0 -j 2 --out build/cmp/base_quad12`, and `signoff sim signoff/quadclk.toml quad --corner C --at fin=F --samples 0 --out build/cmp/base_C_F` for tt at 2 GHz and slow at 1.6 GHz, under `/usr/bin/time` for the CPU time
 - KLU at 2 and 2.5 ps: the same sweep with `build/cmp/cfg_kp2.toml` and `build/cmp/cfg_kp2.5.toml` (`--out build/cmp/kp2_quad12`, `build/cmp/kp2.5_quad12`)
