@@ -60,7 +60,7 @@ The seconds per run come from these runs, on the working tree of branch ci-time 
 - `servo`, `levels`, `ppf_ac`: `signoff sim build/cmp/cfg_base.toml servo levels ppf_ac --corner tt,slow,slow_cold,fast --samples 0 -j 2 --out build/cmp/base_rest`, and the single-corner runs below
 - `servo`, `levels`, `pd_pin`: `signoff sim signoff/quadclk.toml B --corner C --samples 0 --out build/cmp/base_B_C` for each corner, `ppf_ac`: the same with `--at fin=2e9`, and `core_ac`: `signoff sim signoff/core.toml core_ac --corner C --samples 0 --out build/cmp/base_core_ac_C`
 
-Each mean is over every run of that bench listed here. The `model` bench belongs to the model's own work and was not run, since it starts several ngspice runs at once.
+Each mean is over every run of that bench listed here. The crossing corners were not timed, so their `quad` and `servo` runs are counted at those means. The `model` bench belongs to the model's own work and was not run, since it starts several ngspice runs at once.
 
 ## Levers that were not taken
 
