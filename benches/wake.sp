@@ -30,7 +30,7 @@ xload2 ck180p ck180n ld2p ld2n pd vtha 0 clkload
 xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 
 * The step limit and the windows were set against the earlier deck (time step note).
-.tran 5p 38.2n 0 5p
+.tran 10p 38.2n 0 10p
 
 .control
 save v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n) i(vcc) v(pd)
@@ -46,7 +46,7 @@ alterparam amp=0
 reset
 let pdhigh = v(vcc)[0]
 alter @vpd[pulse] = [ 0 $&pdhigh 1n 100p 100p 1 2 ]
-tran 20p 601n 0 1n
+tran 20p 601n 0 10n
 wrdata wake_down.dat i(vcc) v(pd)
 .endc
 .end

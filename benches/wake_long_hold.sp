@@ -37,7 +37,7 @@ xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 * The held nodes are judged by their values, not by edge times. The long wake sets hold_stop
 * for longer power-downs, up to 1 ms outside CI.
 .param hold_stop=601n
-.tran 20p {hold_stop} 0 {hold_stop/600}
+.tran 20p {hold_stop} 0 {hold_stop/60}
 
 .control
 save v(xdut.xloops.xservo0.int) v(xdut.xloops.xservo0.x1) v(xdut.xloops.xservo0.xr) v(xdut.xloops.xservo1.int) v(xdut.xloops.xservo1.x1) v(xdut.xloops.xservo1.xr) v(xdut.xloops.xservo2.int) v(xdut.xloops.xservo2.x1) v(xdut.xloops.xservo2.xr) v(xdut.xloops.xservo3.int) v(xdut.xloops.xservo3.x1) v(xdut.xloops.xservo3.xr) i(vcc)

@@ -33,25 +33,25 @@ At 5 ps a run takes 2.3 times less, but the edge reads 1.2 ps slower, and at 10 
 
 ## Step limit and windows of the wake testbench
 
-The `wake` deck ran 3 ns, powered down for 20 ns and ran 30 ns after wake, with a 2 ps step limit, and its wake time compared each edge with the end of its own run. It now runs 6 ns, whose last four cycles are the lock that the wake is judged against, powers down for 10 ns and runs 22 ns after wake, with a 5 ps step limit. The two changes were compared one at a time against the deck of commit a183c0c, each run read by the post step of its own deck:
+The `wake` deck ran 3 ns, powered down for 20 ns and ran 30 ns after wake, with a 2 ps step limit, and its wake time compared each edge with the end of its own run. It now runs 6 ns, whose last four cycles are the lock that the wake is judged against, powers down for 10 ns and runs 22 ns after wake, with a 10 ps step limit. The changes were compared one at a time against the deck of commit a183c0c, each run read by the post step of its own deck:
 
-| Figure | Corner | 2 ps, 53 ns (a183c0c) | 5 ps, same windows | 5 ps, new windows |
-|---|---|---|---|---|
-| Wake | tt | 5.7865 ns | 5.7869 ns | 5.7697 ns |
-| Wake | slow | 7.1881 ns | 7.1885 ns | 7.1722 ns |
-| Wake | fast | 4.7584 ns | 4.7588 ns | 4.7404 ns |
-| Largest Vce | tt | 1.18635 V | 1.18633 V | 1.17918 V |
-| Largest Vce | slow | 1.20709 V | 1.20648 V | 1.19971 V |
-| Largest Vce | fast | 1.31946 V | 1.31969 V | 1.32142 V |
-| Power-down rest of the outputs | fast | 0.168 mV | 0.168 mV | 0.444 mV |
+| Figure | Corner | 2 ps, 53 ns (a183c0c) | 5 ps, same windows | 5 ps, new windows | 10 ps, new windows |
+|---|---|---|---|---|---|
+| Wake | tt | 5.7865 ns | 5.7869 ns | 5.7697 ns | 5.7698 ns |
+| Wake | slow | 7.1881 ns | 7.1885 ns | 7.1722 ns | 7.1728 ns |
+| Wake | fast | 4.7584 ns | 4.7588 ns | 4.7404 ns | 4.7406 ns |
+| Largest Vce | tt | 1.18635 V | 1.18633 V | 1.17918 V | 1.17913 V |
+| Largest Vce | slow | 1.20709 V | 1.20648 V | 1.19971 V | 1.19766 V |
+| Largest Vce | fast | 1.31946 V | 1.31969 V | 1.32142 V | 1.32178 V |
+| Power-down rest of the outputs | fast | 0.168 mV | 0.168 mV | 0.444 mV | 0.444 mV |
 
-The 5 ps step moves the wake by at most 0.0004 ns and the largest Vce by at most 0.6 mV. The shorter power-down moves the wake by -0.017 ns at tt, -0.016 ns at slow and -0.018 ns at fast, and read against the end of its own run, as before, the new deck gives the same wake to 0.0001 ns, so the lock does not move it at these corners. The largest Vce comes about 5 ns after wake in both decks, when the hold releases (b1n over the middle pair's tail at slow, a2n over CML1's tail at fast). It reads 2 mV higher at fast, where the Vce rows bind, and 7 mV lower at tt and slow, where no row reads it. The rest level is read 5.5 to 0.5 ns before wake, so it now comes 4.6 to 9.6 ns after PD rises instead of 15 to 20 ns, and it stays far under its 20 mV limit.
+The 5 ps step moves the wake by at most 0.0004 ns and the largest Vce by at most 0.6 mV, and 10 ps moves them by at most 0.0006 ns and 2 mV more. The CML1 offset after wake stays under 0.003 mV. A coarser step reads every edge later by a common amount, which the lock of the same run takes out, and adds about 0.05 deg of noise to the error against the lock, against the 5 deg of the wake rows. A 10 ps run at tt took 148 s of CPU against 176 s at 5 ps. The shorter power-down moves the wake by -0.017 ns at tt, -0.016 ns at slow and -0.018 ns at fast, and read against the end of its own run, as before, the new deck gives the same wake to 0.0001 ns, so the lock does not move it at these corners. The largest Vce comes about 5 ns after wake in both decks, when the hold releases (b1n over the middle pair's tail at slow, a2n over CML1's tail at fast). It reads 2 mV higher at fast, where the Vce rows bind, and 7 mV lower at tt and slow, where no row reads it. The rest level is read 5.5 to 0.5 ns before wake, so it now comes 4.6 to 9.6 ns after PD rises instead of 15 to 20 ns, and it stays far under its 20 mV limit.
 
 KLU was tried and dropped. With `.option klu` the operating point of the running macro fails at slow (gmin and source stepping both fail, "Transient op failed, timestep too small"), while the same deck with the default solver converges.
 
-Runs: `signoff sim signoff/quadclk.toml wake --corner C --samples 0` at commit a183c0c for the first column, the same run folders' decks with `.tran 5p 53n 0 5p` run by ngspice in a copy for the second, and `signoff sim signoff/quadclk.toml wake --corner C --samples 0` with the new deck (commit a93c304) for the third.
+Runs: `signoff sim signoff/quadclk.toml wake --corner C --samples 0` at commit a183c0c for the first column, the same run folders' decks with `.tran 5p 53n 0 5p` run by ngspice in a copy for the second, `signoff sim signoff/quadclk.toml wake --corner C --samples 0` with the deck of commit a93c304 (5 ps) for the third, and those run folders' decks with `.tran 10p 38.2n 0 10p` for the fourth.
 
-The deck's second transient is no longer a settled power-down from an operating point with PD high. It starts from the running balanced point with the input off, raises PD after 1 ns and runs 600 ns with the step bounded only by the truncation error (limit 1 ns), and the power-down current is the mean over its last 100 ns. By the times of its files it took 27 to 66 s of the runs at slow, fast and fast at 85 C, on a machine shared with other runs. It gives 0.0535 µA at fast and 85 C (0.0216 µA from the old settled run), because the held gates and the drains of the servos now sit where a power-down from running leaves them.
+The deck's second transient is no longer a settled power-down from an operating point with PD high. It starts from the running balanced point with the input off, raises PD after 1 ns and runs 600 ns, and the power-down current is the mean over its last 100 ns. It gives 0.0535 µA at fast and 85 C (0.0216 µA from the old settled run), because the held gates and the drains of the servos now sit where a power-down from running leaves them. With a 1 ns step limit that transient took 27 to 66 s of the runs at slow, fast and fast at 85 C by the times of its files, and with 10 ns it took 10.6 s at fast and 85 C and read 0.0533 µA. The `wake_long` hold run has the same form, and with its limit raised from 1 ns to 10 ns every held node at the end of 600 ns at tt moved by at most 0.0011 mV (233 timepoints against 753).
 
 ## The model's buffer deck
 
