@@ -33,7 +33,7 @@ xload1 ck90p ck90n ld1p ld1n pd vtha 0 clkload
 xload2 ck180p ck180n ld2p ld2n pd vtha 0 clkload
 xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 
-* Nothing switches once the macro is down, so only the truncation error bounds the step.
+* Nothing switches once the macro is down, so the step may grow to a sixtieth of the run.
 * The held nodes are judged by their values, not by edge times. The long wake sets hold_stop
 * for longer power-downs, up to 1 ms outside CI.
 .param hold_stop=601n
