@@ -39,7 +39,7 @@ def hold_deck(body, down):
         raise measure.MeasureError("the hold deck no longer sets hold_stop=601n once, on a line of its own")
     if not 100e-9 <= down <= 10e-3:
         raise measure.MeasureError(f"a power-down of {down * 1e6:g} us is outside 0.1 us to 10 ms")
-    return HOLD_PARAM.sub(f".param hold_stop={PD_RISE + down:.6g}", body)
+    return HOLD_PARAM.sub(f".param hold_stop={PD_RISE + down:.9g}", body)
 
 
 def held_conditions(path, stop=HOLD_STOP):

@@ -159,6 +159,7 @@ def test_hold_deck_sets_power_down():
     longer = wake_long.hold_deck(body, 10e-6)
     assert ".param hold_stop=1.0001e-05\n" in longer
     assert ".param hold_stop=6.01e-07\n" in wake_long.hold_deck(body, 600e-9)
+    assert ".param hold_stop=0.001000001\n" in wake_long.hold_deck(body, 1e-3)
     assert longer.replace(".param hold_stop=1.0001e-05", ".param hold_stop=601n") == body
 
 
