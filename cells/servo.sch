@@ -341,7 +341,7 @@ C {lab_pin.sym} 140 1970 0 0 {name=lMBXDt lab=VCC}
 C {lab_pin.sym} 140 2000 2 0 {name=lMBXDb lab=VCC}
 C {lab_pin.sym} 140 2030 0 0 {name=lMBXDm lab=BX}
 C {sg13g2_pr/sg13_hv_nmos.sym} 60 2320 0 0 {name=MBXT l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 40 2320 0 0 {name=lMBXTg lab=NB}
+C {lab_pin.sym} 40 2320 0 0 {name=lMBXTg lab=NBH}
 C {lab_pin.sym} 80 2290 0 0 {name=lMBXTt lab=TX}
 C {lab_pin.sym} 80 2320 2 0 {name=lMBXTb lab=VSS}
 C {lab_pin.sym} 80 2350 0 0 {name=lMBXTm lab=VSS}
@@ -371,7 +371,7 @@ C {lab_pin.sym} 640 1970 0 0 {name=lMBIDt lab=VCC}
 C {lab_pin.sym} 640 2000 2 0 {name=lMBIDb lab=VCC}
 C {lab_pin.sym} 640 2030 0 0 {name=lMBIDm lab=BI}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 2320 0 0 {name=MBIT l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 2320 0 0 {name=lMBITg lab=NB}
+C {lab_pin.sym} 540 2320 0 0 {name=lMBITg lab=NBH}
 C {lab_pin.sym} 580 2290 0 0 {name=lMBITt lab=TI}
 C {lab_pin.sym} 580 2320 2 0 {name=lMBITb lab=VSS}
 C {lab_pin.sym} 580 2350 0 0 {name=lMBITm lab=VSS}
@@ -401,7 +401,7 @@ C {lab_pin.sym} 1140 1970 0 0 {name=lMBRDt lab=VCC}
 C {lab_pin.sym} 1140 2000 2 0 {name=lMBRDb lab=VCC}
 C {lab_pin.sym} 1140 2030 0 0 {name=lMBRDm lab=BR}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1060 2320 0 0 {name=MBRT l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 2320 0 0 {name=lMBRTg lab=NB}
+C {lab_pin.sym} 1040 2320 0 0 {name=lMBRTg lab=NBH}
 C {lab_pin.sym} 1080 2290 0 0 {name=lMBRTt lab=TR}
 C {lab_pin.sym} 1080 2320 2 0 {name=lMBRTb lab=VSS}
 C {lab_pin.sym} 1080 2350 0 0 {name=lMBRTm lab=VSS}
@@ -410,7 +410,7 @@ C {lab_pin.sym} 1240 2000 0 0 {name=lMRRg lab=HOLDBD}
 C {lab_pin.sym} 1280 1970 0 0 {name=lMRRt lab=BR}
 C {lab_pin.sym} 1280 2000 2 0 {name=lMRRb lab=VCC}
 C {lab_pin.sym} 1280 2030 0 0 {name=lMRRm lab=XRD}
-T {The tail (6/0.5 um, about 70 uA from NB) runs whenever NB is up. While the servo runs the buffer follows its held node, so its restore switch sees no voltage and its nodes stay defined. A buffer switched off while running left its nodes to leakage, and the operating points of the levels and servo testbenches at -40 C did not converge. A held mirror in triode puts about half its 1600 um2 of gate on its drain, so the restore moves about 0.6 pC and takes about 8 ns. Input pair 8/1 um, small so that its channel charge moves a held node by under 1 mV.} 0 2430 0 0 0.2 0.2 {}
+T {The tail (6/0.5 um, about 70 uA from NBH) runs only while HOLD is high, so the buffers draw nothing while the servo runs. A held mirror in triode puts about half its 1600 um2 of gate on its drain, so the restore moves about 0.6 pC and takes about 8 ns. Input pair 8/1 um, small so that its channel charge moves a held node by under 1 mV.} 0 2430 0 0 0.2 0.2 {}
 T {restore switch 4/0.45 um. It turns off before HOLD releases.} 0 2470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 1700 0 0 {name=MQ4P l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 1700 0 0 {name=lMQ4Pg lab=LATE}
@@ -453,3 +453,45 @@ C {lab_pin.sym} 970 1770 0 0 {name=lMQ7Nt lab=LATE2}
 C {lab_pin.sym} 970 1800 2 0 {name=lMQ7Nb lab=VSS}
 C {lab_pin.sym} 970 1830 0 0 {name=lMQ7Nm lab=VSS}
 T {LATE2 follows LATE by four gates, so at release HOLDBD has turned the dummies and restore switches off before HOLD closes the switches} 500 1620 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2100 0 0 {name=MBP l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 2100 0 0 {name=lMBPg lab=HOLD}
+C {lab_pin.sym} 1520 2070 0 0 {name=lMBPt lab=NB}
+C {lab_pin.sym} 1520 2100 2 0 {name=lMBPb lab=VSS}
+C {lab_pin.sym} 1520 2130 0 0 {name=lMBPm lab=NBH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 2300 0 0 {name=MBQ l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 2300 0 0 {name=lMBQg lab=GN}
+C {lab_pin.sym} 1520 2270 0 0 {name=lMBQt lab=NBH}
+C {lab_pin.sym} 1520 2300 2 0 {name=lMBQb lab=VSS}
+C {lab_pin.sym} 1520 2330 0 0 {name=lMBQm lab=VSS}
+T {NBH is NB while HOLD is high and VSS otherwise, so the buffer tails run only between the tail line returning and the release. Switching the tail gates keeps every buffer node on a device to VSS while off. A series switch under each tail left the tail nodes to leakage, and the full-correction sweep of the levels testbench did not converge at slow_cold.} 1500 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 1900 0 0 {name=MBXE l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 1900 0 0 {name=lMBXEg lab=HOLD}
+C {lab_pin.sym} 400 1870 0 0 {name=lMBXEt lab=VCC}
+C {lab_pin.sym} 400 1900 2 0 {name=lMBXEb lab=VCC}
+C {lab_pin.sym} 400 1930 0 0 {name=lMBXEm lab=NX}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 2100 0 0 {name=MBXF l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 2100 0 0 {name=lMBXFg lab=HOLD}
+C {lab_pin.sym} 400 2070 0 0 {name=lMBXFt lab=VCC}
+C {lab_pin.sym} 400 2100 2 0 {name=lMBXFb lab=VCC}
+C {lab_pin.sym} 400 2130 0 0 {name=lMBXFm lab=BX}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 1900 0 0 {name=MBIE l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 1900 0 0 {name=lMBIEg lab=HOLD}
+C {lab_pin.sym} 900 1870 0 0 {name=lMBIEt lab=VCC}
+C {lab_pin.sym} 900 1900 2 0 {name=lMBIEb lab=VCC}
+C {lab_pin.sym} 900 1930 0 0 {name=lMBIEm lab=NI}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 2100 0 0 {name=MBIF l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 2100 0 0 {name=lMBIFg lab=HOLD}
+C {lab_pin.sym} 900 2070 0 0 {name=lMBIFt lab=VCC}
+C {lab_pin.sym} 900 2100 2 0 {name=lMBIFb lab=VCC}
+C {lab_pin.sym} 900 2130 0 0 {name=lMBIFm lab=BI}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 1900 0 0 {name=MBRE l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 1900 0 0 {name=lMBREg lab=HOLD}
+C {lab_pin.sym} 1400 1870 0 0 {name=lMBREt lab=VCC}
+C {lab_pin.sym} 1400 1900 2 0 {name=lMBREb lab=VCC}
+C {lab_pin.sym} 1400 1930 0 0 {name=lMBREm lab=NR}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 2100 0 0 {name=MBRF l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1360 2100 0 0 {name=lMBRFg lab=HOLD}
+C {lab_pin.sym} 1400 2070 0 0 {name=lMBRFt lab=VCC}
+C {lab_pin.sym} 1400 2100 2 0 {name=lMBRFb lab=VCC}
+C {lab_pin.sym} 1400 2130 0 0 {name=lMBRFm lab=BR}
+T {While HOLD is low each buffer is parked at VCC (MBXE, MBXF and their copies, 1/0.45 um). Left to leakage, the operating point of the servo testbench at fast did not converge.} 0 2510 0 0 0.2 0.2 {}
