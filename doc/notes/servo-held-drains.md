@@ -61,3 +61,5 @@ This is the third attempt at the held gates. The first, with pull-ups, read 0.08
 A variant with CXR alone read 0.033 deg at tt, and its slow hold run stopped at the operating point with "timestep too small", so it was dropped.
 
 These runs were made on a copy of the project whose netlists and benches equal those of commit 4939ac6, which adds CX1 and CXR. The caps take area: two more 78 by 78 µm plates per servo, like CINT. The servos are not drawn yet.
+
+The servo of commit 578f92e restores each held drain from a buffered copy of its held node at wake and no longer has CX1 and CXR, so the lifts, caps and wake figures above belong to the earlier servo (drain restore note).

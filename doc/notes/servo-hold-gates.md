@@ -25,3 +25,5 @@ The three runs without the first cut's servo were made on copies of the project 
 ## Other topology
 
 Cutting the sources of M3, M4 and M3R with PMOS switches was simulated on the servo cell alone and dropped. It leaves the common source node floating, and at the powered-down operating point it settles near 0.35 V through the simulator's 1 Tohm shunts. At release it snaps back to VCC and couples about 80 mV into X1 through the gate-source capacitance of M3 and M4.
+
+The dummies now take HOLDBD, a complement of HOLD made inside each servo, and HOLD releases about 10 ns after HOLDB once the drains have been restored (drain restore note).

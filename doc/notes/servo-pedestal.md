@@ -14,3 +14,5 @@ Runs at tt with the deck of commit 5f6ae78 and otherwise the design of commit 85
 Before the change the entry step is mostly the level shift turning off. MLA's channel charge moves onto the held gate when its source and drain go to VCC, and it comes back when the leg turns on again, so only about 3 mV per cycle stays. The dummy MSWD was added for the switch's own share.
 
 With the drain pull-ups the integrator climbed by about 50 mV per cycle, because the pull-ups switch on with the edge that opens the hold switches (held gates note). Without them the entry step is smaller than before the gate hold, and about 3 mV per cycle stays, as before. About 13 mV at the integrator moves an edge by 1 deg, so each cycle leaves about 0.25 deg, which the running loop removes with its time constant of about 1.7 µs (first lock note). Cycles faster than that stack their residues, so the datasheet asks for at least 1 µs from one power-down entry to the next, which keeps the stack under about 0.5 deg. That is an estimate from the residue per cycle and the loop's time constant. The cycling run saved the integrators only and ran four cycles of 25 ns, so a cycle time of 1 µs was not simulated.
+
+These cycles were run with 60 µm hold switches whose dummies took HOLDB. The servo of commit 578f92e has 8 µm switches with sequenced dummies, and its integrator is within about 1.1 mV of its running value just before the release and within 1 mV 3 ns after it (drain restore note). The cycling run was not repeated.
