@@ -53,7 +53,7 @@ The convergence faults were found and checked on copies of the failing decks, wi
 
 ## Results
 
-You find the error 20 ns after a wake from a long power-down by running `signoff sim signoff/quadclk.toml wake_long --corner C --samples 0 --out build/eval/NAME` and `signoff sim signoff/quadclk.toml quad --corner C --at fin=2e9 --samples 0 --out build/eval/NAME`, then comparing each output's circular-mean sampling-edge phase (`quadclk.measure.edge_phase`) over 1 ns from 20 ns after PD falls in the wake run with the same over the `quad` window, wrapped to ±180 deg. The script that did this is not part of the project. "Before" is commit a183c0c (out folders `base_wake_long_tt` and `base_quad_tt`). The servo changed three times while these runs were made, so every "after" figure names the commit whose servo it ran, with the rest of the design and every bench of commit a183c0c. The servos of commits 592f0f9, c0998d1 and 578f92e differ only in how the restore buffers are kept while the servo runs. That changes the release a little, because the buffers are switched off and parked as HOLD falls, and at tt the error 30 to 50 ns after PD falls reads -0.245 deg with 578f92e against -0.258 deg with c0998d1.
+You find the error 20 ns after a wake from a long power-down by running `signoff sim signoff/quadclk.toml wake_long --corner C --samples 0 --out build/eval/NAME` and `signoff sim signoff/quadclk.toml quad --corner C --at fin=2e9 --samples 0 --out build/eval/NAME`, then comparing each output's circular-mean sampling-edge phase (`quadclk.measure.edge_phase`) over 1 ns from 20 ns after PD falls in the wake run with the same over the `quad` window, wrapped to ±180 deg. The script that did this is not part of the project. "Before" is commit a183c0c (out folders `base_wake_long_tt` and `base_quad_tt`). The servo changed three times while these runs were made, so every "after" figure names the commit whose servo it ran, with the rest of the design and every bench of commit a183c0c. The servos of commits 592f0f9, c0998d1 and 578f92e differ only in how the restore buffers are kept while the servo runs. That changes the release a little, because the buffers are switched off and parked as HOLD falls, and the error 30 to 50 ns after PD falls reads -0.245 deg at tt and -0.294 deg at fast with 578f92e against -0.258 and -0.305 deg with c0998d1.
 
 | Corner | Error at 20 ns, before | Error at 20 ns, after | Error 30 to 50 ns, after | Spacing change at 20 ns, after | Release after PD falls | `wake_ns`, `late_drift_deg` after | Commit, out folders |
 |---|---|---|---|---|---|---|---|
@@ -61,11 +61,12 @@ You find the error 20 ns after a wake from a long power-down by running `signoff
 | tt | -1.163 deg | -0.082 deg | -0.258 deg | 0.014 deg | 14.9 ns | 5.77 ns, 0.009 deg | c0998d1, `v7_wake_long_tt`, `v7_quad_tt` |
 | slow | not run | +0.063 deg | -0.191 deg | 0.040 deg | 19.2 ns | 7.17 ns, 0.006 deg | c0998d1, `v7_wake_long_slow`, `v7_quad_slow` |
 | slow_cold | not run | -0.042 deg | -0.213 deg | 0.015 deg | 17.6 ns | 6.53 ns, 0.007 deg | 592f0f9, `v5_wake_long_slow_cold`, `v5_quad_slow_cold` |
+| fast | not run | -0.142 deg | -0.294 deg | 0.010 deg | 11.4 ns | 4.74 ns, 0.010 deg | 578f92e, `v9_wake_long_fast`, `v9_quad_fast` |
 | fast | not run | -0.159 deg | -0.305 deg | 0.010 deg | 11.4 ns | 4.74 ns, 0.012 deg | c0998d1, `v7_wake_long_fast`, `v7_quad_fast` |
 
 The error is the largest over the four outputs, which agree within 0.05 deg. Before, the error was -1.226 deg at 25 ns and -1.241 deg at 30 ns at tt, and the spacing change at 20 ns was 0.015 deg. At slow the 20 ns window starts 0.8 ns after the release. The release is read from the steepest slope of INT in the wake run. The same runs with the servo of commit 592f0f9 gave -0.160 deg at fast and +0.145 deg at slow at 20 ns, where the slow release came 0.4 ns later.
 
-After the release every output moves by a further -0.2 to -0.3 deg over about 10 ns and then stays, so that is the figure to hold against the aim of 0.3 deg, which fast misses by 0.005 deg. It is not a release step. INT and X1 rise together by 3 to 3.8 mV over that time at every corner while XR stays within 0.2 mV of its running value, and INT and X1 were within 1.3 mV of their running values just before the release. Its cause was not found. It moves every output alike, so the spacings change by 0.04 deg or less.
+After the release every output moves by a further -0.2 to -0.3 deg over about 10 ns and then stays, so that is the figure to hold against the aim of 0.3 deg. The servo of commit 578f92e keeps it under 0.3 deg at tt and fast, while slow and slow_cold were run only with the earlier servos. It is not a release step. INT and X1 rise together by 3 to 3.8 mV over that time at every corner while XR stays within 0.2 mV of its running value, and INT and X1 were within 1.3 mV of their running values just before the release. Its cause was not found. It moves every output alike, so the spacings change by 0.04 deg or less.
 
 Held nodes of servo 0, against their values 0.15 ns before PD rose, from the same runs (all four servos agree within 0.2 mV). Rows without a commit are from the commit of the table above:
 
@@ -86,15 +87,18 @@ Held nodes of servo 0, against their values 0.15 ns before PD rose, from the sam
 | slow_cold | INT | +9.7 mV | -0.91 mV | +0.77 mV | +2.75 mV |
 | slow_cold | X1 | +44.0 mV | -0.99 mV | +0.82 mV | +2.90 mV |
 | slow_cold | XR | +55.3 mV | -2.14 mV | -0.08 mV | +0.05 mV |
-| fast | INT | +13.3 mV | -1.09 mV | +0.47 mV | +3.58 mV |
-| fast | X1 | +42.5 mV | -1.00 mV | +0.37 mV | +3.11 mV |
-| fast | XR | +54.9 mV | -2.31 mV | -0.24 mV | -0.06 mV |
+| fast, 578f92e | INT | +13.3 mV | -1.08 mV | +0.79 mV | +3.80 mV |
+| fast, 578f92e | X1 | +42.5 mV | -0.99 mV | +0.64 mV | +3.28 mV |
+| fast, 578f92e | XR | +54.9 mV | -2.30 mV | +0.31 mV | +0.28 mV |
+| fast, c0998d1 | INT | +13.3 mV | -1.09 mV | +0.47 mV | +3.58 mV |
+| fast, c0998d1 | X1 | +42.5 mV | -1.00 mV | +0.37 mV | +3.11 mV |
+| fast, c0998d1 | XR | +54.9 mV | -2.31 mV | -0.24 mV | -0.06 mV |
 
 INT still lifts by about 10 to 15 mV while down, from the level shift MLA turning off (pedestal note). That lift comes back when NB returns, before the release.
 
 | Row or figure | Before | After | Commit, run |
 |---|---|---|---|
-| `servo_stability`, phase margin | 76.7 (tt), 71.3 (slow_cold), 69.5 (fast) deg, held drains note | 70.5 (tt), 67.9 (slow), 66.6 (slow_cold), 67.4 (fast) deg | 592f0f9 at every corner, and 578f92e at fast (67.4 deg): `signoff sim signoff/quadclk.toml servo --corner C --samples 0 --out build/eval/v5_servo_C`, `v9_servo_fast` |
+| `servo_stability`, phase margin | 76.7 (tt), 71.3 (slow_cold), 69.5 (fast) deg, held drains note | 70.5 (tt), 67.9 (slow), 66.6 (slow_cold), 67.4 (fast) deg | 592f0f9 at every corner, and 578f92e at tt (70.5 deg) and fast (67.4 deg): `signoff sim signoff/quadclk.toml servo --corner C --samples 0 --out build/eval/v5_servo_C`, `v9_servo_tt`, `v9_servo_fast` |
 | `power` at tt | 71.322 mW | 71.329 mW | 578f92e, `signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 0 --out build/eval/v9_quad_tt` |
 | `edge_drift` at 2 GHz | 0.0231 deg (tt) | 0.0209 (tt), 0.0237 (slow), 0.0189 (slow_cold), 0.0163 (fast) deg | c0998d1, `v7_quad_C`. 578f92e gave the same at tt and fast |
 | `pd_current` at fast, 85 C, settled | 0.0216 µA (README, clean-clone CI of commit 4939ac6) | 0.0273 µA, and 9.18 µA 15 to 20 ns after PD rose | 592f0f9, `signoff sim signoff/quadclk.toml wake --corner fast --at temp=85 --samples 0 --out build/eval/v5_wake_fast85`. With 578f92e this deck did not converge (open items) |
@@ -105,7 +109,8 @@ The "before" power and drift are from `signoff sim signoff/quadclk.toml quad --c
 ## Open items
 
 - The operating point of the `wake` testbench at fast and 85 C (`signoff sim signoff/quadclk.toml wake --corner fast --at temp=85 --samples 0 --out build/eval/v9_wake_fast`) does not converge with the servo of commit 578f92e ("Transient op failed, timestep too small" at an HBT of the drawn core). So `pd_current`, `wake_time`, `pd_rest` and `cml1_offset_wake` are not measured there with that servo. The servo of commit 592f0f9 converged in that deck but not in `levels` at slow_cold.
-- `levels` at tt, slow and fast and `servo` at tt, slow and slow_cold were not rerun with the servo of commit 578f92e.
+- The full-correction sweep of `levels` at tt (`signoff sim signoff/quadclk.toml levels --corner tt --samples 0 --out build/eval/v9_levels_tt`) does not converge with the servo of commit 578f92e either, so `correction_range`, `levels_vce` and `levels_vbc_full` are not measured at tt with it. The restore buffers are the likely cause, because the `levels` deck at slow_cold converged with them removed, and a buffer that keeps its nodes on strong devices in every state without changing the others is still to be found.
+- `levels` at slow and fast and `servo` at slow and slow_cold were not rerun with the servo of commit 578f92e, nor `wake_long` and `quad` at slow and slow_cold.
 - The -0.2 to -0.3 deg that follows the release, described above.
 - One XR reference shared by the four servos, which needs the `wake_long` post step to read XR elsewhere.
 - The droop of the held nodes while down (`servo_leak`) was not rerun, so the longest power-down in the first lock note and the README belongs to the servo of commit a183c0c. The smaller hold switches should leak less, and the removed caps make X1 and XR droop faster.
