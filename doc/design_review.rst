@@ -287,6 +287,21 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - costs a requirement
      - Every wake figure is taken against the lock of the same corner and sample running without a power-down: the last four cycles before PD rises in ``wake``, and a 6 ns run with PD low at the wake run's step in ``wake_long``. The project row ``wake_error_long`` holds the error 20 ns after a wake from 600 ns down to 1 deg, and the bench prints the change of adjacent spacing at the same moment. With the servo of commit a183c0c it reads 1.161, 0.923, 1.156 and 1.402 deg at tt, slow, slow_cold and fast, with the outputs together within 0.014 deg (wake against the lock note).
      - ``wake_error_long`` at every corner, ``wake_time``, ``wake_time_long``, ``wake_time_samples``, ``tests/test_measure.py``, ``tests/test_wake_long.py``, ``tests/test_post.py``
+   * - W2
+     - The hold switches took HOLD from a 2/1 µm inverter driving about 124 µm of PMOS gate while their dummies took HOLDB, so at entry every dummy turned on while its switch was still closed, and at release the order was wrong again.
+     - costs margin
+     - Not built in. A sequencer in each servo that opens the switches 0.23 to 0.31 ns after HOLDB falls with a 0.04 to 0.09 ns edge, and turns each dummy on 0.2 to 0.3 ns after its switch opens and off as long before it closes, was built together with the drain restore (W3), and fails operating points with it (drain restore note).
+     - ``wake_error_long``, pending
+   * - W3
+     - Held gates are lifted by their own mirror leaving saturation while its drain rises to VCC, and the 9 pF caps on X1 and XR halve the lift but slow its recovery.
+     - costs margin
+     - Not built in. Restoring each drain at wake on a unity-gain copy of its held node, with the servo's own release about 10 ns after HOLDB, takes the error 20 ns after a wake from 600 ns down to 0.05 to 0.16 deg at every corner, 0.27 deg after 1 ms at fast and 85 C, removes both caps and halves the servo's area. Three ways of keeping the restore buffers while the servo runs each fail the operating point of a CI deck (drain restore note), so the servo keeps its caps and the row is pending.
+     - ``wake_error_long``, pending
+   * - Y1
+     - Keeping the held drains near their held level while down would draw about 24 µA for four servos against 5 µA, and the INT and XR steps at wake are charge shared from drains at VCC.
+     - costs a requirement
+     - The restore of W3 draws nothing while down (its buffers are biased from the tail line only between its return and the release). Not built in, as W3.
+     - ``pd_current``, ``wake_error_long``, pending
    * - W4
      - The settled power-down current came from a transient that started at its own operating point with PD high, so its two halves agreed by construction and its held nodes sat where the 1 TΩ rshunt put them.
      - costs margin
