@@ -317,3 +317,13 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - costs margin
      - The follower and buffer benches take each lane's followers and first pairs from the extracted core with the polyphase left out, and every buffer gets its own quadratic fit from five amplitudes in one run. The agreement at tt and 2 GHz went from 0.058 to 0.021 deg, the band from 0.039 and 0.068 to 0.023 and 0.028 deg, and the model's fs/4 images from -89 to -70 dBc against the transistors' -70 dBc (model lane fit note). Swapping the fits of buffers 0 and 2 and of 1 and 3 raises the error to 0.111 deg.
      - ``model_agreement``, ``model_band``, ``tests/test_model_lanes.py``
+   * - S1
+     - CI simulated about 244 run-minutes (wake-type runs 157, ``quad`` 65, the rest 22), 35 to 40 minutes on 8 cores and about two hours on 2.
+     - blocks the CI aim
+     - ``make check`` ends with a run-minute table per bench from the run folders' file times (``quadclk.runtime``). The ``wake`` deck runs 38 ns at a 10 ps step limit instead of 53 ns at 2 ps, with its lock inside the same run, both 600 ns holds take a 10 ns limit, and the crossings' wake runs fall from 587 to 180 s. Each change was compared with the earlier deck at typical and at the binding corners (time step note). The clean-clone CI of commit ac3fe42 simulated 150.1 run-minutes (wake-type 72.7, ``quad`` with its faults and crossings 54.6) in 24 minutes 53 seconds, so the 30-minute aim is met and the 130 run-minute budget is missed by 20. ``quad`` keeps its 2 ps SPARSE deck and ``wake_long`` its 2 ps wake run, for the reasons in Y2.
+     - run-minute table in the README, ``tests/test_runtime.py``
+   * - Y2
+     - 110 run-minutes cannot be reached under the accuracy rules, and the wake repairs add a lock reference and a longer hold.
+     - blocks the CI aim
+     - The budget is 130 run-minutes, and a coarser step may read an edge slower by a recorded amount. Two levers on the largest benches fail their comparisons: KLU loses the operating point at slow or slow_cold in every deck where it was tried, and a 2.5 or 3 ps ``quad`` step moves the adjacent phase at fast and 2.4 GHz by 0.013 or 0.023 deg. In ``wake_long`` a 3 ps step adds 0.007 deg and a 5 ps step 0.026 deg of late drift, and reads every edge 0.08 or 0.26 deg late, so its lock has a deck of its own at the wake run's step. What is left above the budget is mostly the 42 ``quad`` runs and the four 55 ns long wakes.
+     - time step note, KLU note, CI run-minutes note

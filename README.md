@@ -46,7 +46,7 @@ Pass the tests, which run the Python tests and then `signoff run` whole on each 
 python3 -m pip install -r requirements.txt && make check
 ```
 
-`.ci/run` runs the second command. The configurations are `signoff/core.toml`, the drawn core alone (DRC, LVS, extraction, its quadrature row and its planted layout fault), `signoff/quadclk.toml`, the whole macro, and `signoff/crossings.toml`, the crossings rows. On a clean clone of commit 4939ac6 with 8 cores and an empty HOME, `.ci/run` took 34 minutes 27 seconds (35 minutes 16 seconds for commit a4a645f): the tests 12 seconds, `signoff/core.toml` under a minute, `signoff/crossings.toml` 7 minutes and the spec rows of `signoff/quadclk.toml` 26 minutes.
+`.ci/run` runs the second command. The configurations are `signoff/core.toml`, the drawn core alone (DRC, LVS, extraction, its quadrature row and its planted layout fault), `signoff/quadclk.toml`, the whole macro, and `signoff/crossings.toml`, the crossings rows. On a clean clone of commit ac3fe42 with 8 cores and an empty HOME, `.ci/run` took 24 minutes 53 seconds: the package install and the tests 43 seconds, `signoff/core.toml` 16 seconds, `signoff/crossings.toml` 3 minutes 41 seconds and `signoff/quadclk.toml` 20 minutes 11 seconds. It simulated 150.1 run-minutes (section Simulation time).
 
 Other targets:
 
@@ -72,40 +72,41 @@ While PD is high every tail is off, both legs of every output rest at VCC, and I
 
 ## Results
 
-Each figure below names its view and its run. "Extracted" is the whole macro as transistors with the drawn core (polyphase filter, followers and first pairs) extracted from its layout and every other cell from its schematic, and "model" is the `model` bench. "Clean-clone CI 4939ac6" is `signoff run signoff/quadclk.toml` inside `.ci/run` on a clean clone of commit 4939ac6 with an empty HOME. That run ended in `SIGNOFF FAIL` for one reason: the post step's check that the power-down current had settled allowed only 1 nA between the halves of its window, and four of the five mismatch samples of `wake_time_samples` moved by up to 5 nA. The check now allows 10 nA (held drains note). A second clean-clone `.ci/run` of commit a4a645f, with that check, ended in `SIGNOFF OPEN`, where only the rows of `signoff/pending` fail, and gave every figure of the first run unchanged, plus the wake of those samples. Its table is `build/signoff/quadclk/spec/table.md`. Where the specification names no corner, the worst corner is given. The datasheet (`doc/datasheet.rst`) gives the schematic view beside these, from an earlier design.
+Each figure below names its view and its run. "Extracted" is the whole macro as transistors with the drawn core (polyphase filter, followers and first pairs) extracted from its layout and every other cell from its schematic, and "model" is the `model` bench. "Clean-clone CI ac3fe42" is `signoff run signoff/quadclk.toml` inside `.ci/run` on a clean clone of commit ac3fe42 with an empty HOME, which ended in `SIGNOFF OPEN`, where only the rows of `signoff/pending` fail, with `signoff/core.toml` and `signoff/crossings.toml` in `SIGNOFF PASS`. Its table is `build/signoff/quadclk/spec/table.md`. Where the specification names no corner, the worst corner is given. The datasheet (`doc/datasheet.rst`) gives the schematic view beside these, from an earlier design.
 
 | Row | Limit | Typical | Worst (corner) | View, run | Status |
 |---|---|---|---|---|---|
-| `function_typical`, `function_corners`: four ordered phases at 2 GHz | 1 | 1 | 1 (every corner) | extracted, clean-clone CI 4939ac6 | met |
-| `phase_error`: adjacent phase, 1.6 to 2.4 GHz | 87 to 93 deg | 89.56 to 90.47 deg | 89.56 and 90.47 deg (90.47 at slow, 2 GHz) | extracted, clean-clone CI 4939ac6 | met |
-| `duty_cycle` | 47 to 53% | 50.03 to 50.08% | 50.09% (slow_cold, 2.4 GHz) | extracted, clean-clone CI 4939ac6 | met |
-| `edge_time`: 20 to 80% edge at the load | 25 ps max | | 21.4 ps (slow, 1.6 GHz) | extracted, clean-clone CI 4939ac6 | met |
-| `edge_swing`: single-ended swing at the load | 250 mV min | | 274.3 mV (slow, 1.6 GHz) | extracted, clean-clone CI 4939ac6 | met |
-| `skew_sigma_01` to `_30`: 30 fixed-seed samples at tt | 0.7 deg max | 0.476 to 0.521 deg | 0.521 deg (CK0 to CK90) | extracted, clean-clone CI 4939ac6 | met |
+| `function_typical`, `function_corners`: four ordered phases at 2 GHz | 1 | 1 | 1 (every corner) | extracted, clean-clone CI ac3fe42 | met |
+| `phase_error`: adjacent phase, 1.6 to 2.4 GHz | 87 to 93 deg | 89.56 to 90.47 deg | 89.56 and 90.47 deg (90.47 at slow, 2 GHz) | extracted, clean-clone CI ac3fe42 | met |
+| `duty_cycle` | 47 to 53% | 50.03 to 50.08% | 50.09% (slow_cold, 2.4 GHz) | extracted, clean-clone CI ac3fe42 | met |
+| `edge_time`: 20 to 80% edge at the load | 25 ps max | | 21.4 ps (slow, 1.6 GHz) | extracted, clean-clone CI ac3fe42 | met |
+| `edge_swing`: single-ended swing at the load | 250 mV min | | 274.3 mV (slow, 1.6 GHz) | extracted, clean-clone CI ac3fe42 | met |
+| `skew_sigma_01` to `_30`: 30 fixed-seed samples at tt | 0.7 deg max | 0.476 to 0.521 deg | 0.521 deg (CK0 to CK90) | extracted, clean-clone CI ac3fe42 | met |
 | Skew sigma, 300 fixed-seed samples | 0.7 deg max | 0.447 to 0.472 deg | 0.472 deg | extracted, `signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 300 --out build/signoff/mc300` of commit f674977, an earlier design (the command then wrote into the whole run's folder, without `--out`) | met |
-| `wake_time`: wake-up to within 5 deg | 20 ns max | 5.79 ns | 7.19 ns (slow) | extracted, clean-clone CI 4939ac6 | met |
-| `pd_current`: power-down current, fast, 85 C, settled | 5 µA max | | 0.0216 µA (6.11 µA 15 to 20 ns after PD rises) | extracted, clean-clone CI 4939ac6 | met |
-| `power`: power at typical | 80 mW max | 71.3 mW | | extracted, clean-clone CI 4939ac6 | met |
-| `vce_max_cold`, `vce_max_hot`: largest HBT Vce | 1.5 V max | | 1.320 V (fast, -40 C) | extracted, clean-clone CI 4939ac6 | met |
-| `servo_stability`: offset servo phase margin | 60 deg min | 76.7 deg | 69.5 deg (fast) | extracted, clean-clone CI 4939ac6 | met |
-| `model_agreement`: model against transistors, 2 GHz | 0.5 deg max | 0.021 deg | | model against extracted, `signoff sim signoff/quadclk.toml model --corner tt --at fin=2e9 -j 1` of commit df7e27c | met |
-| `sndr`: model SNDR, 1.9 GHz at 8 GS/s, stretch | 40 dB min | 48.8 dB | | model with the extracted phase errors, clean-clone CI 4939ac6 | met |
-| `jitter`: additive jitter from .noise, stretch | 200 fs max | 287 to 288 fs | 316 fs (slow) | extracted, clean-clone CI 4939ac6 | unmet, pending |
+| `wake_time`: wake-up to within 5 deg of the lock | 20 ns max | 5.77 ns | 7.17 ns (slow) | extracted, clean-clone CI ac3fe42 | met |
+| `pd_current`: power-down current, fast, 85 C, over the last 100 ns of 600 ns down | 5 µA max | | 0.0533 µA (68.2 µA 4.6 to 9.6 ns after PD rises) | extracted, clean-clone CI ac3fe42 | met |
+| `power`: power at typical | 80 mW max | 71.3 mW | | extracted, clean-clone CI ac3fe42 | met |
+| `vce_max_cold`, `vce_max_hot`: largest HBT Vce | 1.5 V max | | 1.322 V (fast, -40 C) | extracted, clean-clone CI ac3fe42 | met |
+| `servo_stability`: offset servo phase margin | 60 deg min | 76.7 deg | 69.5 deg (fast) | extracted, clean-clone CI ac3fe42 | met |
+| `model_agreement`: model against transistors, 2 GHz | 0.5 deg max | 0.021 deg | | model against extracted, clean-clone CI ac3fe42 | met |
+| `sndr`: model SNDR, 1.9 GHz at 8 GS/s, stretch | 40 dB min | 48.8 dB | | model with the extracted phase errors, clean-clone CI ac3fe42 | met |
+| `jitter`: additive jitter from .noise, stretch | 200 fs max | 287 to 288 fs | 316 fs (slow) | extracted, clean-clone CI ac3fe42 | unmet, pending |
 | `core_quadrature`: quadrature at the CML1 inputs, core alone | 88.5 to 91.5 deg | 89.55 to 90.28 deg | 89.55 deg (slow) | extracted, `signoff run signoff/core.toml` in the same clean-clone CI (SIGNOFF PASS) | met |
-| `cml1_offset`, `cml1_offset_wake`: mean at the CML1 inputs | 0.3 mV max | 0.004 mV | 0.006 mV (slow) | extracted, clean-clone CI 4939ac6 | met |
-| `pd_rest`: output legs below VCC while down | 20 mV max | 0.20 mV | 0.23 mV (slow) | extracted, clean-clone CI 4939ac6 | met |
-| `ppf_signal`: loaded signal at every CML1 input | 90 mV min | 110.9 to 125.4 mV | 109.4 mV (slow, 2.4 GHz) | extracted, clean-clone CI 4939ac6 | met |
-| `vce_running`, `vbc_running`: HBT levels while running | 1.5 V, 0.2 V max | 1.178 V, 0.134 V | 1.330 V, 0.166 V (slow_cold) | extracted, clean-clone CI 4939ac6 | met |
-| `levels_vce`, `levels_vbc_full`: CML1 at full correction | 1.5 V, 0.2 V max | 1.072 V, -0.149 V | 1.238 V (slow_cold), -0.104 V (slow) | extracted, clean-clone CI 4939ac6 | met |
-| `correction_range`: offset each servo nulls | 15 mV min | 20.48 mV | 19.77 mV (slow_cold) | extracted, clean-clone CI 4939ac6 | met |
-| `edge_drift`, `edge_drift_samples`: sampling-edge drift | 0.05 deg max | 0.023 to 0.033 deg | 0.043 deg (slow, 1.6 GHz); 0.027 deg over 30 samples at tt | extracted, clean-clone CI 4939ac6 | met |
-| `wake_time_samples`: five mismatch samples at tt | 20 ns max | 5.79 to 5.91 ns | 5.91 ns | extracted, clean-clone CI a4a645f | met |
-| `wake_time_long`: wake after a long power-down, held nodes at their values 600 ns into it | 20 ns max | 5.89 ns | 7.29 ns (slow) | extracted, clean-clone CI 4939ac6 | met |
-| `wake_drift_long`: edge drift over the last 10 ns of 52 ns after that wake | 0.05 deg max | 0.017 deg | 0.026 deg (fast) | extracted, clean-clone CI 4939ac6 | met |
-| `model_probe`: model against transistors, change for 10 fF on P1 | 0.1 deg max | 0.044 deg | | model against extracted, `signoff sim signoff/quadclk.toml model --corner tt --at fin=2e9 -j 1` of commit df7e27c | met |
-| `model_amplitude`: model against transistors, signal at every CML1 input, 2 GHz | 1% max | 0.10% | | as above | met |
-| `model_band`: model against transistors at 1.6 and 2.4 GHz | 0.15 deg max | 0.023, 0.028 deg | | model against extracted, the same command with `--at fin=1.6e9` and `--at fin=2.4e9` | met |
-| `pd_input_low`, `pd_input_high`: PD levels | 0.7 V min, 1.7 V max | 0.99, 1.33 V | 0.94 V (slow_cold), 1.36 V (fast) | schematic bias cell, clean-clone CI 4939ac6 | met |
+| `cml1_offset`, `cml1_offset_wake`: mean at the CML1 inputs | 0.3 mV max | 0.004 mV | 0.006 mV (slow) | extracted, clean-clone CI ac3fe42 | met |
+| `pd_rest`: output legs below VCC while down | 20 mV max | 0.63 mV | 0.89 mV (slow) | extracted, clean-clone CI ac3fe42 | met |
+| `ppf_signal`: loaded signal at every CML1 input | 90 mV min | 110.9 to 125.4 mV | 109.4 mV (slow, 2.4 GHz) | extracted, clean-clone CI ac3fe42 | met |
+| `vce_running`, `vbc_running`: HBT levels while running | 1.5 V, 0.2 V max | 1.177 V, 0.134 V | 1.330 V, 0.166 V (slow_cold) | extracted, clean-clone CI ac3fe42 | met |
+| `levels_vce`, `levels_vbc_full`: CML1 at full correction | 1.5 V, 0.2 V max | 1.072 V, -0.149 V | 1.238 V (slow_cold), -0.104 V (slow) | extracted, clean-clone CI ac3fe42 | met |
+| `correction_range`: offset each servo nulls | 15 mV min | 20.48 mV | 19.77 mV (slow_cold) | extracted, clean-clone CI ac3fe42 | met |
+| `edge_drift`, `edge_drift_samples`: sampling-edge drift | 0.05 deg max | 0.023 to 0.033 deg | 0.043 deg (slow, 1.6 GHz); 0.027 deg over 30 samples at tt | extracted, clean-clone CI ac3fe42 | met |
+| `wake_time_samples`: five mismatch samples at tt | 20 ns max | 5.77 to 5.89 ns | 5.89 ns | extracted, clean-clone CI ac3fe42 | met |
+| `wake_time_long`: wake after a long power-down, held nodes at their values 600 ns into it | 20 ns max | 5.87 ns | 7.15 ns (slow) | extracted, clean-clone CI ac3fe42 | met |
+| `wake_error_long`: largest sampling-edge error against the lock 20 ns after that wake | 1 deg max | 1.16 deg | 1.40 deg (fast); 0.92 deg at slow | extracted, clean-clone CI ac3fe42 | unmet, pending |
+| `wake_drift_long`: edge drift over the last 10 ns of 52 ns after that wake | 0.05 deg max | 0.017 deg | 0.026 deg (fast) | extracted, clean-clone CI ac3fe42 | met |
+| `model_probe`: model against transistors, change for 10 fF on P1 | 0.1 deg max | 0.044 deg | | model against extracted, clean-clone CI ac3fe42 | met |
+| `model_amplitude`: model against transistors, signal at every CML1 input, 2 GHz | 1% max | 0.10% | | model against extracted, clean-clone CI ac3fe42 | met |
+| `model_band`: model against transistors at 1.6 and 2.4 GHz | 0.15 deg max | 0.023, 0.028 deg | | model against extracted, clean-clone CI ac3fe42 | met |
+| `pd_input_low`, `pd_input_high`: PD levels | 0.7 V min, 1.7 V max | 0.99, 1.33 V | 0.94 V (slow_cold), 1.36 V (fast) | schematic bias cell, clean-clone CI ac3fe42 | met |
 | `pd_input_capacitance`: PD pin | 150 fF max | 82 to 92 fF | 95 fF (fast) | as above | met |
 | Crossing rows of `signoff/crossings.toml` | as each row | | every figure within its limit | extracted, `signoff run signoff/crossings.toml` in the same clean-clone CI (SIGNOFF PASS) | met |
 
@@ -115,7 +116,7 @@ The jitter figure is an estimate, because ngspice has no periodic noise analysis
 
 The `model` bench builds the polyphase network from the extracted core's devices and wiring, loads it with the follower input admittance simulated at the corner, turns each buffer input into a sampling time through that buffer's own delay against amplitude simulated at the corner, and compares the four adjacent spacings and the signal at every CML1 input with a whole-macro run at typical and 2 GHz. Its follower and buffer benches simulate the followers and first pairs of the extracted core with the polyphase left out, so each lane keeps its own devices and wiring. Its converter part takes the transistors' phase errors and the jitter estimate to an SNDR at 1.9 GHz and 8 GS/s. The datasheet gives its equations and parameters.
 
-Wake-up time runs from PD falling to the first sampling edge after which every sampling edge of every output stays within 5 degrees of its final phase. Phase error is the spacing of every adjacent pair on both edges for every cycle of the window. Skew sigma uses the falling edges. The edge time is taken on P minus N at the load, because the track-and-hold pair switches on the difference.
+Wake-up time runs from PD falling to the first sampling edge after which every sampling edge of every output stays within 5 degrees of its lock, the phase of the same corner and sample running without a power-down. The `wake` bench takes the lock from four cycles of running before PD rises, and `wake_long` from a run of its own with PD low at the same step limit. A phase still moving by more than 0.5 deg over the last 4 ns of a run counts as not awake. `wake_error_long` holds every sampling edge within 1 deg of its lock 20 ns after a wake from 600 ns down. Phase error is the spacing of every adjacent pair on both edges for every cycle of the window. Skew sigma uses the falling edges. The edge time is taken on P minus N at the load, because the track-and-hold pair switches on the difference.
 
 The servos hold their correction while the macro is powered down, so a wake needs no new lock. The first lock after power-up takes about 1.6 to 1.8 µs from VCC at typical and fast, because every integrator starts at VCC. That is an estimate from runs with the integrators forced across their range (design notes, first lock of the servos). Allow 5 µs after the first power-up before you rely on the phases. The held correction leaks away slowly: the integrator droops 61 mV/ms at fast and 85 C, so a power-down of up to about 1 ms keeps the 20 ns wake there. That is an estimate from the droop and was not simulated over 1 ms.
 
@@ -145,9 +146,23 @@ python3 -m quadclk.runtime build/signoff/core build/signoff/crossings build/sign
 
 When a configuration's folder is missing or a run folder cannot be read, it prints the configurations that it could read and no total, and fails, and `make check` fails with it.
 
-In the whole run, with eight ngspice runs sharing 8 cores, the macro simulated at about 8 s per nanosecond at typical: a `quad` run (4 ns of settling and four cycles at 2 GHz) took 47 s, and a `wake` run (53 ns: running, 20 ns powered down, 30 ns after wake) took 440 s. With two runs at a time on a machine shared with other work, a `quad` run took 57.8 s on average over the twelve corner and frequency points that CI runs (`signoff sim signoff/quadclk.toml quad --corner tt,slow,slow_cold,fast --at fin=1.6e9,2e9,2.4e9 --samples 0 -j 2` with the decks of commit a183c0c), and a `jitter` run 122.3 s over the four corners (the same for `jitter`), or 119.2 s without the deck's own `op`, which it no longer has. The design notes (CI run-minutes) give every run behind these figures, count the runs of each bench and estimate the whole CI.
+The clean-clone CI of commit ac3fe42 simulated 150.1 run-minutes in 24 minutes 53 seconds on 8 cores, against 244 run-minutes and 39.7 minutes for commit a183c0c, which shared the machine with other work. The budget for this content is 130 run-minutes, so CI is still 20 run-minutes over it. On a 2-core machine that is about 75 minutes of simulation.
 
-The `quad` deck keeps the SPARSE solver and its 2 ps step. KLU loses the operating point at slow and slow_cold, and a 2.5 or 3 ps step moves the adjacent phase at fast, 2.4 GHz by 0.013 or 0.023 deg (design notes, KLU and the operating point, and time step of the quad testbench).
+| Configuration | Bench | Runs | Mean per run | Run-minutes |
+|---|---|---|---|---|
+| `quadclk` | `quad` | 42 | 67.3 s | 47.1 |
+| `quadclk` | `quad`, the two planted faults | 2 | 70.3 s | 2.3 |
+| `quadclk` | `wake_long` | 4 | 563.6 s | 37.6 |
+| `quadclk` | `wake` | 10 | 138.7 s | 23.1 |
+| `quadclk` | `model` | 3 | 178.7 s | 8.9 |
+| `quadclk` | `jitter` | 4 | 124.4 s | 8.3 |
+| `quadclk` | `servo`, `levels`, `ppf_ac`, `pd_pin` | 24 | | 4.6 |
+| `crossings` | `wake` | 4 | 180.4 s | 12.0 |
+| `crossings` | `quad`, `servo` | 5 | | 5.7 |
+| `core` | `core_ac` | 4 | 3.4 s | 0.2 |
+| All | | 102 | | 150.1 |
+
+The wake-type runs fell from 157 to 72.7 run-minutes. The `wake` deck now runs 38 ns at a 10 ps step limit where it ran 53 ns at 2 ps, and its hold of 600 ns for the power-down current is bounded by a 10 ns step. The long wake's hold run takes a 10 ns step, but its wake run keeps 55 ns at 2 ps, because its drift row reads the last 10 ns of 52 ns and a 3 ps step adds 0.007 deg of drift that is not there (time step note). The `quad` deck keeps the SPARSE solver and its 2 ps step. KLU loses the operating point at slow or slow_cold in every deck where it was tried (`quad`, `levels`, `ppf_ac`, `servo` and `wake`), and a 2.5 or 3 ps step moves the adjacent phase at fast, 2.4 GHz by 0.013 or 0.023 deg (design notes, KLU and the operating point, and time step of the quad testbench). The design notes (CI run-minutes) count the runs of each bench.
 
 ## The macro in a schematic
 
@@ -160,8 +175,8 @@ The `quad` deck keeps the SPARSE solver and its 2 ps step. KLU loses the operati
 | `cells/` | Leaf cells as xschem schematics (`ppf3`, `lim_in`, `lim_mid`, `lim_out`, `servo`, `bias`, and the testbench cells `route` and `tha_clk`) and the macro's symbol `quadclk.sym` |
 | `spice/` | Hand-written levels above the leaf cells: the drawn `core`, the top level `quadclk.spice`, and the testbench load `testbench.spice` |
 | `layout/` | The KLayout script that draws the core, and the script for its picture |
-| `benches/` | ngspice decks `quad`, `wake`, `jitter`, `ppf_ac`, `levels`, `servo` and `core_ac`, and the model's block decks in `benches/model/` |
-| `quadclk/` | Crossing measurement (`measure.py`), the bench post steps (`post.py`), the summary of `make typical` (`typical.py`), the node capacitance reader (`node_caps.py`), and the model of errors and noise: the `model` bench (`model.py`), the polyphase network (`polyphase.py`) and the interleaved converter (`interleave.py`) |
+| `benches/` | ngspice decks `quad`, `wake`, `jitter`, `ppf_ac`, `levels`, `servo` and `core_ac`, the three decks of `wake_long` (`wake_long_lock`, `wake_long_hold`, `wake_long`), the model's block decks in `benches/model/`, and decks outside CI that `runs/servo.toml` names (`pd_repeat`, `pd_cycles`, `first_lock`, `servo_leak`, `bias_headroom`) |
+| `quadclk/` | Crossing measurement (`measure.py`), the bench post steps (`post.py`), the long power-down wake (`wake_long.py`), the run-minute table (`runtime.py`), the summary of `make typical` (`typical.py`), the node capacitance reader (`node_caps.py`), and the model of errors and noise: the `model` bench (`model.py`), the polyphase network (`polyphase.py`) and the interleaved converter (`interleave.py`) |
 | `crossings/` | The corner crossing runs and their configuration |
 | `signoff/` | Configurations, locked limits and the pending list |
 | `tests/` | Python tests, their input cases, the planted faults and the published figures they compare with (`fixtures/`) |

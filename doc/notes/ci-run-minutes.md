@@ -22,10 +22,10 @@ Each row runs at every corner of its configuration unless it names its own, at e
 | `quadclk` | `ppf_ac` | 12 | 4 corners at 3 frequencies |
 | `quadclk` | `levels`, `servo`, `pd_pin` | 4 each | 4 corners |
 | `quadclk` | `model` | 3 | tt, tt at 1.6 GHz, tt at 2.4 GHz |
-| `quadclk` | `wake`, `wake_long` | 10, 4 | being reworked |
+| `quadclk` | `wake`, `wake_long` | 10, 4 | 4 corners, fast at 85 C and 5 samples at tt; 4 corners |
 | `crossings` | `quad` | 4 | three swing crossings and one forward-bias crossing, at 1.6 GHz |
 | `crossings` | `servo` | 1 | `fast_high_rc_cold` |
-| `crossings` | `wake` | 4 | being reworked |
+| `crossings` | `wake` | 4 | the four cold and IREF crossings of `crossing_vce_wake` |
 | `core` | `core_ac` | 4 | 4 corners, 3 frequencies in one run |
 
 A run of `signoff run signoff/quadclk.toml --only faults -j 2 --out build/cmp/faults_probe` (working tree of branch ci-time at commit a183c0c, with a changed `quad` deck) first ran a clean copy of the rows with an empty item list (`--only =spec --items=`), which went through all twelve `quad` points and into the samples before it was stopped. A whole run seems not to do this. The clean-clone CI of commit 4939ac6 took 34 minutes 27 seconds, of which the tests, `signoff/core.toml` and `signoff/crossings.toml` took about 8 and the spec rows of `signoff/quadclk.toml` 26, which leaves no time for a second pass over the spec. The table therefore counts two fault runs, and the table that CI prints will show whether that holds.
@@ -47,7 +47,7 @@ Only the `jitter` deck changed. It no longer starts with an `op` of its own, bec
 | `pd_pin`, `core_ac` | 8 | 1.9 | 0.3 | 0.4 | |
 | `model` | 3 | not measured | | about 4, the rest of the last CI's 22 | |
 | Rest together | | | | | 22 |
-| `wake`, `wake_long` (quadclk and crossings) | 18 | being reworked | | | 157 |
+| `wake`, `wake_long` (quadclk and crossings) | 18 | see below | | 72.7 in CI | 157 |
 | Total without the wake benches, after this work | | | | 87 | 87 |
 
 Without the wake benches, CI stays at about 87 run-minutes, so the reworked wake benches must fit in about 43 run-minutes for CI to meet its 130.
@@ -70,3 +70,23 @@ Each mean is over every run of that bench listed here. The crossing corners were
 - The `jitter` deck spends most of its time on operating points, because ngspice solves the operating point again before each of its 16 `noise` analyses. In a profiled run at tt, the first `op` took 6.9 s, each noise analysis about 5.9 s and the closing transient 21.7 s, out of 154 s, and 22208 of the run's 26171 Newton iterations were spent on operating points. `.option noopiter`, which skips the direct Newton attempt, lost the operating point at tt on today's design ("DC solution failed"), although the HBT temperature limiting note found the same point with it at every corner of an earlier design. A supplied starting point (`.nodeset`) or fewer noise analyses would change the figure's last digits or its method, so either needs a recorded comparison first. The `op` at the start of the deck fed no measurement and has been dropped (above).
 
 The profiled runs were copies of the deck that `signoff sim signoff/quadclk.toml jitter --corner tt --samples 0 --out build/cmp/base_jitter_tt` wrote, with `rusage` lines added (and `.option noopiter` in the second), run by ngspice directly in their own folders (`build/cmp/prof_A`, `build/cmp/prof_B`).
+
+## Measured in CI
+
+The clean-clone CI of commit ac3fe42 printed this table, eight runs at a time on 8 cores with nothing else on the machine:
+
+| Configuration | Bench | Runs | Mean per run | Run-minutes |
+|---|---|---|---|---|
+| `quadclk` | `quad` | 42 | 67.3 s | 47.1 |
+| `quadclk` | `quad`, faults | 2 | 70.3 s | 2.3 |
+| `quadclk` | `wake_long` | 4 | 563.6 s | 37.6 |
+| `quadclk` | `wake` | 10 | 138.7 s | 23.1 |
+| `quadclk` | `model` | 3 | 178.7 s | 8.9 |
+| `quadclk` | `jitter` | 4 | 124.4 s | 8.3 |
+| `quadclk` | `servo`, `levels`, `ppf_ac`, `pd_pin` | 24 | | 4.6 |
+| `crossings` | `wake` | 4 | 180.4 s | 12.0 |
+| `crossings` | `quad`, `servo` | 5 | | 5.7 |
+| `core` | `core_ac` | 4 | 3.4 s | 0.2 |
+| All | | 102 | | 150.1 |
+
+The faults ran once each, so the whole run does not repeat the spec before its faults. The estimate above for everything but the wake benches was 87 run-minutes, and CI measured 77.4, so the scale of 1.4 was high. The wake benches took 72.7 run-minutes against 157, and CI is 20 run-minutes over its budget of 130. It took 24 minutes 53 seconds.
