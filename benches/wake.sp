@@ -29,8 +29,12 @@ xload1 ck90p ck90n ld1p ld1n pd vtha 0 clkload
 xload2 ck180p ck180n ld2p ld2n pd vtha 0 clkload
 xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 
-* The step limit and the windows were set against the earlier deck (time step note).
-.tran 10p 38.2n 0 10p
+* The step limit and the windows were set against the earlier deck (time step note). The
+* crossings' rows read only the levels: they end the run 12 ns after wake, after the hold has
+* released, and leave out the long power-down (stop and hold_run).
+.param stop=38.2n hold_run=1
+.csparam hold_run={hold_run}
+.tran 10p {stop} 0 10p
 
 .control
 save v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n) i(vcc) v(pd)
@@ -42,11 +46,13 @@ wrdata wake.dat v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n) 
 * Long power-down from the balanced running point, with no input. The held mirrors' drains
 * take some hundreds of ns to settle while down (held drains note), so the power-down current
 * is read over the last 100 ns of 600 ns.
-alterparam amp=0
-reset
-let pdhigh = v(vcc)[0]
-alter @vpd[pulse] = [ 0 $&pdhigh 1n 100p 100p 1 2 ]
-tran 20p 601n 0 10n
-wrdata wake_down.dat i(vcc) v(pd)
+if hold_run > 0
+  alterparam amp=0
+  reset
+  let pdhigh = v(vcc)[0]
+  alter @vpd[pulse] = [ 0 $&pdhigh 1n 100p 100p 1 2 ]
+  tran 20p 601n 0 10n
+  wrdata wake_down.dat i(vcc) v(pd)
+end
 .endc
 .end

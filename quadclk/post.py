@@ -26,6 +26,9 @@ AFTER_WAKE = 22e-9
 # end of the wake deck's long power-down, and the window of its power-down current
 DOWN_STOP = 601e-9
 DOWN_WINDOW = 100e-9
+# least run after wake when a row reads only the levels: the hold releases about 5 ns after
+# PD falls, and the largest Vce came within 6 ns of wake at every crossing (time step note)
+LEVELS_AFTER_WAKE = 12e-9
 
 
 def quad_stop(frequency):
@@ -247,6 +250,28 @@ def wake():
     report("vce_max_v", vce)
     report("vbc_max_v", vbc)
     report("cml1_mean_mv", cml1_offset(table, time, stop - 4 / frequency, stop) * 1e3)
+
+
+def wake_levels():
+    # largest Vce and forward Vbc over running, power-down and wake, from a wake run that the row
+    # ends early by its stop parameter, without the long power-down
+    folder = run_folder()
+    vdd = corner_value("vdd")
+    stop = corner_value("stop")
+    table = measure.read_table(os.path.join(folder, "wake.dat"), ["v(pd)"] + level_names(), until=stop)
+    time = table["time"]
+    pd_rise, pd_fall = pd_edges(time, table["v(pd)"], vdd)
+    if pd_rise < SETTLE or time[-1] - pd_fall < LEVELS_AFTER_WAKE:
+        raise measure.MeasureError(f"PD high {pd_rise * 1e9:.2f} to {pd_fall * 1e9:.2f} ns with the run ending at "
+                                   f"{time[-1] * 1e9:.2f} ns leaves no {SETTLE * 1e9:.0f} ns of running ahead "
+                                   f"of PD, or no {LEVELS_AFTER_WAKE * 1e9:.0f} ns after wake")
+    vce, vbc = transistor_levels(table)
+    largest = np.max([node_voltage(table, collector) - node_voltage(table, emitter)
+                      for collector, _, emitter in hbt_nodes()], axis=0)
+    print(f"PD high {pd_rise * 1e9:.2f} to {pd_fall * 1e9:.2f} ns, run to {time[-1] * 1e9:.2f} ns, largest Vce at "
+          f"{time[np.argmax(largest)] * 1e9:.2f} ns", flush=True)
+    report("vce_max_v", vce)
+    report("vbc_max_v", vbc)
 
 
 # buffer that feeds each load
@@ -503,7 +528,8 @@ def pd_repeat(folder=None):
 
 
 def main(argv):
-    benches = {"quad": quad, "wake": wake, "jitter": jitter, "first_lock": first_lock, "pd_repeat": pd_repeat}
+    benches = {"quad": quad, "wake": wake, "wake_levels": wake_levels, "jitter": jitter, "first_lock": first_lock,
+               "pd_repeat": pd_repeat}
     if len(argv) != 2 or argv[1] not in benches:
         print("usage: python3 -m quadclk.post " + "|".join(benches), file=sys.stderr)
         return 2

@@ -260,6 +260,50 @@ def test_wake_needs_lock_window(tmp_path, monkeypatch, capsys):
     assert status == 1
 
 
+def run_wake_levels(tmp_path, monkeypatch, capsys, time, columns, stop):
+    write_table(tmp_path / "wake.dat", time, columns)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "2.5")
+    monkeypatch.setenv("SIGNOFF_STOP", str(stop))
+    status = post.main(["post", "wake_levels"])
+    return status, post.printed_figures(capsys.readouterr().out)
+
+
+def test_wake_levels_peak_after_wake(tmp_path, monkeypatch, capsys):
+    print("checking that the levels run finds a Vce peak 5 ns after wake, with no power-down file")
+    stop = 28.2e-9
+    time = np.arange(0, stop + 1e-13, 4e-12)
+    columns = wake_columns(time)
+    collector, _, emitter = post.hbt_nodes()[5]
+    columns[f"v({collector})"] = 1.0 + 0.8 * np.exp(-(((time - 21.1e-9) / 0.2e-9) ** 2))
+    columns[f"v({emitter})"] = np.full_like(time, 0.1)
+    status, figures = run_wake_levels(tmp_path, monkeypatch, capsys, time, columns, stop)
+    print(f"  {figures}")
+    assert status == 0
+    assert figures["vce_max_v"][0] == pytest.approx(1.7, abs=1e-3)
+    assert figures["vbc_max_v"][0] == pytest.approx(0.0, abs=1e-9)
+    assert not (tmp_path / "wake_down.dat").exists()
+
+
+@pytest.mark.parametrize("stop", [24e-9, None])
+def test_wake_levels_rejects_short_or_unset(tmp_path, monkeypatch, capsys, stop):
+    print(f"checking that a levels run ending {stop} s, under 12 ns after wake or unset, fails")
+    time = np.arange(0, 28.2e-9 + 1e-13, 4e-12)
+    columns = wake_columns(time)
+    if stop is None:
+        write_table(tmp_path / "wake.dat", time, columns)
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        monkeypatch.setenv("SIGNOFF_VDD", "2.5")
+        monkeypatch.delenv("SIGNOFF_STOP", raising=False)
+        with pytest.raises(MeasureError):
+            post.wake_levels()
+        return
+    keep = time <= stop
+    status, _ = run_wake_levels(tmp_path, monkeypatch, capsys, time[keep],
+                                {name: value[keep] for name, value in columns.items()}, stop)
+    assert status == 1
+
+
 def repeat_columns(time, rises, falls, steps):
     # loads on LOCK while running, resting while down, off by steps[n] degrees after power-down n
     pd = np.zeros_like(time)

@@ -53,6 +53,21 @@ Runs: `signoff sim signoff/quadclk.toml wake --corner C --samples 0` at commit a
 
 The deck's second transient is no longer a settled power-down from an operating point with PD high. It starts from the running balanced point with the input off, raises PD after 1 ns and runs 600 ns, and the power-down current is the mean over its last 100 ns. It gives 0.0535 µA at fast and 85 C (0.0216 µA from the old settled run), because the held gates and the drains of the servos now sit where a power-down from running leaves them. With a 1 ns step limit that transient took 27 to 66 s of the runs at slow, fast and fast at 85 C by the times of its files, and with 10 ns it took 10.6 s at fast and 85 C and read 0.0533 µA. The `wake_long` hold run has the same form, and with its limit raised from 1 ns to 10 ns every held node at the end of 600 ns at tt moved by at most 0.0011 mV (233 timepoints against 753).
 
+## The crossings' wake runs
+
+The crossing row `crossing_vce_wake` reads only the largest Vce, but its four runs went through the whole `wake` deck: 38.2 ns with the wake 22 ns before its end, then the 600 ns power-down for the power-down current. The largest Vce comes 1.72 to 5.95 ns after wake at these crossings, when the hold releases, and after wake + 8 ns every HBT stays at least 7 mV below it. The deck now takes its end and its long power-down as parameters (`stop`, `hold_run`), the `wake` rows keep 38.2 ns and the power-down, and the crossing row runs a bench of its own, `wake_levels`, on the same deck with `stop = 28.2 ns` and `hold_run = 0`. That ends the run 12 ns after wake, about 6 ns after the latest maximum, and its post step (`quadclk.post wake_levels`) fails unless PD rises after 4 ns of running and the run goes on for 12 ns after wake.
+
+| Crossing | Largest Vce, whole deck | Largest Vce, to wake + 12 ns | Its time after wake | Forward Vbc, both | Run, whole deck | Run, to wake + 12 ns |
+|---|---|---|---|---|---|---|
+| `slow_cold_high` | 1.31722 V | 1.31722 V | 5.95 ns | 0.19417 V | 112 s | 92 s |
+| `fast_high_rc_cold` | 1.39292 V | 1.39292 V | 1.72 ns | 0.41564 V | 126 s | 96 s |
+| `fast_iref_high` | 1.30619 V | 1.30619 V | 4.28 ns | 0.25701 V | 139 s | 100 s |
+| `fast_iref_pin` | 1.31127 V | 1.31127 V | 4.28 ns | 0.26008 V | 145 s | 105 s |
+
+Every figure is the same to the printed digit, and the four runs take 393 s against 522 s, 25% less, about 3 run-minutes of CI at CI's 180 s per run. The run times are the spans of the run folders on a machine running six to nine other simulations.
+
+Runs: `signoff sim signoff/crossings.toml wake --corner slow_cold_high,fast_high_rc_cold,fast_iref_high,fast_iref_pin --samples 0 -j 2` on the deck of commit 2c0f960 for the whole deck, and `signoff sim signoff/crossings.toml wake_levels --corner C --at stop=28.2e-9 --at hold_run=0 --samples 0` on the changed deck for the other columns.
+
 ## The model's buffer deck
 
 The model's buffer deck (`benches/model/buffer.sp`) used to run three transients of 3 ns settling and four cycles, each at one pair of constant amplitudes. It now runs one transient that settles for 4 ns and steps every input through five amplitudes, two cycles each, with the same 2 ps step limit and KLU in place of the sparse solver (model lane fit note). To see what the steps and the shorter read windows cost, the new deck was run again with all five amplitudes equal, at 100, 120 and 140 mV, and each lane's delay was read late in those runs (6.5 to 8.5 ns), where it no longer moves. The stepped fit was compared with those delays, and the model's spacings with each set of delays, on the blocks of the 2 GHz run at tt.
