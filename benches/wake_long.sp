@@ -35,6 +35,10 @@ xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 
 * A coarser step reads a late drift that is not there (time step note).
 .tran 2p {stop} 0 2p
+* KLU finds this deck's operating point, which has the macro powered down, at every corner and
+* gives the figures of the default solver in less time (KLU and the operating point note). The lock
+* and hold decks start from the running macro, where KLU loses it at slow, and keep the default.
+.option klu
 .param stop=55n
 
 .control
