@@ -35,13 +35,8 @@ N 600 -40 800 -40 {lab=ST}
 N 800 -40 800 -70 {lab=ST}
 N 700 -40 700 70 {lab=ST}
 N 800 -200 1070 -200 {lab=INTO}
-N 1000 -400 1000 -360 {lab=HOLD}
 N 1000 -380 1100 -380 {lab=HOLD}
 N 1100 -380 1100 -240 {lab=HOLD}
-N 940 -430 960 -430 {lab=HOLDB}
-N 940 -330 960 -330 {lab=HOLDB}
-N 940 -430 940 -330 {lab=HOLDB}
-N 880 -380 940 -380 {lab=HOLDB}
 N 1200 -230 1200 -200 {lab=INT}
 N 1130 -200 1780 -200 {lab=INT}
 N 1780 -200 1780 -330 {lab=INT}
@@ -99,12 +94,6 @@ C {lab_pin.sym} 1300 -200 0 0 {name=l29 lab=INT}
 C {lab_pin.sym} 1100 -200 2 0 {name=l30 lab=VCC}
 C {sg13g2_pr/cap_cmim.sym} 1200 -260 0 0 {name=CINT model=cap_cmim w=78e-6 l=78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -290 0 0 {name=l31 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 980 -430 0 0 {name=MIP l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 -460 0 0 {name=l33 lab=VCC}
-C {lab_pin.sym} 1000 -430 2 0 {name=l36 lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 -330 0 0 {name=MIN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 -300 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 1000 -330 2 0 {name=l40 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1920 -420 0 0 {name=RSA w=2e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -450 0 0 {name=l41 lab=VCC}
 C {lab_pin.sym} 1920 -370 0 0 {name=l42 lab=SA}
@@ -151,14 +140,14 @@ C {lab_pin.sym} 380 -820 0 0 {name=lMHXg lab=HOLD}
 C {lab_pin.sym} 420 -850 0 0 {name=lMHXs lab=X1}
 C {lab_pin.sym} 420 -820 2 0 {name=lMHXb lab=VCC}
 C {lab_pin.sym} 420 -790 0 0 {name=lMHXd lab=D1}
-T {half-size dummies on HOLDB take back each switch's channel charge} 600 -900 0 0 0.2 0.2 {}
+T {half-size dummies on HOLDBD take back each switch's channel charge: on only once the switches are open, off before they close} 600 -900 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -820 0 0 {name=MHXD l=0.45u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 680 -820 0 0 {name=lMHXDg lab=HOLDB}
+C {lab_pin.sym} 680 -820 0 0 {name=lMHXDg lab=HOLDBD}
 C {lab_pin.sym} 720 -850 0 0 {name=lMHXDs lab=X1}
 C {lab_pin.sym} 720 -820 2 0 {name=lMHXDb lab=VCC}
 C {lab_pin.sym} 720 -790 0 0 {name=lMHXDd lab=X1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -820 0 0 {name=MSWD l=0.45u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 880 -820 0 0 {name=lMSWDg lab=HOLDB}
+C {lab_pin.sym} 880 -820 0 0 {name=lMSWDg lab=HOLDBD}
 C {lab_pin.sym} 920 -850 0 0 {name=lMSWDs lab=INT}
 C {lab_pin.sym} 920 -820 2 0 {name=lMSWDb lab=VCC}
 C {lab_pin.sym} 920 -790 0 0 {name=lMSWDd lab=INT}
@@ -169,7 +158,7 @@ C {lab_pin.sym} 2020 -850 0 0 {name=lMHRs lab=XR}
 C {lab_pin.sym} 2020 -820 2 0 {name=lMHRb lab=VCC}
 C {lab_pin.sym} 2020 -790 0 0 {name=lMHRd lab=XRD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -820 0 0 {name=MHRD l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 -820 0 0 {name=lMHRDg lab=HOLDB}
+C {lab_pin.sym} 2180 -820 0 0 {name=lMHRDg lab=HOLDBD}
 C {lab_pin.sym} 2220 -850 0 0 {name=lMHRDs lab=XR}
 C {lab_pin.sym} 2220 -820 2 0 {name=lMHRDb lab=VCC}
 C {lab_pin.sym} 2220 -790 0 0 {name=lMHRDd lab=XR}
@@ -182,3 +171,79 @@ C {lab_pin.sym} 2700 -790 0 0 {name=lCXRb lab=XR}
 C {sg13g2_pr/cap_cmim.sym} 2900 -820 0 0 {name=CX1 model=cap_cmim w=78e-6 l=78e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -850 0 0 {name=lCX1t lab=VCC}
 C {lab_pin.sym} 2900 -790 0 0 {name=lCX1b lab=X1}
+T {hold sequencer. HOLD = NAND(HOLDB, HBD) opens the switches at once when HOLDB falls and closes them only after HBD, HOLDB delayed by about 0.6 to 1.0 ns, has risen.} 300 -1420 0 0 0.2 0.2 {}
+T {HOLDBD = OR(HOLDB, HBD) turns the dummies on only after HBD falls, once the switches are open, and off as soon as HOLDB rises, before they close. All static CMOS, so it draws nothing while down.} 300 -1390 0 0 0.2 0.2 {}
+T {MD1: 1 um channels set most of the delay, 1.0 ns to HBD at typical. With 0.45 um the dummies turned off only as the switches began to close.} 300 -1260 0 0 0.2 0.2 {}
+T {MD2: drives the 54 um of gate on HBD} 560 -1260 0 0 0.2 0.2 {}
+T {NAND: 24 um each pulls the 124 um of switch gate (about 0.3 pF) over in about 0.2 ns, and its HOLDB inputs load HOLDB about as the dummies did} 860 -1340 0 0 0.2 0.2 {}
+T {NOR and inverter: 12/6 um turns the 62 um of dummy gate in about 0.2 ns} 1400 -1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -1200 0 0 {name=MD1P l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 -1200 0 0 {name=lMD1Pg lab=HOLDB}
+C {lab_pin.sym} 420 -1230 0 0 {name=lMD1Pt lab=VCC}
+C {lab_pin.sym} 420 -1200 2 0 {name=lMD1Pb lab=VCC}
+C {lab_pin.sym} 420 -1170 0 0 {name=lMD1Po lab=HBN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -1100 0 0 {name=MD1N l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -1100 0 0 {name=lMD1Ng lab=HOLDB}
+C {lab_pin.sym} 420 -1130 0 0 {name=lMD1Nt lab=HBN}
+C {lab_pin.sym} 420 -1100 2 0 {name=lMD1Nb lab=VSS}
+C {lab_pin.sym} 420 -1070 0 0 {name=lMD1No lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -1200 0 0 {name=MD2P l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -1200 0 0 {name=lMD2Pg lab=HBN}
+C {lab_pin.sym} 620 -1230 0 0 {name=lMD2Pt lab=VCC}
+C {lab_pin.sym} 620 -1200 2 0 {name=lMD2Pb lab=VCC}
+C {lab_pin.sym} 620 -1170 0 0 {name=lMD2Po lab=HBD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -1100 0 0 {name=MD2N l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -1100 0 0 {name=lMD2Ng lab=HBN}
+C {lab_pin.sym} 620 -1130 0 0 {name=lMD2Nt lab=HBD}
+C {lab_pin.sym} 620 -1100 2 0 {name=lMD2Nb lab=VSS}
+C {lab_pin.sym} 620 -1070 0 0 {name=lMD2No lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -1200 0 0 {name=MGP1 l=0.45u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 -1200 0 0 {name=lMGP1g lab=HOLDB}
+C {lab_pin.sym} 920 -1230 0 0 {name=lMGP1t lab=VCC}
+C {lab_pin.sym} 920 -1200 2 0 {name=lMGP1b lab=VCC}
+C {lab_pin.sym} 920 -1170 0 0 {name=lMGP1o lab=HOLD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -1200 0 0 {name=MGP2 l=0.45u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1080 -1200 0 0 {name=lMGP2g lab=HBD}
+C {lab_pin.sym} 1120 -1230 0 0 {name=lMGP2t lab=VCC}
+C {lab_pin.sym} 1120 -1200 2 0 {name=lMGP2b lab=VCC}
+C {lab_pin.sym} 1120 -1170 0 0 {name=lMGP2o lab=HOLD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -1100 0 0 {name=MGN1 l=0.45u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -1100 0 0 {name=lMGN1g lab=HOLDB}
+C {lab_pin.sym} 920 -1130 0 0 {name=lMGN1t lab=HOLD}
+C {lab_pin.sym} 920 -1100 2 0 {name=lMGN1b lab=VSS}
+C {lab_pin.sym} 920 -1070 0 0 {name=lMGN1o lab=GN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 -1000 0 0 {name=MGN2 l=0.45u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -1000 0 0 {name=lMGN2g lab=HBD}
+C {lab_pin.sym} 920 -1030 0 0 {name=lMGN2t lab=GN}
+C {lab_pin.sym} 920 -1000 2 0 {name=lMGN2b lab=VSS}
+C {lab_pin.sym} 920 -970 0 0 {name=lMGN2o lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -1300 0 0 {name=MOP1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 -1300 0 0 {name=lMOP1g lab=HOLDB}
+C {lab_pin.sym} 1420 -1330 0 0 {name=lMOP1t lab=VCC}
+C {lab_pin.sym} 1420 -1300 2 0 {name=lMOP1b lab=VCC}
+C {lab_pin.sym} 1420 -1270 0 0 {name=lMOP1o lab=ON1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -1200 0 0 {name=MOP2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 -1200 0 0 {name=lMOP2g lab=HBD}
+C {lab_pin.sym} 1420 -1230 0 0 {name=lMOP2t lab=ON1}
+C {lab_pin.sym} 1420 -1200 2 0 {name=lMOP2b lab=VCC}
+C {lab_pin.sym} 1420 -1170 0 0 {name=lMOP2o lab=NORO}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -1100 0 0 {name=MON1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 -1100 0 0 {name=lMON1g lab=HOLDB}
+C {lab_pin.sym} 1420 -1130 0 0 {name=lMON1t lab=NORO}
+C {lab_pin.sym} 1420 -1100 2 0 {name=lMON1b lab=VSS}
+C {lab_pin.sym} 1420 -1070 0 0 {name=lMON1o lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -1100 0 0 {name=MON2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -1100 0 0 {name=lMON2g lab=HBD}
+C {lab_pin.sym} 1620 -1130 0 0 {name=lMON2t lab=NORO}
+C {lab_pin.sym} 1620 -1100 2 0 {name=lMON2b lab=VSS}
+C {lab_pin.sym} 1620 -1070 0 0 {name=lMON2o lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -1200 0 0 {name=MDP l=0.45u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 -1200 0 0 {name=lMDPg lab=NORO}
+C {lab_pin.sym} 1820 -1230 0 0 {name=lMDPt lab=VCC}
+C {lab_pin.sym} 1820 -1200 2 0 {name=lMDPb lab=VCC}
+C {lab_pin.sym} 1820 -1170 0 0 {name=lMDPo lab=HOLDBD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -1100 0 0 {name=MDN l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 -1100 0 0 {name=lMDNg lab=NORO}
+C {lab_pin.sym} 1820 -1130 0 0 {name=lMDNt lab=HOLDBD}
+C {lab_pin.sym} 1820 -1100 2 0 {name=lMDNb lab=VSS}
+C {lab_pin.sym} 1820 -1070 0 0 {name=lMDNo lab=VSS}
