@@ -19,8 +19,8 @@ rsn sn inn 50
 iref vcc iref {100u*iref_scale}
 rref vcc iref 200k
 ciref iref 0 {iref_pin_cap}
-* PD is high through the operating point, then wakes the macro at 3 ns
-vpd pdsrc 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+* PD is high through the operating point, then wakes the macro once the input's ramp has ended
+vpd pdsrc 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 rpd pdsrc pd 100
 
 xdut inp inn iref pd ck0p ck0n ck90p ck90n ck180p ck180n ck270p ck270n vcc 0 quadclk
@@ -39,7 +39,7 @@ xload3 ck270p ck270n ld3p ld3n pd vtha 0 clkload
 * gives the figures of the default solver in less time (KLU and the operating point note). The lock
 * and hold decks start from the running macro, where KLU loses it at slow, and keep the default.
 .option klu
-.param stop=55n
+.param stop=53n
 
 .control
 save v(ld0p) v(ld0n) v(ld1p) v(ld1n) v(ld2p) v(ld2n) v(ld3p) v(ld3n) i(vcc) v(pd) v(inp) v(inn) v(xdut.xloops.xservo0.int) v(xdut.xloops.xservo0.x1) v(xdut.xloops.xservo0.xr) v(xdut.xloops.xservo1.int) v(xdut.xloops.xservo1.x1) v(xdut.xloops.xservo1.xr) v(xdut.xloops.xservo2.int) v(xdut.xloops.xservo2.x1) v(xdut.xloops.xservo2.xr) v(xdut.xloops.xservo3.int) v(xdut.xloops.xservo3.x1) v(xdut.xloops.xservo3.xr)

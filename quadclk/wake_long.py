@@ -14,7 +14,7 @@ HELD = ("int", "x1", "xr")
 LAST = 10e-9
 
 # end of the wake deck's transient, and the moment and length of the error window after wake
-STOP = 55e-9
+STOP = 53e-9
 ERROR_AT = 20e-9
 ERROR_WINDOW = 1e-9
 

@@ -17,7 +17,7 @@ With `.option klu` added to a deck and nothing else changed, KLU reported singul
 | `servo` | default | slow_cold | tt, slow, fast |
 | `servo` | `pivrel=0.1` | | every corner |
 | `pd_pin`, `core_ac` | default | | every corner |
-| `wake_long`, its wake run (PD high at the operating point) | default | | tt, slow, slow_cold and fast, and fast at 85 C (dynamic gmin stepping, with a singular-matrix warning at slow) |
+| `wake_long`, its wake run (PD high at the operating point) | default | | tt, slow, slow_cold, fast, and fast at 85 C (dynamic gmin stepping, with a singular-matrix warning at slow) |
 
 No threshold gave an operating point at every corner, and the failures move between corners with the threshold and even with the step limit, so a setting that passes today could fail after any change to the netlist. A run that finds no operating point voids a whole CI, which costs more than the 30 to 45% that KLU saves on a `quad` run. `pd_pin` and `core_ac` converge with KLU, but they run for under 3 s, and KLU saved them under a second.
 
@@ -40,8 +40,17 @@ The wake run of `wake_long` holds PD high through its operating point, so every 
 | fast, 85 C, 1 µs down | 5.2289 ns | 0.01614 deg | -1.2080, -1.1975, -1.2071, -1.2081 deg | 0.01051 deg | 496 s | 412 s |
 | slow, 600 ns down | 7.1489 ns | 0.01151 deg | -0.9094, -0.9102, -0.9192, -0.9233 deg | 0.01394 deg | 514 s | 457 s |
 | slow_cold, 600 ns down | 6.5122 ns | 0.01899 deg | -1.1443, -1.1427, -1.1532, -1.1559 deg | 0.01162 deg | 480 s | 461 s |
+| tt, 600 ns down | 5.8713 ns | 0.01723 deg | -1.1596, -1.1490, -1.1583, -1.1609 deg | 0.01056 deg | 482 s | 464 s |
+| fast, 600 ns down | 4.7176 ns | 0.02587 deg | -1.4022, -1.3909, -1.4009, -1.4004 deg | 0.01130 deg | 488 s | 495 s |
 
-The times are those of the wake run alone, from its deck's and its table's file times, on a machine running five to nine other simulations, so they compare the solvers only roughly: KLU took 4 to 17% less. The lock and hold runs of the same bench start from the running macro and keep SPARSE.
+The times are those of the wake run alone, from its deck's and its table's file times, on a machine running five to nine other simulations, so they compare the solvers only roughly, from 1% slower to 17% faster. A fairer comparison started the two solvers' copies of the same 600 ns deck together, at tt and at slow, four runs at a time with four other simulations on the machine:
 
-Runs: the SPARSE columns are `signoff sim signoff/quadclk.toml wake_long --corner C --samples 0 -j 4` (600 ns) and `signoff sim signoff/quadclk.toml wake_long --corner C [--at temp=85] --at down_us=1 --samples 0 -j 1` (1 µs) at commit 2c0f960, and the KLU columns are ngspice on copies of those run folders' `wake_long.sp` with `.option klu` added after the includes, read by `quadclk.wake_long.figures` against each folder's own `lock.dat`.
+| Corner | SPARSE, wall and user time | KLU, wall and user time |
+|---|---|---|
+| tt | 524.1 s, 463.5 s | 443.8 s, 392.1 s |
+| slow | 532.0 s, 482.6 s | 443.0 s, 396.1 s |
+
+KLU takes 15 to 18% off the wake run, about 4.5 run-minutes of the 37.6 that the four `wake_long` runs took in the CI of commit ac3fe42. The lock and hold runs of the same bench start from the running macro and keep SPARSE.
+
+Runs: the SPARSE columns are `signoff sim signoff/quadclk.toml wake_long --corner C --samples 0 -j 4` (600 ns) and `signoff sim signoff/quadclk.toml wake_long --corner C [--at temp=85] --at down_us=1 --samples 0 -j 1` (1 µs) at commit 2c0f960, and the KLU columns are ngspice on copies of those run folders' `wake_long.sp` with `.option klu` added after the includes, read by `quadclk.wake_long.figures` against each folder's own `lock.dat`. The paired runs are ngspice under `/usr/bin/time` on copies of the tt and slow decks of the 600 ns runs, one with `.option klu` added and one as written.
 

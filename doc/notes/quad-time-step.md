@@ -68,6 +68,18 @@ Every figure is the same to the printed digit, and the four runs take 393 s agai
 
 Runs: `signoff sim signoff/crossings.toml wake --corner slow_cold_high,fast_high_rc_cold,fast_iref_high,fast_iref_pin --samples 0 -j 2` on the deck of commit 2c0f960 for the whole deck, and `signoff sim signoff/crossings.toml wake_levels --corner C --at stop=28.2e-9 --at hold_run=0 --samples 0` on the changed deck for the other columns.
 
+## The long wake's lead
+
+The wake run of `wake_long` held PD high until 3 ns and ran to 55 ns. PD now falls at 1 ns, as soon as the input's 1 ns ramp has ended, and the run ends at 53 ns, so the drift row still reads the last 10 ns of 52 ns after wake. While PD is high every tail is off and the followers are held at VCC, so the input's phase at wake was the only thing that could move. Every figure of the bench is the same within 0.000002 deg and 0.0001 ns at tt, at slow, where `wake_time_long` binds, and at fast, where `wake_error_long` and `wake_drift_long` bind:
+
+| Corner | Wake | Drift, last 10 ns | Error 20 ns after wake | Spacing change at 20 ns |
+|---|---|---|---|---|
+| tt, PD at 3 ns / 1 ns | 5.7462 / 5.7462 ns | 0.015214 / 0.015214 deg | 1.0373 / 1.0373 deg | 0.011268 / 0.011270 deg |
+| slow | 7.1491 / 7.1491 ns | 0.010571 / 0.010571 deg | 0.85103 / 0.85103 deg | 0.014482 / 0.014482 deg |
+| fast | 4.7180 / 4.7180 ns | 0.022546 / 0.022546 deg | 1.2185 / 1.2185 deg | 0.019903 / 0.019904 deg |
+
+The run is 2 ns, or about 4%, shorter, about 1 run-minute of CI. Runs: `make signoff` on commit 0523a63 for the 3 ns lead, and `signoff sim signoff/quadclk.toml wake_long --corner tt,slow,fast --samples 0 -j 3` on a work tree of that commit with the lead changed.
+
 ## The model's buffer deck
 
 The model's buffer deck (`benches/model/buffer.sp`) used to run three transients of 3 ns settling and four cycles, each at one pair of constant amplitudes. It now runs one transient that settles for 4 ns and steps every input through five amplitudes, two cycles each, with the same 2 ps step limit and KLU in place of the sparse solver (model lane fit note). To see what the steps and the shorter read windows cost, the new deck was run again with all five amplitudes equal, at 100, 120 and 140 mV, and each lane's delay was read late in those runs (6.5 to 8.5 ns), where it no longer moves. The stepped fit was compared with those delays, and the model's spacings with each set of delays, on the blocks of the 2 GHz run at tt.
