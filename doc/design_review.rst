@@ -255,7 +255,7 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - H2
      - The hold switch stepped the integrator +10.4 mV at entry and -4.4 mV at release, so fast power-down cycles stack up.
      - costs margin
-     - Half-size dummies on HOLDB for every hold switch. Four 25 ns cycles at typical leave +12.3 mV at entry, -8.8 mV at release and about 3 mV (0.25 deg) per cycle, which the loop removes with its 1.7 µs time constant, so the datasheet asks for at least 1 µs between power-down entries (an estimate, pedestal note).
+     - Half-size dummies on HOLDB for every hold switch. Four 25 ns cycles at typical leave +12.3 mV at entry, -8.8 mV at release and about 3 mV (0.25 deg) per cycle, which the loop removes with its 1.7 µs time constant, so the datasheet asked for at least 1 µs between power-down entries (an estimate, pedestal note). Runs of twenty power-downs of the whole macro replaced that rule (W5).
      - ``pd_cycles`` of ``runs/servo.toml``, outside CI
    * - H3
      - The first-lock note put the level shift off above 2.2 V and the integrator's slew at 0.14 V/µs, both wrong.
@@ -290,8 +290,8 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - W2
      - The hold switches took HOLD from a 2/1 µm inverter driving about 124 µm of PMOS gate while their dummies took HOLDB, so at entry every dummy turned on while its switch was still closed, and at release the order was wrong again.
      - costs margin
-     - Not built in. A sequencer in each servo that opens the switches 0.23 to 0.31 ns after HOLDB falls with a 0.04 to 0.09 ns edge, and turns each dummy on 0.2 to 0.3 ns after its switch opens and off as long before it closes, was built together with the drain restore (W3), and fails operating points with it (drain restore note).
-     - ``wake_error_long``, pending
+     - A static CMOS sequencer in each servo drives the switches from HOLD = NAND(HOLDB, HBD) and the dummies from HOLDBD = OR(HOLDB, HBD), where HBD is HOLDB delayed by two inverters. At tt the switches open 0.19 ns after HOLDB falls with a 0.19 ns edge, the dummies turn on 1.5 ns later, and at release the dummies turn off 0.35 ns before the switches close (hold sequencer note). Every deck converges at every corner, and ``wake_error_long`` falls from 1.161, 0.923, 1.156 and 1.402 deg to 1.037, 0.851, 1.113 and 1.219 deg at tt, slow, slow_cold and fast (``make signoff`` on commit 0523a63), still over 1 deg at three corners. An earlier sequencer, built with the drain restore (W3) and 8 µm switches, failed an operating point even with the restore buffers taken out (drain restore note). This one keeps the switches as they were.
+     - ``wake_error_long`` (pending), ``servo_stability``, ``levels_vce``, ``wake_time``
    * - W3
      - Held gates are lifted by their own mirror leaving saturation while its drain rises to VCC, and the 9 pF caps on X1 and XR halve the lift but slow its recovery.
      - costs margin
@@ -302,6 +302,11 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - costs a requirement
      - The restore of W3 draws nothing while down (its buffers are biased from the tail line only between its return and the release). Not built in, as W3.
      - ``pd_current``, ``wake_error_long``, pending
+   * - W5
+     - The datasheet's longest power-down and its 1 µs between power-downs came from droop rates and a sensitivity measured before the caps on X1 and XR, not from runs of the whole macro.
+     - costs margin
+     - Whole-macro runs outside CI from the states that 1 µs and 1 ms of power-down leave, at tt and at fast and 85 C, and twenty power-downs of 10 ns at 25 ns intervals at the same corners, before and after the hold sequencer (W2). With the sequencer the error 20 ns after wake is 1.04 and 1.05 deg at typical and 1.04 and 3.65 deg at fast and 85 C, which puts the longest power-down for a 20 ns wake at about 1.5 ms at fast and 85 C, extrapolated. After twenty short power-downs every edge is within 1.08 deg at typical and 1.22 deg at fast and 85 C and the stack levels off, so the datasheet no longer asks for a spacing between power-downs (long power-down note).
+     - ``wake_long`` and ``pd_repeat`` outside CI, the datasheet's section on longer and repeated power-downs
    * - W4
      - The settled power-down current came from a transient that started at its own operating point with PD high, so its two halves agreed by construction and its held nodes sat where the 1 TΩ rshunt put them.
      - costs margin
@@ -320,10 +325,10 @@ The plan was reviewed before design work by readers who had no part in it. They 
    * - S1
      - CI simulated about 244 run-minutes (wake-type runs 157, ``quad`` 65, the rest 22), 35 to 40 minutes on 8 cores and about two hours on 2.
      - blocks the CI aim
-     - ``make check`` ends with a run-minute table per bench from the run folders' file times (``quadclk.runtime``). The ``wake`` deck runs 38 ns at a 10 ps step limit instead of 53 ns at 2 ps, with its lock inside the same run, both 600 ns holds take a 10 ns limit, and the crossings' wake runs fall from 587 to 180 s. Each change was compared with the earlier deck at typical and at the binding corners (time step note). The clean-clone CI of commit ac3fe42 simulated 150.1 run-minutes (wake-type 72.7, ``quad`` with its faults and crossings 54.6) in 24 minutes 53 seconds, so the 30-minute aim is met and the 130 run-minute budget is missed by 20. ``quad`` keeps its 2 ps SPARSE deck and ``wake_long`` its 2 ps wake run, for the reasons in Y2.
+     - ``make check`` ends with a run-minute table per bench from the run folders' file times (``quadclk.runtime``). The ``wake`` deck runs 38 ns at a 10 ps step limit instead of 53 ns at 2 ps, with its lock inside the same run, both 600 ns holds take a 10 ns limit, and the crossings' wake runs fall from 587 to 180 s. Each change was compared with the earlier deck at typical and at the binding corners (time step note). The clean-clone CI of commit ac3fe42 simulated 150.1 run-minutes (wake-type 72.7, ``quad`` with its faults and crossings 54.6) in 24 minutes 53 seconds. Since then the crossings' wake runs end 12 ns after wake without the 600 ns power-down, and the long wake's wake run takes KLU and wakes at 1 ns, about 9 run-minutes at that machine's speed (time step note, KLU note). The clean-clone CI of commit 5b7ec31 simulated 105.6 run-minutes in 16 minutes 44 seconds, within the 130 of the budget, but unchanged decks ran about 27% faster there, so at the earlier machine's speed the same content would take about 140 to 145. ``quad`` keeps its 2 ps SPARSE deck and ``wake_long`` its 2 ps wake run, for the reasons in Y2.
      - run-minute table in the README, ``tests/test_runtime.py``
    * - Y2
      - 110 run-minutes cannot be reached under the accuracy rules, and the wake repairs add a lock reference and a longer hold.
      - blocks the CI aim
-     - The budget is 130 run-minutes, and a coarser step may read an edge slower by a recorded amount. Two levers on the largest benches fail their comparisons: KLU loses the operating point at slow or slow_cold in every deck where it was tried, and a 2.5 or 3 ps ``quad`` step moves the adjacent phase at fast and 2.4 GHz by 0.013 or 0.023 deg. In ``wake_long`` a 3 ps step adds 0.007 deg and a 5 ps step 0.026 deg of late drift, and reads every edge 0.08 or 0.26 deg late, so its lock has a deck of its own at the wake run's step. What is left above the budget is mostly the 42 ``quad`` runs and the four 55 ns long wakes.
+     - The budget is 130 run-minutes, and a coarser step may read an edge slower by a recorded amount. Two levers on the largest benches fail their comparisons: KLU loses the operating point at slow or slow_cold in every deck where it was tried, and a 2.5 or 3 ps ``quad`` step moves the adjacent phase at fast and 2.4 GHz by 0.013 or 0.023 deg. In ``wake_long`` a 3 ps step adds 0.007 deg and a 5 ps step 0.026 deg of late drift, and reads every edge 0.08 or 0.26 deg late, so its lock has a deck of its own at the wake run's step. KLU does serve the long wake's wake run, whose operating point has the macro powered down (KLU note). What would be left above the budget on the machine of commit ac3fe42's CI is mostly the 42 ``quad`` runs and the four 53 ns long wakes.
      - time step note, KLU note, CI run-minutes note

@@ -46,7 +46,7 @@ Pass the tests, which run the Python tests and then `signoff run` whole on each 
 python3 -m pip install -r requirements.txt && make check
 ```
 
-`.ci/run` runs the second command. The configurations are `signoff/core.toml`, the drawn core alone (DRC, LVS, extraction, its quadrature row and its planted layout fault), `signoff/quadclk.toml`, the whole macro, and `signoff/crossings.toml`, the crossings rows. On a clean clone of commit ac3fe42 with 8 cores and an empty HOME, `.ci/run` took 24 minutes 53 seconds: the package install and the tests 43 seconds, `signoff/core.toml` 16 seconds, `signoff/crossings.toml` 3 minutes 41 seconds and `signoff/quadclk.toml` 20 minutes 11 seconds. It simulated 150.1 run-minutes (section Simulation time).
+`.ci/run` runs the second command. The configurations are `signoff/core.toml`, the drawn core alone (DRC, LVS, extraction, its quadrature row and its planted layout fault), `signoff/quadclk.toml`, the whole macro, and `signoff/crossings.toml`, the crossings rows. On a clean clone of commit 5b7ec31 with 8 cores and an empty HOME, `.ci/run` took 16 minutes 44 seconds: the package install, the tests and the netlists about 26 seconds, `signoff/core.toml` 11 seconds, `signoff/crossings.toml` 1 minute 54 seconds and `signoff/quadclk.toml` 14 minutes 11 seconds, by its log and its run folders' file times. It simulated 105.6 run-minutes (section Simulation time).
 
 Other targets:
 
@@ -72,41 +72,41 @@ While PD is high every tail is off, both legs of every output rest at VCC, and I
 
 ## Results
 
-Each figure below names its view and its run. "Extracted" is the whole macro as transistors with the drawn core (polyphase filter, followers and first pairs) extracted from its layout and every other cell from its schematic, and "model" is the `model` bench. "Clean-clone CI ac3fe42" is `signoff run signoff/quadclk.toml` inside `.ci/run` on a clean clone of commit ac3fe42 with an empty HOME, which ended in `SIGNOFF OPEN`, where only the rows of `signoff/pending` fail, with `signoff/core.toml` and `signoff/crossings.toml` in `SIGNOFF PASS`. Its table is `build/signoff/quadclk/spec/table.md`. Where the specification names no corner, the worst corner is given. The datasheet (`doc/datasheet.rst`) gives the schematic view beside these, from an earlier design.
+Each figure below names its view and its run. "Extracted" is the whole macro as transistors with the drawn core (polyphase filter, followers and first pairs) extracted from its layout and every other cell from its schematic, and "model" is the `model` bench. "Clean-clone CI 5b7ec31" is `signoff run signoff/quadclk.toml` inside `.ci/run` on a clean clone of commit 5b7ec31 with an empty HOME, which ended in `SIGNOFF OPEN`, where only the rows of `signoff/pending` fail, with `signoff/core.toml` and `signoff/crossings.toml` in `SIGNOFF PASS`. Its table is `build/signoff/quadclk/spec/table.md`. Where the specification names no corner, the worst corner is given. The datasheet (`doc/datasheet.rst`) gives the schematic view beside these, from an earlier design.
 
 | Row | Limit | Typical | Worst (corner) | View, run | Status |
 |---|---|---|---|---|---|
-| `function_typical`, `function_corners`: four ordered phases at 2 GHz | 1 | 1 | 1 (every corner) | extracted, clean-clone CI ac3fe42 | met |
-| `phase_error`: adjacent phase, 1.6 to 2.4 GHz | 87 to 93 deg | 89.56 to 90.47 deg | 89.56 and 90.47 deg (90.47 at slow, 2 GHz) | extracted, clean-clone CI ac3fe42 | met |
-| `duty_cycle` | 47 to 53% | 50.03 to 50.08% | 50.09% (slow_cold, 2.4 GHz) | extracted, clean-clone CI ac3fe42 | met |
-| `edge_time`: 20 to 80% edge at the load | 25 ps max | | 21.4 ps (slow, 1.6 GHz) | extracted, clean-clone CI ac3fe42 | met |
-| `edge_swing`: single-ended swing at the load | 250 mV min | | 274.3 mV (slow, 1.6 GHz) | extracted, clean-clone CI ac3fe42 | met |
-| `skew_sigma_01` to `_30`: 30 fixed-seed samples at tt | 0.7 deg max | 0.476 to 0.521 deg | 0.521 deg (CK0 to CK90) | extracted, clean-clone CI ac3fe42 | met |
+| `function_typical`, `function_corners`: four ordered phases at 2 GHz | 1 | 1 | 1 (every corner) | extracted, clean-clone CI 5b7ec31 | met |
+| `phase_error`: adjacent phase, 1.6 to 2.4 GHz | 87 to 93 deg | 89.56 to 90.47 deg | 89.56 and 90.47 deg (90.47 at slow, 2 GHz) | extracted, clean-clone CI 5b7ec31 | met |
+| `duty_cycle` | 47 to 53% | 50.03 to 50.08% | 50.09% (slow_cold, 2.4 GHz) | extracted, clean-clone CI 5b7ec31 | met |
+| `edge_time`: 20 to 80% edge at the load | 25 ps max | | 21.4 ps (slow, 1.6 GHz) | extracted, clean-clone CI 5b7ec31 | met |
+| `edge_swing`: single-ended swing at the load | 250 mV min | | 274.3 mV (slow, 1.6 GHz) | extracted, clean-clone CI 5b7ec31 | met |
+| `skew_sigma_01` to `_30`: 30 fixed-seed samples at tt | 0.7 deg max | 0.446 to 0.559 deg | 0.559 deg (CK270 to CK0) | extracted, clean-clone CI 5b7ec31 | met |
 | Skew sigma, 300 fixed-seed samples | 0.7 deg max | 0.447 to 0.472 deg | 0.472 deg | extracted, `signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 300 --out build/signoff/mc300` of commit f674977, an earlier design (the command then wrote into the whole run's folder, without `--out`) | met |
-| `wake_time`: wake-up to within 5 deg of the lock | 20 ns max | 5.77 ns | 7.17 ns (slow) | extracted, clean-clone CI ac3fe42 | met |
-| `pd_current`: power-down current, fast, 85 C, over the last 100 ns of 600 ns down | 5 µA max | | 0.0533 µA (68.2 µA 4.6 to 9.6 ns after PD rises) | extracted, clean-clone CI ac3fe42 | met |
-| `power`: power at typical | 80 mW max | 71.3 mW | | extracted, clean-clone CI ac3fe42 | met |
-| `vce_max_cold`, `vce_max_hot`: largest HBT Vce | 1.5 V max | | 1.322 V (fast, -40 C) | extracted, clean-clone CI ac3fe42 | met |
-| `servo_stability`: offset servo phase margin | 60 deg min | 76.7 deg | 69.5 deg (fast) | extracted, clean-clone CI ac3fe42 | met |
-| `model_agreement`: model against transistors, 2 GHz | 0.5 deg max | 0.021 deg | | model against extracted, clean-clone CI ac3fe42 | met |
-| `sndr`: model SNDR, 1.9 GHz at 8 GS/s, stretch | 40 dB min | 48.8 dB | | model with the extracted phase errors, clean-clone CI ac3fe42 | met |
-| `jitter`: additive jitter from .noise, stretch | 200 fs max | 287 to 288 fs | 316 fs (slow) | extracted, clean-clone CI ac3fe42 | unmet, pending |
+| `wake_time`: wake-up to within 5 deg of the lock | 20 ns max | 5.77 ns | 7.17 ns (slow) | extracted, clean-clone CI 5b7ec31 | met |
+| `pd_current`: power-down current, fast, 85 C, over the last 100 ns of 600 ns down | 5 µA max | | 0.0594 µA (70.5 µA 4.6 to 9.6 ns after PD rises) | extracted, clean-clone CI 5b7ec31 | met |
+| `power`: power at typical | 80 mW max | 71.3 mW | | extracted, clean-clone CI 5b7ec31 | met |
+| `vce_max_cold`, `vce_max_hot`: largest HBT Vce | 1.5 V max | | 1.336 V (fast, -40 C) | extracted, clean-clone CI 5b7ec31 | met |
+| `servo_stability`: offset servo phase margin | 60 deg min | 76.7 deg | 69.5 deg (fast) | extracted, clean-clone CI 5b7ec31 | met |
+| `model_agreement`: model against transistors, 2 GHz | 0.5 deg max | 0.021 deg | | model against extracted, clean-clone CI 5b7ec31 | met |
+| `sndr`: model SNDR, 1.9 GHz at 8 GS/s, stretch | 40 dB min | 48.8 dB | | model with the extracted phase errors, clean-clone CI 5b7ec31 | met |
+| `jitter`: additive jitter from .noise, stretch | 200 fs max | 287 to 288 fs | 316 fs (slow) | extracted, clean-clone CI 5b7ec31 | unmet, pending |
 | `core_quadrature`: quadrature at the CML1 inputs, core alone | 88.5 to 91.5 deg | 89.55 to 90.28 deg | 89.55 deg (slow) | extracted, `signoff run signoff/core.toml` in the same clean-clone CI (SIGNOFF PASS) | met |
-| `cml1_offset`, `cml1_offset_wake`: mean at the CML1 inputs | 0.3 mV max | 0.004 mV | 0.006 mV (slow) | extracted, clean-clone CI ac3fe42 | met |
-| `pd_rest`: output legs below VCC while down | 20 mV max | 0.63 mV | 0.89 mV (slow) | extracted, clean-clone CI ac3fe42 | met |
-| `ppf_signal`: loaded signal at every CML1 input | 90 mV min | 110.9 to 125.4 mV | 109.4 mV (slow, 2.4 GHz) | extracted, clean-clone CI ac3fe42 | met |
-| `vce_running`, `vbc_running`: HBT levels while running | 1.5 V, 0.2 V max | 1.177 V, 0.134 V | 1.330 V, 0.166 V (slow_cold) | extracted, clean-clone CI ac3fe42 | met |
-| `levels_vce`, `levels_vbc_full`: CML1 at full correction | 1.5 V, 0.2 V max | 1.072 V, -0.149 V | 1.238 V (slow_cold), -0.104 V (slow) | extracted, clean-clone CI ac3fe42 | met |
-| `correction_range`: offset each servo nulls | 15 mV min | 20.48 mV | 19.77 mV (slow_cold) | extracted, clean-clone CI ac3fe42 | met |
-| `edge_drift`, `edge_drift_samples`: sampling-edge drift | 0.05 deg max | 0.023 to 0.033 deg | 0.043 deg (slow, 1.6 GHz); 0.027 deg over 30 samples at tt | extracted, clean-clone CI ac3fe42 | met |
-| `wake_time_samples`: five mismatch samples at tt | 20 ns max | 5.77 to 5.89 ns | 5.89 ns | extracted, clean-clone CI ac3fe42 | met |
-| `wake_time_long`: wake after a long power-down, held nodes at their values 600 ns into it | 20 ns max | 5.87 ns | 7.15 ns (slow) | extracted, clean-clone CI ac3fe42 | met |
-| `wake_error_long`: largest sampling-edge error against the lock 20 ns after that wake | 1 deg max | 1.16 deg | 1.40 deg (fast); 0.92 deg at slow | extracted, clean-clone CI ac3fe42 | unmet, pending |
-| `wake_drift_long`: edge drift over the last 10 ns of 52 ns after that wake | 0.05 deg max | 0.017 deg | 0.026 deg (fast) | extracted, clean-clone CI ac3fe42 | met |
-| `model_probe`: model against transistors, change for 10 fF on P1 | 0.1 deg max | 0.044 deg | | model against extracted, clean-clone CI ac3fe42 | met |
-| `model_amplitude`: model against transistors, signal at every CML1 input, 2 GHz | 1% max | 0.10% | | model against extracted, clean-clone CI ac3fe42 | met |
-| `model_band`: model against transistors at 1.6 and 2.4 GHz | 0.15 deg max | 0.023, 0.028 deg | | model against extracted, clean-clone CI ac3fe42 | met |
-| `pd_input_low`, `pd_input_high`: PD levels | 0.7 V min, 1.7 V max | 0.99, 1.33 V | 0.94 V (slow_cold), 1.36 V (fast) | schematic bias cell, clean-clone CI ac3fe42 | met |
+| `cml1_offset`, `cml1_offset_wake`: mean at the CML1 inputs | 0.3 mV max | 0.004 mV | 0.006 mV (slow) | extracted, clean-clone CI 5b7ec31 | met |
+| `pd_rest`: output legs below VCC while down | 20 mV max | 0.64 mV | 0.95 mV (slow) | extracted, clean-clone CI 5b7ec31 | met |
+| `ppf_signal`: loaded signal at every CML1 input | 90 mV min | 110.9 to 125.4 mV | 109.4 mV (slow, 2.4 GHz) | extracted, clean-clone CI 5b7ec31 | met |
+| `vce_running`, `vbc_running`: HBT levels while running | 1.5 V, 0.2 V max | 1.177 V, 0.134 V | 1.330 V, 0.166 V (slow_cold) | extracted, clean-clone CI 5b7ec31 | met |
+| `levels_vce`, `levels_vbc_full`: CML1 at full correction | 1.5 V, 0.2 V max | 1.072 V, -0.149 V | 1.238 V (slow_cold), -0.104 V (slow) | extracted, clean-clone CI 5b7ec31 | met |
+| `correction_range`: offset each servo nulls | 15 mV min | 20.48 mV | 19.77 mV (slow_cold) | extracted, clean-clone CI 5b7ec31 | met |
+| `edge_drift`, `edge_drift_samples`: sampling-edge drift | 0.05 deg max | 0.023 to 0.033 deg | 0.043 deg (slow, 1.6 GHz); 0.027 deg over 30 samples at tt | extracted, clean-clone CI 5b7ec31 | met |
+| `wake_time_samples`: five mismatch samples at tt | 20 ns max | 5.77 ns | 5.77 ns | extracted, clean-clone CI 5b7ec31 | met |
+| `wake_time_long`: wake after a long power-down, held nodes at their values 600 ns into it | 20 ns max | 5.75 ns | 7.15 ns (slow) | extracted, clean-clone CI 5b7ec31 | met |
+| `wake_error_long`: largest sampling-edge error against the lock 20 ns after that wake | 1 deg max | 1.04 deg | 1.22 deg (fast); 0.85 deg at slow | extracted, clean-clone CI 5b7ec31 | unmet, pending |
+| `wake_drift_long`: edge drift over the last 10 ns of 52 ns after that wake | 0.05 deg max | 0.015 deg | 0.023 deg (fast) | extracted, clean-clone CI 5b7ec31 | met |
+| `model_probe`: model against transistors, change for 10 fF on P1 | 0.1 deg max | 0.044 deg | | model against extracted, clean-clone CI 5b7ec31 | met |
+| `model_amplitude`: model against transistors, signal at every CML1 input, 2 GHz | 1% max | 0.10% | | model against extracted, clean-clone CI 5b7ec31 | met |
+| `model_band`: model against transistors at 1.6 and 2.4 GHz | 0.15 deg max | 0.023, 0.028 deg | | model against extracted, clean-clone CI 5b7ec31 | met |
+| `pd_input_low`, `pd_input_high`: PD levels | 0.7 V min, 1.7 V max | 0.99, 1.33 V | 0.94 V (slow_cold), 1.36 V (fast) | schematic bias cell, clean-clone CI 5b7ec31 | met |
 | `pd_input_capacitance`: PD pin | 150 fF max | 82 to 92 fF | 95 fF (fast) | as above | met |
 | Crossing rows of `signoff/crossings.toml` | as each row | | every figure within its limit | extracted, `signoff run signoff/crossings.toml` in the same clean-clone CI (SIGNOFF PASS) | met |
 
@@ -118,7 +118,7 @@ The `model` bench builds the polyphase network from the extracted core's devices
 
 Wake-up time runs from PD falling to the first sampling edge after which every sampling edge of every output stays within 5 degrees of its lock, the phase of the same corner and sample running without a power-down. The `wake` bench takes the lock from four cycles of running before PD rises, and `wake_long` from a run of its own with PD low at the same step limit. A phase still moving by more than 0.5 deg over the last 4 ns of a run counts as not awake. `wake_error_long` holds every sampling edge within 1 deg of its lock 20 ns after a wake from 600 ns down. Phase error is the spacing of every adjacent pair on both edges for every cycle of the window. Skew sigma uses the falling edges. The edge time is taken on P minus N at the load, because the track-and-hold pair switches on the difference.
 
-The servos hold their correction while the macro is powered down, so a wake needs no new lock. The first lock after power-up takes about 1.6 to 1.8 µs from VCC at typical and fast, because every integrator starts at VCC. That is an estimate from runs with the integrators forced across their range (design notes, first lock of the servos). Allow 5 µs after the first power-up before you rely on the phases. The held correction leaks away slowly: the integrator droops 61 mV/ms at fast and 85 C, so a power-down of up to about 1 ms keeps the 20 ns wake there. That is an estimate from the droop and was not simulated over 1 ms.
+The servos hold their correction while the macro is powered down, so a wake needs no new lock. The first lock after power-up takes about 1.6 to 1.8 µs from VCC at typical and fast, because every integrator starts at VCC. That is an estimate from runs with the integrators forced across their range (design notes, first lock of the servos). Allow 5 µs after the first power-up before you rely on the phases. The held correction leaks away while down. Whole-macro runs from the states that 1 µs and 1 ms of power-down leave put every edge 1.02 to 1.05 deg off the lock 20 ns after wake at typical, and 1.02 to 1.04 deg and 3.63 to 3.65 deg at fast and 85 C, so a power-down of up to about 1.5 ms keeps the 20 ns wake there, extrapolated from those two runs (datasheet, Longer and repeated power-downs). Twenty power-downs of 10 ns at 25 ns intervals leave every edge within 1.08 deg of the lock at typical and 1.22 deg at fast and 85 C, and the stack levels off, so no spacing between power-downs is needed for the 20 ns wake; bursts of more than twenty were not simulated (design notes, longest power-down and repeated power-downs).
 
 ## Planted faults
 
@@ -146,23 +146,23 @@ python3 -m quadclk.runtime build/signoff/core build/signoff/crossings build/sign
 
 When a configuration's folder is missing or a run folder cannot be read, it prints the configurations that it could read and no total, and fails, and `make check` fails with it.
 
-The clean-clone CI of commit ac3fe42 simulated 150.1 run-minutes in 24 minutes 53 seconds on 8 cores, against 244 run-minutes and 39.7 minutes for commit a183c0c, which shared the machine with other work. The budget for this content is 130 run-minutes, so CI is still 20 run-minutes over it. On a 2-core machine that is about 75 minutes of simulation.
+The clean-clone CI of commit 5b7ec31 simulated 105.6 run-minutes in 16 minutes 44 seconds on 8 cores, within the budget of 130 for this content. On a 2-core machine that is about 53 minutes of simulation. Most of the fall from the 150.1 run-minutes of the clean-clone CI of commit ac3fe42 comes from the machine: decks that did not change ran about 27% faster (`quad` 49.1 s per run against 67.3 s, `model` 132.3 s against 178.7 s), eight at a time with nothing else on the machine both times. Scaled to the earlier machine, today's content would take about 140 to 145 run-minutes, so the margin under 130 depends on the machine that CI lands on.
 
 | Configuration | Bench | Runs | Mean per run | Run-minutes |
 |---|---|---|---|---|
-| `quadclk` | `quad` | 42 | 67.3 s | 47.1 |
-| `quadclk` | `quad`, the two planted faults | 2 | 70.3 s | 2.3 |
-| `quadclk` | `wake_long` | 4 | 563.6 s | 37.6 |
-| `quadclk` | `wake` | 10 | 138.7 s | 23.1 |
-| `quadclk` | `model` | 3 | 178.7 s | 8.9 |
-| `quadclk` | `jitter` | 4 | 124.4 s | 8.3 |
-| `quadclk` | `servo`, `levels`, `ppf_ac`, `pd_pin` | 24 | | 4.6 |
-| `crossings` | `wake` | 4 | 180.4 s | 12.0 |
-| `crossings` | `quad`, `servo` | 5 | | 5.7 |
-| `core` | `core_ac` | 4 | 3.4 s | 0.2 |
-| All | | 102 | | 150.1 |
+| `quadclk` | `quad` | 42 | 49.1 s | 34.4 |
+| `quadclk` | `quad`, the two planted faults | 2 | 51.0 s | 1.7 |
+| `quadclk` | `wake_long` | 4 | 353.2 s | 23.5 |
+| `quadclk` | `wake` | 10 | 98.2 s | 16.4 |
+| `quadclk` | `jitter` | 4 | 114.7 s | 7.6 |
+| `quadclk` | `model` | 3 | 132.3 s | 6.6 |
+| `quadclk` | `servo`, `levels`, `ppf_ac`, `pd_pin` | 24 | | 4.1 |
+| `crossings` | `wake_levels` | 4 | 93.1 s | 6.2 |
+| `crossings` | `quad`, `servo` | 5 | | 4.8 |
+| `core` | `core_ac` | 4 | 2.5 s | 0.2 |
+| All | | 102 | | 105.6 |
 
-The wake-type runs fell from 157 to 72.7 run-minutes. The `wake` deck now runs 38 ns at a 10 ps step limit where it ran 53 ns at 2 ps, and its hold of 600 ns for the power-down current is bounded by a 10 ns step. The long wake's hold run takes a 10 ns step, but its wake run keeps 55 ns at 2 ps, because its drift row reads the last 10 ns of 52 ns and a 3 ps step adds 0.007 deg of drift that is not there (time step note). The `quad` deck keeps the SPARSE solver and its 2 ps step. KLU loses the operating point at slow or slow_cold in every deck where it was tried (`quad`, `levels`, `ppf_ac`, `servo` and `wake`), and a 2.5 or 3 ps step moves the adjacent phase at fast, 2.4 GHz by 0.013 or 0.023 deg (design notes, KLU and the operating point, and time step of the quad testbench). The design notes (CI run-minutes) count the runs of each bench.
+Three deck changes took about 9 run-minutes off at the earlier machine's speed, each compared with the deck before it at typical and at the corners where its rows bind. The crossings' wake runs, whose row reads only the largest Vce, now end 12 ns after wake and leave out the 600 ns power-down (bench `wake_levels`, 25% less). The long wake's wake run, whose operating point has the macro powered down, takes KLU, which gave the same figures and took 15 to 18% less, and it wakes at 1 ns in place of 3 ns (design notes, KLU and the operating point, and time step of the quad testbench). The `wake` deck runs 38 ns at a 10 ps step limit, its hold of 600 ns for the power-down current is bounded by a 10 ns step, and the long wake's wake run keeps 53 ns at 2 ps, because its drift row reads the last 10 ns of 52 ns and a 3 ps step adds 0.007 deg of drift that is not there. The `quad` deck keeps the SPARSE solver and its 2 ps step: KLU loses the operating point of the running macro at slow or slow_cold in every deck where it was tried, and a 2.5 or 3 ps step moves the adjacent phase at fast, 2.4 GHz by 0.013 or 0.023 deg. The design notes (CI run-minutes) count the runs of each bench.
 
 ## The macro in a schematic
 

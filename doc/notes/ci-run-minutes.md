@@ -90,3 +90,23 @@ The clean-clone CI of commit ac3fe42 printed this table, eight runs at a time on
 | All | | 102 | | 150.1 |
 
 The faults ran once each, so the whole run does not repeat the spec before its faults. The estimate above for everything but the wake benches was 87 run-minutes, and CI measured 77.4, so the scale of 1.4 was high. The wake benches took 72.7 run-minutes against 157, and CI is 20 run-minutes over its budget of 130. It took 24 minutes 53 seconds.
+
+## Measured in the CI of commit 5b7ec31
+
+After the crossings' wake runs were shortened to what their row reads (`wake_levels`), the long wake's wake run took KLU and woke at 1 ns, and the servos took the hold sequencer, the clean-clone CI of commit 5b7ec31 printed this table, eight runs at a time on 8 cores with nothing else on the machine. It took 16 minutes 44 seconds.
+
+| Configuration | Bench | Runs | Mean per run | Run-minutes |
+|---|---|---|---|---|
+| `quadclk` | `quad` | 42 | 49.1 s | 34.4 |
+| `quadclk` | `quad`, faults | 2 | 51.0 s | 1.7 |
+| `quadclk` | `wake_long` | 4 | 353.2 s | 23.5 |
+| `quadclk` | `wake` | 10 | 98.2 s | 16.4 |
+| `quadclk` | `jitter` | 4 | 114.7 s | 7.6 |
+| `quadclk` | `model` | 3 | 132.3 s | 6.6 |
+| `quadclk` | `servo`, `levels`, `ppf_ac`, `pd_pin` | 24 | | 4.1 |
+| `crossings` | `wake_levels` | 4 | 93.1 s | 6.2 |
+| `crossings` | `quad`, `servo` | 5 | | 4.8 |
+| `core` | `core_ac` | 4 | 2.5 s | 0.2 |
+| All | | 102 | | 105.6 |
+
+The total is within the budget of 130, but most of the fall from 150.1 is the machine's. The `quad` and `model` decks did not change and ran 27% and 26% faster than in the CI of commit ac3fe42, and `jitter`, also unchanged, 8% faster. The three deck changes were measured on this machine against the decks before them: the crossings' wake runs took 25% less (time step note, the crossings' wake runs), the long wake's wake run 15 to 18% less with KLU (KLU note) and about 4% less for its shorter lead (time step note, the long wake's lead). At the speed of the earlier CI's machine they would save about 3, 5 and 1 run-minutes, so the content of commit 5b7ec31 would take about 140 to 145 run-minutes there. A `make signoff` on commit 0523a63 on this machine, with one other simulation running beside it, printed 130.2 run-minutes, with `quad` at 57.0 s per run.

@@ -12,20 +12,22 @@ A sequencer of static CMOS in each servo makes both gates from HOLDB and a copy 
 
 The NAND's HOLDB inputs load HOLDB with about the 62 µm of gate that the dummies put on it before, so the bias block's HOLDB edges barely move (0.22 ns falling, 0.58 ns rising, against 0.19 and 0.54 ns). Nothing in the sequencer draws current while the macro is down.
 
-## Edges at typical
+## Edges
 
-Mid-supply crossings in a copy of the `wake` deck at tt, with the servo's nodes saved:
+Mid-supply crossings of servo 0's gates in copies of the `wake` decks, with those nodes saved, the run ended after the release and the long power-down left out. Times are from the start of the run, and PD rises at 6.05 ns and falls at 16.15 ns.
 
-| Edge | Servo before | With the sequencer |
-|---|---|---|
-| HOLDB falls (entry) | 6.406 ns | 6.443 ns |
-| HOLD rises, switches open | 7.507 ns, 1534 ps 10-90% | 6.630 ns, 190 ps |
-| HOLDBD falls, dummies on | with HOLDB, 6.406 ns | 8.127 ns, 219 ps |
-| HOLDB rises (release) | 21.547 ns | 21.532 ns |
-| HOLDBD rises, dummies off | with HOLDB, 21.547 ns | 21.911 ns, 178 ps |
-| HOLD falls, switches close | 22.129 ns, 1150 ps | 22.263 ns, 176 ps |
+| Edge | tt, servo before | tt | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| HOLDB falls (entry) | 6.406 ns | 6.443 ns | 6.569 ns | 6.466 ns | 6.353 ns |
+| HOLD rises, switches open, and its 10-90% edge | 7.507 ns, 1534 ps | 6.630 ns, 190 ps | 6.805 ns, 257 ps | 6.649 ns, 222 ps | 6.492 ns, 130 ps |
+| HOLDBD falls, dummies on | with HOLDB | 8.127 ns | 8.838 ns | 8.169 ns | 7.573 ns |
+| HOLDB rises (release) | 21.547 ns | 21.532 ns | 22.954 ns | 22.288 ns | 20.350 ns |
+| HOLDBD rises, dummies off | with HOLDB | 21.911 ns | 23.453 ns | 22.646 ns | 20.641 ns |
+| HOLD falls, switches close, and its 10-90% edge | 22.129 ns, 1150 ps | 22.263 ns, 176 ps | 23.956 ns, 229 ps | 22.969 ns, 160 ps | 20.868 ns, 129 ps |
 
-Runs: ngspice on copies of the tt decks that `signoff sim signoff/quadclk.toml wake --corner tt --samples 0` wrote, for the servo of commit 2c0f960 and for the sequencer with the first delay inverter at 2 µm, 1 µm and 0.45 µm (the netlist edited in the copy), each with the run ended at 23.5 ns and without the long power-down.
+At every corner the dummies turn on 1.1 to 2.0 ns after the switches open and turn off 0.23 to 0.50 ns before they close, and the switch gate moves in 130 to 257 ps. Before, the dummies turned on 1.1 ns before the switches opened.
+
+Runs: ngspice on copies of the decks that `make signoff` wrote for the `wake` bench on commit 0523a63 (tt, slow, slow_cold, fast), and on commit 2c0f960 by `signoff sim signoff/quadclk.toml wake --corner tt --samples 0` for the servo before. The first delay inverter was chosen on copies of the tt deck with it at 2, 1 and 0.45 µm.
 
 ## What it gave
 
@@ -43,4 +45,6 @@ Every deck of `signoff/quadclk.toml` converged at every corner with the sequence
 | `power`, tt | 71.3 mW | 71.3 mW |
 | `skew_sigma_01` to `_30`, 30 samples at tt | 0.476 to 0.521 deg | 0.446 to 0.559 deg |
 
-The wake error against the lock falls by 0.07 to 0.18 deg. The sequencer changes only the order and the speed of the switch and dummy edges, so the gain comes from them, but the share of each edge was not separated. The held mirrors' lift while down (drain restore note) still leaves three corners over the 1 deg of `wake_error_long`. The skew sigmas moved by up to 0.04 deg, within what 30 samples resolve (about 13% of a sigma). The sequencer adds 14 devices with mismatch of their own to each servo, and the sample runs were not compared device by device.
+The clean-clone CI of commit 5b7ec31, whose servo is that of 0523a63, gave the same figures. The wake error against the lock falls by 0.07 to 0.18 deg. The sequencer changes only the order and the speed of the switch and dummy edges, so the gain comes from them, but the share of each edge was not separated. The held mirrors' lift while down (drain restore note) still leaves three corners over the 1 deg of `wake_error_long`. The skew sigmas moved by up to 0.04 deg, within what 30 samples resolve (about 13% of a sigma). The sequencer adds 14 devices with mismatch of their own to each servo, and the sample runs were not compared device by device.
+
+The servo's device area, gate plus MIM plus rppd from its netlist, goes from 25,121 to 25,184 µm²: the sequencer adds 63 µm² of gate, net of the 2/0.45 and 1/0.45 µm inverter that it replaces.
