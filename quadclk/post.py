@@ -111,15 +111,21 @@ def node_voltage(table, node):
     return table[f"v({node})"]
 
 
+def largest_vce(table):
+    # largest Vce over every HBT at each timepoint
+    return np.max([node_voltage(table, collector) - node_voltage(table, emitter)
+                   for collector, _, emitter in hbt_nodes()], axis=0)
+
+
+def largest_vbc(table):
+    # largest forward Vbc over every HBT and timepoint
+    return max(float(np.max(node_voltage(table, base) - node_voltage(table, collector)))
+               for collector, base, _ in hbt_nodes())
+
+
 def transistor_levels(table):
     # largest Vce and forward Vbc over every HBT and timepoint
-    vce = []
-    vbc = []
-    for collector, base, emitter in hbt_nodes():
-        vc = node_voltage(table, collector)
-        vce.append(np.max(vc - node_voltage(table, emitter)))
-        vbc.append(np.max(node_voltage(table, base) - vc))
-    return max(vce), max(vbc)
+    return float(np.max(largest_vce(table))), largest_vbc(table)
 
 
 def cml1_offset(table, time, start, stop):
@@ -265,13 +271,11 @@ def wake_levels():
         raise measure.MeasureError(f"PD high {pd_rise * 1e9:.2f} to {pd_fall * 1e9:.2f} ns with the run ending at "
                                    f"{time[-1] * 1e9:.2f} ns leaves no {SETTLE * 1e9:.0f} ns of running ahead "
                                    f"of PD, or no {LEVELS_AFTER_WAKE * 1e9:.0f} ns after wake")
-    vce, vbc = transistor_levels(table)
-    largest = np.max([node_voltage(table, collector) - node_voltage(table, emitter)
-                      for collector, _, emitter in hbt_nodes()], axis=0)
+    largest = largest_vce(table)
     print(f"PD high {pd_rise * 1e9:.2f} to {pd_fall * 1e9:.2f} ns, run to {time[-1] * 1e9:.2f} ns, largest Vce at "
           f"{time[np.argmax(largest)] * 1e9:.2f} ns", flush=True)
-    report("vce_max_v", vce)
-    report("vbc_max_v", vbc)
+    report("vce_max_v", float(np.max(largest)))
+    report("vbc_max_v", largest_vbc(table))
 
 
 # buffer that feeds each load
