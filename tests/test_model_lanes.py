@@ -9,6 +9,8 @@ import pytest
 from quadclk import model, polyphase, post
 from quadclk.polyphase import ModelError
 
+from core_rows import polyphase_rows
+
 FREQUENCY = 2e9
 PERIOD = 1 / FREQUENCY
 
@@ -26,13 +28,7 @@ def lane_delay(k, amplitude, cause=None):
 def core_text(extra=()):
     lines = [".subckt core INP INN A0P A0N A1P A1N A2P A2N A3P A3N NB HOLDB",
              "+ CA0 CA1 CA2 CA3 CB0 CB1 CB2 CB3 PB0 PB1 PB2 PB3 VCC VSS"]
-    inputs = [["INP", "INP", "INN", "INN"], *polyphase.STAGES[:2]]
-    number = 0
-    for nodes, previous in zip(polyphase.STAGES, inputs):
-        for k, node in enumerate(nodes):
-            lines.append(f"X{number} {previous[k]} {node} VSS rppd l=3.58u w=5u b=0")
-            lines.append(f"X{number + 1} {previous[(k - 1) % 4]} {node} cap_cmim l=13.5u w=13.5u")
-            number += 2
+    lines += polyphase_rows()
     lines += [f"XF{k} VCC p{k} e{k} VSS npn13g2 nx=1" for k in range(4)]
     lines += ["XQ0 A0N e0 ta0 VSS npn13g2 nx=1", "XD1 VSS VSS VSS VSS sg13_hv_nmos w=5u l=0.5u"]
     lines += ["Cw1 p0 VSS 26f", "Cw2 p1 e1 2f", "Cw3 xppf_b0 e2 0.5f", "Cw4 A0P A1N 1.8f",

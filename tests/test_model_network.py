@@ -8,6 +8,8 @@ import pytest
 from quadclk import model, polyphase
 from quadclk.polyphase import ModelError
 
+from core_rows import polyphase_rows
+
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 2e9
 OMEGA = 2 * np.pi * FREQUENCY
@@ -22,13 +24,7 @@ def entry(matrix, first, second):
 def core_text(extra=()):
     # complete three-stage core: each node takes its resistor from input k and its capacitor from input k-1
     lines = [".subckt core INP INN A0P A0N VCC VSS"]
-    inputs = [["INP", "INP", "INN", "INN"], *polyphase.STAGES[:2]]
-    number = 0
-    for nodes, previous in zip(polyphase.STAGES, inputs):
-        for k, node in enumerate(nodes):
-            lines.append(f"X{number} {previous[k]} {node} VSS rppd l=3.58u w=5u b=0")
-            lines.append(f"X{number + 1} {previous[(k - 1) % 4]} {node} cap_cmim l=13.5u w=13.5u")
-            number += 2
+    lines += polyphase_rows()
     return "\n".join(lines + list(extra) + [".ends core"]) + "\n"
 
 
