@@ -110,3 +110,9 @@ After the crossings' wake runs were shortened to what their row reads (`wake_lev
 | All | | 102 | | 105.6 |
 
 The total is within the budget of 130, but most of the fall from 150.1 is the machine's. The `quad` and `model` decks did not change and ran 27% and 26% faster than in the CI of commit ac3fe42, and `jitter`, also unchanged, 8% faster. The three deck changes were measured on this machine against the decks before them: the crossings' wake runs took 25% less (time step note, the crossings' wake runs), the long wake's wake run 15 to 18% less with KLU (KLU note) and about 4% less for its shorter lead (time step note, the long wake's lead). At the speed of the earlier CI's machine they would save about 3, 5 and 1 run-minutes, so the content of commit 5b7ec31 would take about 140 to 145 run-minutes there. A `make signoff` on commit 0523a63 on this machine, with one other simulation running beside it, printed 130.2 run-minutes, with `quad` at 57.0 s per run.
+
+Two more levers were tried while the CI of commit 5b7ec31 was prepared, and neither was taken:
+
+- Reading the long wake's drift over an earlier window would let its wake run end sooner, but the phase is still settling there. In runs from 1 µs and 1 ms down on commit 2c0f960, the drift over the 10 ns ending 31.9 ns after wake read 0.055 deg at typical, over the 0.05 deg of `wake_drift_long`, against 0.017 deg over the last 10 ns of 52 ns. The window stays where it is.
+- Each of the `jitter` deck's 15 operating points takes dynamic gmin stepping. On a copy of its tt deck from `make signoff` on commit 0523a63, `.option gminsteps=0` sent the search to source stepping, which failed and fell back to the transient operating point, and `.option itl1=1000` still needed gmin stepping. Both copies were stopped, and the deck is unchanged.
+
