@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {servo: output mean to the CML1 offset correction} 0 -700 0 0 0.4 0.4 {}
-T {sense low-pass, pole near 15 MHz with the input pair's gates} 0 -560 0 0 0.3 0.3 {}
+T {sense low-pass, pole near 4 MHz with the input pair's gates} 0 -560 0 0 0.3 0.3 {}
 T {6 kohm, 1.6% of the output swing. No DC current, so their mismatch adds no offset.} 0 -200 0 0 0.2 0.2 {}
 T {integrator} 600 -560 0 0 0.3 0.3 {}
-T {405 um2 each for 0.5 mV of pair offset. Short channels keep their transit frequency well above the loop's crossover.} 880 -10 0 0 0.2 0.2 {}
-T {1600 um2 each. Their doublet sits a decade below crossover, and weak inversion keeps the input pair's drain 0.17 V above its source at slow.} 600 -510 0 0 0.2 0.2 {}
-T {about 4 uA from NB} 560 40 0 0 0.2 0.2 {}
-T {9 pF to VCC, so the held level tracks the mirror's diode through supply steps. Sets crossover at 1.8 to 6.4 MHz.} 1100 -540 0 0 0.2 0.2 {}
+T {1620 um2 each for 0.25 mV of pair offset. At the running lock the servo nulls the output mean against this offset, so it moves the sampling edge by about 0.3 deg per mV. 4.5 um channels keep the transit frequency above crossover.} 880 -10 0 0 0.2 0.2 {}
+T {800 um2 each. At 0.5 uA they hold X1 and XR near 1.58 V at slow, so the input pair's drain sits 0.23 V above its source and stays saturated with the integrator 0.11 V below XR. A wider mirror lifts XR further and takes CA and CB down, which cuts the correction range.} 600 -510 0 0 0.2 0.2 {}
+T {about 1 uA from NB, which keeps crossover well under the sense pole that the input pair's gates set} 560 40 0 0 0.2 0.2 {}
+T {9 pF to VCC, so the held level tracks the mirror's diode through supply steps. Sets crossover at 0.38 to 1.74 MHz.} 1100 -540 0 0 0.2 0.2 {}
 T {opens while HOLDB is low, so the correction is held through power-down and the first 5 ns of wake} 1140 -130 0 0 0.2 0.2 {}
 T {level shift} 1900 -680 0 0 0.3 0.3 {}
-T {gain about 5 and a shift to 0.7 V. The CB side copies the CA side from a static copy of the mirror's diode (XR, half the sense tail), so CA = CB near the integrator's own balance and the loop reaches the steering pair through CA alone.} 1900 -640 0 0 0.2 0.2 {}
-T {about 40 uA per side, 2.5 kohm and 17.4 kohm} 2620 -490 0 0 0.2 0.2 {}
+T {gain about 5 and a shift to 0.5 V. The CB side copies the CA side from a static copy of the mirror's diode (XR, half the sense tail), so CA = CB near the integrator's own balance and the loop reaches the steering pair through CA alone.} 1900 -640 0 0 0.2 0.2 {}
+T {about 30 uA per side, 2.5 kohm and 17.4 kohm} 2620 -490 0 0 0.2 0.2 {}
 T {open each leg while NB is down} 1960 -60 0 0 0.2 0.2 {}
 T {steering tail bias, 50 uA mirrored 1 to 5 in lim_in} 2000 100 0 0 0.2 0.2 {}
 T {wire estimates to the core} 2640 -190 0 0 0.2 0.2 {}
@@ -71,20 +71,20 @@ C {lab_pin.sym} 200 -100 0 0 {name=l2 lab=SP}
 C {sg13g2_pr/rppd.sym} 100 160 3 0 {name=RSN w=1e-6 l=22.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 160 0 0 {name=l4 lab=SN}
 C {sg13g2_pr/cap_cmim.sym} 250 30 0 0 {name=CLP model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 -300 0 1 {name=M3 l=20u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 -300 0 1 {name=M3 l=20u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 600 -330 0 0 {name=l7 lab=VCC}
 C {lab_pin.sym} 600 -200 0 0 {name=l9 lab=D1}
 C {lab_pin.sym} 600 -300 0 0 {name=l10 lab=VCC}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -300 0 0 {name=M4 l=20u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -300 0 0 {name=M4 l=20u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 0 {name=l11 lab=VCC}
 C {lab_pin.sym} 800 -300 2 0 {name=l14 lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 580 -100 0 0 {name=M1 l=1.5u w=270u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 -100 0 0 {name=M1 l=4.5u w=360u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 0 0 0 {name=l17 lab=ST}
 C {lab_pin.sym} 600 -100 2 0 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 820 -100 0 1 {name=M2 l=1.5u w=270u ng=30 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 -100 0 1 {name=M2 l=4.5u w=360u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 950 -200 0 0 {name=l19 lab=INTO}
 C {lab_pin.sym} 800 -100 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 680 100 0 0 {name=MS l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 100 0 0 {name=MS l=16u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 100 0 0 {name=l24 lab=NB}
 C {lab_pin.sym} 700 130 0 0 {name=l25 lab=VSS}
 C {lab_pin.sym} 700 100 2 0 {name=l26 lab=VSS}
@@ -116,11 +116,11 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -140 0 0 {name=MLSB l=0.5u w=10u ng=2 m=1 mo
 C {lab_pin.sym} 2480 -140 0 0 {name=l70 lab=NB}
 C {lab_pin.sym} 2520 -110 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 2520 -140 2 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -330 0 1 {name=M3R l=20u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -330 0 1 {name=M3R l=20u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 -360 0 0 {name=l73 lab=VCC}
 C {lab_pin.sym} 2260 -220 0 0 {name=l75 lab=XRD}
 C {lab_pin.sym} 2260 -330 0 0 {name=l76 lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2280 -140 0 1 {name=MNR l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2280 -140 0 1 {name=MNR l=32u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2300 -140 2 0 {name=l78 lab=NB}
 C {lab_pin.sym} 2260 -110 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 2260 -140 0 0 {name=l80 lab=VSS}

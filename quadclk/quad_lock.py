@@ -23,6 +23,10 @@ GAIN_GUESS = -0.2
 TOLERANCE = 0.1e-3
 STEPS = 4
 
+# Largest move of an integrator in one step. A servo whose correction has run out has a running gain
+# near zero, and an unbounded secant step would put its integrator far outside the supply.
+LARGEST_STEP = 0.1
+
 
 def names():
     columns = post.load_names() + ["v(inp)", "v(inn)"]
@@ -51,7 +55,8 @@ def next_levels(levels, errors, slopes):
     for level, error, slope in zip(levels, errors, slopes):
         if slope == 0 or not np.isfinite(slope):
             raise measure.MeasureError(f"running gain {slope} cannot set an integrator")
-        result.append(level - error / slope)
+        step = float(np.clip(-error / slope, -LARGEST_STEP, LARGEST_STEP))
+        result.append(level + step)
     return result
 
 
@@ -126,6 +131,7 @@ def main():
         report(f"spacing_{pair}_deg", value)
     report("drift_deg", drift)
     report("residual_mv", residual * 1e3)
+    report("own_null_mv", max(abs(value) for value in null) * 1e3)
     report("steps", step)
     report("integrator_move_mv", max(abs(a - b) for a, b in zip(levels, static_levels)) * 1e3)
 
