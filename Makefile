@@ -83,10 +83,10 @@ check: test signoff
 crossings: netlist
 	python3 crossings/crossings.py --jobs $(JOBS)
 
-# Datasheet plots from a whole run and a 300-sample run. Name both runs, since every plot names its source:
-# make plots RUN=build/signoff/quadclk MANY=build/signoff/mc300 RUN_NAME="..." MANY_NAME="..."
+# Datasheet plots from a whole run and a 30-sample quad_lock run at tt. Name both runs, since every plot names its source:
+# make plots RUN=build/signoff/quadclk LOCK=build/signoff/lock_tt RUN_NAME="..." LOCK_NAME="..."
 RUN ?= build/signoff/quadclk
-MANY ?= build/signoff/mc300
+LOCK ?= build/signoff/lock_tt
 plots:
-	@test -n "$(RUN_NAME)" -a -n "$(MANY_NAME)" || { echo "set RUN_NAME and MANY_NAME to the runs that made the folders"; exit 1; }
-	PYTHONPATH=. python3 doc/plots.py $(RUN) $(MANY) --name "$(RUN_NAME)" --many-name "$(MANY_NAME)"
+	@test -n "$(RUN_NAME)" -a -n "$(LOCK_NAME)" || { echo "set RUN_NAME and LOCK_NAME to the runs that made the folders"; exit 1; }
+	PYTHONPATH=. python3 doc/plots.py $(RUN) $(LOCK) --name "$(RUN_NAME)" --lock-name "$(LOCK_NAME)"

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan added four more cases (S1 to S4). The table keeps each case, what was done about it, and the run or row that covers it. Rows named here are rows of ``signoff/quadclk.toml`` and its locked limits, and runs are ``signoff run`` or ``signoff sim`` runs of that configuration. Cases found while building the first cut are D1 to D3. A review of the first cut added F1 to F3, a review of AC coupling as a fix for F1 added C1 to C4, and a review of the offset servo added V1 to V4. Cases found while building the servo are D4 to D8, those found while drawing the core and closing the crossings are D9 to D12, and the jitter attempts are D13. A review of the drawn core, the model and the first release added L1 to L4, M1 to M4, H1 to H4 and N1. The clean-clone run after those repairs found D14 and D15. A review of the long power-down repairs added W1 to W5, Q1, Q2 and S1 (its G1 to G4 come with the drawn signal path), and a review of the revised plan added Y1 to Y5, of which Y1 and Y2 are here and Y3 to Y5 come with the trim. These are the last rows of the table.
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan added four more cases (S1 to S4). The table keeps each case, what was done about it, and the run or row that covers it. Rows named here are rows of ``signoff/quadclk.toml`` and its locked limits, and runs are ``signoff run`` or ``signoff sim`` runs of that configuration. Cases found while building the first cut are D1 to D3. A review of the first cut added F1 to F3, a review of AC coupling as a fix for F1 added C1 to C4, and a review of the offset servo added V1 to V4. Cases found while building the servo are D4 to D8, those found while drawing the core and closing the crossings are D9 to D12, and the jitter attempts are D13. A review of the drawn core, the model and the first release added L1 to L4, M1 to M4, H1 to H4 and N1. The clean-clone run after those repairs found D14 and D15, and the skew at the servos' running lock is D16. A review of the long power-down repairs added W1 to W5, Q1, Q2 and S1 (its G1 to G4 come with the drawn signal path), and a review of the revised plan added Y1 to Y5, of which Y1 and Y2 are here and Y3 to Y5 come with the trim. These are the last rows of the table.
 
 .. list-table::
    :header-rows: 1
@@ -282,6 +282,11 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - costs a requirement
      - The hold run keeps PD high for 600 ns and fails if a held node still moves by 1 mV in its last 100 ns. Each servo has a 9 pF cap_cmim on X1 and on XR (CX1, CXR), which roughly halves the lifts. This was the third attempt: pull-ups read 0.086 deg, none read up to 0.069 deg (held drains note).
      - ``wake_time_long`` and ``wake_drift_long`` at every corner, ``tests/test_wake_long.py``
+   * - D16
+     - Running-lock skew read 0.63 to 0.78 deg at slow. Low integrators pushed the sense pair near triode.
+     - costs a requirement
+     - Sense pair of 1620 µm² at 1 µA, mirror of 40/20 µm lifting XR by 90 mV (running lock note).
+     - ``skew_lock_*``, ``lock_residual``, ``lock_drift``
    * - W1
      - The wake benches took the final phase from the end of their own run, which still carries the held nodes' lift, so an edge 1 deg off its lock 20 ns after a long power-down read as settled and no row showed it.
      - costs a requirement
@@ -291,17 +296,17 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - The hold switches took HOLD from a 2/1 µm inverter driving about 124 µm of PMOS gate while their dummies took HOLDB, so at entry every dummy turned on while its switch was still closed, and at release the order was wrong again.
      - costs margin
      - A static CMOS sequencer in each servo drives the switches from HOLD = NAND(HOLDB, HBD) and the dummies from HOLDBD = OR(HOLDB, HBD), where HBD is HOLDB delayed by two inverters. At tt the switches open 0.19 ns after HOLDB falls with a 0.19 ns edge, the dummies turn on 1.5 ns later, and at release the dummies turn off 0.35 ns before the switches close (hold sequencer note). Every deck converges at every corner, and ``wake_error_long`` falls from 1.161, 0.923, 1.156 and 1.402 deg to 1.037, 0.851, 1.113 and 1.219 deg at tt, slow, slow_cold and fast (``make signoff`` on commit 0523a63), still over 1 deg at three corners. An earlier sequencer, built with the drain restore (W3) and 8 µm switches, failed an operating point even with the restore buffers taken out (drain restore note). This one keeps the switches as they were.
-     - ``wake_error_long`` (pending), ``servo_stability``, ``levels_vce``, ``wake_time``
+     - ``wake_error_long``, ``servo_stability``, ``levels_vce``, ``wake_time``
    * - W3
      - Held gates are lifted by their own mirror leaving saturation while its drain rises to VCC, and the 9 pF caps on X1 and XR halve the lift but slow its recovery.
      - costs margin
-     - Not built in. Restoring each drain at wake on a unity-gain copy of its held node, with the servo's own release about 10 ns after HOLDB, takes the error 20 ns after a wake from 600 ns down to 0.05 to 0.16 deg at every corner, 0.27 deg after 1 ms at fast and 85 C, removes both caps and halves the servo's area. Three ways of keeping the restore buffers while the servo runs each fail the operating point of a CI deck (drain restore note), so the servo keeps its caps and the row is pending.
-     - ``wake_error_long``, pending
+     - Not built in. Restoring each drain at wake on a unity-gain copy of its held node, with the servo's own release about 10 ns after HOLDB, takes the error 20 ns after a wake from 600 ns down to 0.05 to 0.16 deg at every corner, 0.27 deg after 1 ms at fast and 85 C, removes both caps and halves the servo's area. Three ways of keeping the restore buffers while the servo runs each fail the operating point of a CI deck (drain restore note), so the servo keeps its caps. With the sense stage of D16 the row is met, 0.30 to 0.55 deg (clean-clone CI of commit cf1463a).
+     - ``wake_error_long``
    * - Y1
      - Keeping the held drains near their held level while down would draw about 24 µA for four servos against 5 µA, and the INT and XR steps at wake are charge shared from drains at VCC.
      - costs a requirement
      - The restore of W3 draws nothing while down (its buffers are biased from the tail line only between its return and the release). Not built in, as W3.
-     - ``pd_current``, ``wake_error_long``, pending
+     - ``pd_current``, ``wake_error_long``
    * - W5
      - The datasheet's longest power-down and its 1 µs between power-downs came from droop rates and a sensitivity measured before the caps on X1 and XR, not from runs of the whole macro.
      - costs margin

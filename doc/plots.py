@@ -29,8 +29,8 @@ def figures(path):
     return values
 
 
-def spacing_of(folder):
-    values = figures(folder / "post.log")
+def spacing_of(folder, log="post.log"):
+    values = figures(folder / log)
     try:
         return [values[f"spacing_{pair}_deg"][0] for pair in PAIRS]
     except KeyError:
@@ -76,22 +76,17 @@ def plot_corners(run, source):
     finish(figure, axis, HERE / "spacing_corners.png", source)
 
 
-def sample_spacings(folders):
-    values = np.array([spacing_of(folder) for folder in folders])
+def lock_samples(run, corner):
+    folders = sorted((run / "spec" / "quad_lock").glob(f"{corner}_fin_2000000000.0_sample_*"))
+    if len(folders) != 30:
+        raise SystemExit(f"expected 30 mismatch samples at {corner} in {run}, found {len(folders)}")
+    values = np.array([spacing_of(folder, "command.log") for folder in folders])
     return values - values.mean(axis=0)
 
 
-def plot_histograms(run, many, source, many_source):
-    samples = sorted((run / "spec" / "quad").glob("tt_fin_2000000000.0_sample_*"))
-    if len(samples) != 30:
-        raise SystemExit(f"expected 30 mismatch samples in {run}, found {len(samples)}")
-    long_run = sorted((many / "spec" / "quad").glob("tt_fin_2000000000.0_sample_*"))
-    if len(long_run) != 300:
-        raise SystemExit(f"expected 300 mismatch samples in {many}, found {len(long_run)}")
-
+def plot_histograms(run, lock, source, lock_source):
     figure, axes = plt.subplots(1, 2, figsize=(7, 3.2))
-    for axis, folders, title in ((axes[0], samples, "30 samples"), (axes[1], long_run, "300 samples")):
-        spread = sample_spacings(folders)
+    for axis, spread, title in ((axes[0], lock_samples(run, "slow"), "slow"), (axes[1], lock_samples(lock, "tt"), "typical")):
         sigma = spread.std(axis=0, ddof=1)
         bins = np.arange(-2.5, 2.51, 0.1)
         axis.hist(spread.ravel(), bins=bins, color="C0")
@@ -104,12 +99,12 @@ def plot_histograms(run, many, source, many_source):
             axis.plot(grid, scale * density, style, color="black" if name == "measured" else "red",
                       linewidth=1, label=f"normal, sigma {width:.2f} deg ({name})")
         axis.legend(fontsize=6, loc="upper left")
-        axis.set_title(f"{title}, sigma {sigma.min():.3f} to {sigma.max():.3f} deg", fontsize=9)
+        axis.set_title(f"{title}, 30 samples, sigma {sigma.min():.3f} to {sigma.max():.3f} deg", fontsize=9)
         axis.set_xlabel("spacing minus its mean (deg)")
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("count, four spacings per sample")
-    figure.text(0.01, 0.01, f"{source}.\n{many_source}.\nCurves are normal densities for the sample count.",
-                fontsize=7, color="gray")
+    figure.text(0.01, 0.01, f"Servos at their running lock. Slow {source[:1].lower()}{source[1:]}.\nTypical {lock_source}.\n"
+                "Curves are normal densities for the sample count.", fontsize=7, color="gray")
     figure.tight_layout(rect=(0, 0.13, 1, 1))
     figure.savefig(HERE / "skew_histogram.png", dpi=80)
     plt.close(figure)
@@ -206,7 +201,7 @@ def plot_clocks(run, source):
 # commands that make the run folders
 MAKERS = {
     "run": "signoff run signoff/quadclk.toml",
-    "many": "signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 300 --out build/signoff/mc300",
+    "lock": "signoff sim signoff/quadclk.toml quad_lock --corner tt --at fin=2e9 --samples 30 --out build/signoff/lock_tt",
 }
 
 
@@ -219,18 +214,18 @@ def check_folder(folder, kind):
 def main(argv):
     parser = argparse.ArgumentParser(description="datasheet plots from a whole run")
     parser.add_argument("run", type=Path, help="folder of a whole run of signoff/quadclk.toml")
-    parser.add_argument("many", type=Path, help="folder of a 300-sample quad run")
+    parser.add_argument("lock", type=Path, help="folder of a 30-sample quad_lock run at tt")
     parser.add_argument("--name", required=True, help="the whole run, as the plots name it")
-    parser.add_argument("--many-name", required=True, help="the 300-sample run, as the plots name it")
+    parser.add_argument("--lock-name", required=True, help="the quad_lock run at tt, as the plots name it")
     args = parser.parse_args(argv)
     check_folder(args.run, "run")
-    check_folder(args.many, "many")
+    check_folder(args.lock, "lock")
 
     source = f"From the {args.name}"
     print("plotting clocks, corners, histograms, wake and model", flush=True)
     plot_clocks(args.run, source)
     plot_corners(args.run, source)
-    plot_histograms(args.run, args.many, source, f"300 samples from the {args.many_name}")
+    plot_histograms(args.run, args.lock, source, f"from the {args.lock_name}")
     plot_wake(args.run, source)
     plot_model(args.run, args.run / "spec" / "model" / "tt", source)
     plot_spectrum(args.run / "spec" / "model" / "tt", source)

@@ -40,17 +40,17 @@ def test_make_runs_with_kit():
 
 def test_plots_name_missing_run(tmp_path):
     print("checking that the plot script names the command that makes a missing run folder")
-    many = tmp_path / "many"
-    (many / "spec").mkdir(parents=True)
-    command = [sys.executable, str(ROOT / "doc" / "plots.py"), str(tmp_path / "run"), str(many),
-               "--name", "run", "--many-name", "many"]
+    lock = tmp_path / "lock"
+    (lock / "spec").mkdir(parents=True)
+    command = [sys.executable, str(ROOT / "doc" / "plots.py"), str(tmp_path / "run"), str(lock),
+               "--name", "run", "--lock-name", "lock"]
     result = subprocess.run(command, capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
     print(f"  {result.stderr.strip()}")
     assert result.returncode != 0
     assert "make it with `signoff run signoff/quadclk.toml`" in result.stderr
-    result = subprocess.run(command[:2] + [str(many), str(tmp_path / "none")] + command[4:], capture_output=True,
+    result = subprocess.run(command[:2] + [str(lock), str(tmp_path / "none")] + command[4:], capture_output=True,
                             text=True, env={**os.environ, "PYTHONPATH": str(ROOT)})
-    assert "--samples 300 --out build/signoff/mc300" in result.stderr
+    assert "quad_lock --corner tt --at fin=2e9 --samples 30 --out build/signoff/lock_tt" in result.stderr
 
 
 def test_signoff_prints_run_minutes_last():
