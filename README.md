@@ -46,7 +46,7 @@ Pass the tests, which run the Python tests and then `signoff run` whole on each 
 python3 -m pip install -r requirements.txt && make check
 ```
 
-`.ci/run` runs the second command. The configurations are `signoff/core.toml`, the drawn core alone (DRC, LVS, extraction, its quadrature row and its planted layout fault), `signoff/quadclk.toml`, the whole macro, and `signoff/crossings.toml`, the crossings rows. On a clean clone of commit 5b7ec31 with 8 cores and an empty HOME, `.ci/run` took 16 minutes 44 seconds: the package install, the tests and the netlists about 26 seconds, `signoff/core.toml` 11 seconds, `signoff/crossings.toml` 1 minute 54 seconds and `signoff/quadclk.toml` 14 minutes 11 seconds, by its log and its run folders' file times. It simulated 105.6 run-minutes (section Simulation time).
+`.ci/run` runs the second command. The configurations are `signoff/core.toml`, the drawn core alone (DRC, LVS, extraction, its quadrature row and its planted layout fault), `signoff/quadclk.toml`, the whole macro, and `signoff/crossings.toml`, the crossings rows. On a clean clone of commit cf1463a with 8 cores and an empty HOME, `.ci/run` took 78 minutes while other simulations of this work shared the machine, and it simulated 543.7 run-minutes (section Simulation time).
 
 Other targets:
 
@@ -55,7 +55,7 @@ Other targets:
 | `make layout` | Draws the core into `build/layout/core.gds` |
 | `make layout-png` | Redraws `doc/core_layout.png` from that GDS |
 | `make node-caps` | Prints the extracted wiring capacitance of every P and E node, from the extraction that the core's run left |
-| `make plots RUN_NAME=... MANY_NAME=...` | Redraws the datasheet plots from a whole run of `signoff/quadclk.toml` (`RUN`, default `build/signoff/quadclk`) and a 300-sample `quad` run (`MANY`, default `build/signoff/mc300`). Each plot prints the run names that you give |
+| `make plots RUN_NAME=... LOCK_NAME=...` | Redraws the datasheet plots from a whole run of `signoff/quadclk.toml` (`RUN`, default `build/signoff/quadclk`) and a 30-sample `quad_lock` run at tt (`LOCK`, default `build/signoff/lock_tt`). Each plot prints the run names that you give |
 | `make crossings` | The corner crossings (section Corner crossings below) |
 
 ## Ports
@@ -72,45 +72,46 @@ While PD is high every tail is off, both legs of every output rest at VCC, and I
 
 ## Results
 
-Each figure below names its view and its run. "Extracted" is the whole macro as transistors with the drawn core (polyphase filter, followers and first pairs) extracted from its layout and every other cell from its schematic, and "model" is the `model` bench. "Clean-clone CI 5b7ec31" is `signoff run signoff/quadclk.toml` inside `.ci/run` on a clean clone of commit 5b7ec31 with an empty HOME, which ended in `SIGNOFF OPEN`, where only the rows of `signoff/pending` fail, with `signoff/core.toml` and `signoff/crossings.toml` in `SIGNOFF PASS`. Its table is `build/signoff/quadclk/spec/table.md`. Where the specification names no corner, the worst corner is given. The datasheet (`doc/datasheet.rst`) gives the schematic view beside these, from an earlier design.
+Each figure below names its view and its run. "Extracted" is the whole macro as transistors with the drawn core (polyphase filter, followers and first pairs) extracted from its layout and every other cell from its schematic, and "model" is the `model` bench. "Clean-clone CI cf1463a" is `signoff run signoff/quadclk.toml` inside `.ci/run` on a clean clone of commit cf1463a with an empty HOME, with `signoff/core.toml` and `signoff/crossings.toml` in `SIGNOFF PASS`. It ended in `SIGNOFF FAIL` for one reason: the pending row of `wake_error_long`, which that commit meets, was still listed, and signoff fails a pending row under which nothing fails. The row has since been removed from `signoff/pending`, and every other failure was a pending logic row. Its table is `build/signoff/quadclk/spec/table.md`. Where the specification names no corner, the worst corner is given. The datasheet (`doc/datasheet.rst`) gives the schematic view beside these, from an earlier design.
 
 | Row | Limit | Typical | Worst (corner) | View, run | Status |
 |---|---|---|---|---|---|
-| `function_typical`, `function_corners`: four ordered phases at 2 GHz | 1 | 1 | 1 (every corner) | extracted, clean-clone CI 5b7ec31 | met |
-| `phase_error`: adjacent phase, 1.6 to 2.4 GHz | 87 to 93 deg | 89.56 to 90.47 deg | 89.56 and 90.47 deg (90.47 at slow, 2 GHz) | extracted, clean-clone CI 5b7ec31 | met |
-| `duty_cycle` | 47 to 53% | 50.03 to 50.08% | 50.09% (slow_cold, 2.4 GHz) | extracted, clean-clone CI 5b7ec31 | met |
-| `edge_time`: 20 to 80% edge at the load | 25 ps max | | 21.4 ps (slow, 1.6 GHz) | extracted, clean-clone CI 5b7ec31 | met |
-| `edge_swing`: single-ended swing at the load | 250 mV min | | 274.3 mV (slow, 1.6 GHz) | extracted, clean-clone CI 5b7ec31 | met |
-| `skew_sigma_01` to `_30`: 30 fixed-seed samples at tt | 0.7 deg max | 0.446 to 0.559 deg | 0.559 deg (CK270 to CK0) | extracted, clean-clone CI 5b7ec31 | met |
-| Skew sigma, 300 fixed-seed samples | 0.7 deg max | 0.447 to 0.472 deg | 0.472 deg | extracted, `signoff sim signoff/quadclk.toml quad --corner tt --at fin=2e9 --samples 300 --out build/signoff/mc300` of commit f674977, an earlier design (the command then wrote into the whole run's folder, without `--out`) | met |
-| `wake_time`: wake-up to within 5 deg of the lock | 20 ns max | 5.77 ns | 7.17 ns (slow) | extracted, clean-clone CI 5b7ec31 | met |
-| `pd_current`: power-down current, fast, 85 C, over the last 100 ns of 600 ns down | 5 µA max | | 0.0594 µA (70.5 µA 4.6 to 9.6 ns after PD rises) | extracted, clean-clone CI 5b7ec31 | met |
-| `power`: power at typical | 80 mW max | 71.3 mW | | extracted, clean-clone CI 5b7ec31 | met |
-| `vce_max_cold`, `vce_max_hot`: largest HBT Vce | 1.5 V max | | 1.336 V (fast, -40 C) | extracted, clean-clone CI 5b7ec31 | met |
-| `servo_stability`: offset servo phase margin | 60 deg min | 76.7 deg | 69.5 deg (fast) | extracted, clean-clone CI 5b7ec31 | met |
-| `model_agreement`: model against transistors, 2 GHz | 0.5 deg max | 0.021 deg | | model against extracted, clean-clone CI 5b7ec31 | met |
-| `sndr`: model SNDR, 1.9 GHz at 8 GS/s, stretch | 40 dB min | 48.8 dB | | model with the extracted phase errors, clean-clone CI 5b7ec31 | met |
-| `jitter`: additive jitter from .noise, stretch | 200 fs max | 287 to 288 fs | 316 fs (slow) | extracted, clean-clone CI 5b7ec31 | unmet, pending |
+| `function_typical`, `function_corners`: four ordered phases at 2 GHz | 1 | 1 | 1 (every corner) | extracted, clean-clone CI cf1463a | met |
+| `phase_error`: adjacent phase, 1.6 to 2.4 GHz | 87 to 93 deg | 89.56 to 90.47 deg | 89.56 and 90.47 deg (slow, 2 GHz) | extracted, clean-clone CI cf1463a | met |
+| `duty_cycle` | 47 to 53% | 50.03 to 50.08% | 50.09% (slow_cold, 2.4 GHz) | extracted, clean-clone CI cf1463a | met |
+| `edge_time`: 20 to 80% edge at the load | 25 ps max | | 21.4 ps (slow, 1.6 GHz) | extracted, clean-clone CI cf1463a | met |
+| `edge_swing`: single-ended swing at the load | 250 mV min | | 274.8 mV (slow, 1.6 GHz) | extracted, clean-clone CI cf1463a | met |
+| `skew_sigma_01` to `_30`: 30 fixed-seed samples at tt, each servo at its static null | 0.7 deg max | 0.446 to 0.563 deg | 0.563 deg (CK270 to CK0) | extracted, clean-clone CI cf1463a | met |
+| `skew_lock_01` to `_30`: 30 fixed-seed samples at slow, each servo at its running lock | 0.7 deg max | | 0.525 to 0.672 deg; 0.672 deg (CK270 to CK0) | extracted, clean-clone CI cf1463a | met |
+| `lock_residual`, `lock_drift`: the lock search of those samples | 0.1 mV, 0.05 deg max | | 0.096 mV, 0.042 deg | extracted, clean-clone CI cf1463a | met |
+| `wake_time`: wake-up to within 5 deg of the lock | 20 ns max | 5.77 ns | 7.18 ns (slow) | extracted, clean-clone CI cf1463a | met |
+| `pd_current`: power-down current, fast, 85 C, over the last 100 ns of 600 ns down | 5 µA max | | 0.0719 µA | extracted, clean-clone CI cf1463a | met |
+| `power`: power at typical | 80 mW max | 71.1 mW | | extracted, clean-clone CI cf1463a | met |
+| `vce_max_cold`, `vce_max_hot`: largest HBT Vce | 1.5 V max | | 1.382 V (fast, -40 C) | extracted, clean-clone CI cf1463a | met |
+| `servo_stability`: offset servo phase margin | 60 deg min | 76.6 deg | 72.3 deg (fast) | extracted, clean-clone CI cf1463a | met |
+| `model_agreement`: model against transistors, 2 GHz | 0.5 deg max | 0.022 deg | | model against extracted, clean-clone CI cf1463a | met |
+| `sndr`: model SNDR, 1.9 GHz at 8 GS/s, stretch | 40 dB min | 48.8 dB | | model with the extracted phase errors, clean-clone CI cf1463a | met |
+| `jitter`: additive jitter from .noise, stretch | 200 fs max | 287 to 288 fs | 317 fs (slow) | extracted, clean-clone CI cf1463a | unmet, pending |
 | `core_quadrature`: quadrature at the CML1 inputs, core alone | 88.5 to 91.5 deg | 89.55 to 90.28 deg | 89.55 deg (slow) | extracted, `signoff run signoff/core.toml` in the same clean-clone CI (SIGNOFF PASS) | met |
-| `cml1_offset`, `cml1_offset_wake`: mean at the CML1 inputs | 0.3 mV max | 0.004 mV | 0.006 mV (slow) | extracted, clean-clone CI 5b7ec31 | met |
-| `pd_rest`: output legs below VCC while down | 20 mV max | 0.64 mV | 0.95 mV (slow) | extracted, clean-clone CI 5b7ec31 | met |
-| `ppf_signal`: loaded signal at every CML1 input | 90 mV min | 110.9 to 125.4 mV | 109.4 mV (slow, 2.4 GHz) | extracted, clean-clone CI 5b7ec31 | met |
-| `vce_running`, `vbc_running`: HBT levels while running | 1.5 V, 0.2 V max | 1.177 V, 0.134 V | 1.330 V, 0.166 V (slow_cold) | extracted, clean-clone CI 5b7ec31 | met |
-| `levels_vce`, `levels_vbc_full`: CML1 at full correction | 1.5 V, 0.2 V max | 1.072 V, -0.149 V | 1.238 V (slow_cold), -0.104 V (slow) | extracted, clean-clone CI 5b7ec31 | met |
-| `correction_range`: offset each servo nulls | 15 mV min | 20.48 mV | 19.77 mV (slow_cold) | extracted, clean-clone CI 5b7ec31 | met |
-| `edge_drift`, `edge_drift_samples`: sampling-edge drift | 0.05 deg max | 0.023 to 0.033 deg | 0.043 deg (slow, 1.6 GHz); 0.027 deg over 30 samples at tt | extracted, clean-clone CI 5b7ec31 | met |
-| `wake_time_samples`: five mismatch samples at tt | 20 ns max | 5.77 ns | 5.77 ns | extracted, clean-clone CI 5b7ec31 | met |
-| `wake_time_long`: wake after a long power-down, held nodes at their values 600 ns into it | 20 ns max | 5.75 ns | 7.15 ns (slow) | extracted, clean-clone CI 5b7ec31 | met |
-| `wake_error_long`: largest sampling-edge error against the lock 20 ns after that wake | 1 deg max | 1.04 deg | 1.22 deg (fast); 0.85 deg at slow | extracted, clean-clone CI 5b7ec31 | unmet, pending |
-| `wake_drift_long`: edge drift over the last 10 ns of 52 ns after that wake | 0.05 deg max | 0.015 deg | 0.023 deg (fast) | extracted, clean-clone CI 5b7ec31 | met |
-| `model_probe`: model against transistors, change for 10 fF on P1 | 0.1 deg max | 0.044 deg | | model against extracted, clean-clone CI 5b7ec31 | met |
-| `model_amplitude`: model against transistors, signal at every CML1 input, 2 GHz | 1% max | 0.10% | | model against extracted, clean-clone CI 5b7ec31 | met |
-| `model_band`: model against transistors at 1.6 and 2.4 GHz | 0.15 deg max | 0.023, 0.028 deg | | model against extracted, clean-clone CI 5b7ec31 | met |
-| `pd_input_low`, `pd_input_high`: PD levels | 0.7 V min, 1.7 V max | 0.99, 1.33 V | 0.94 V (slow_cold), 1.36 V (fast) | schematic bias cell, clean-clone CI 5b7ec31 | met |
+| `cml1_offset`, `cml1_offset_wake`: mean at the CML1 inputs | 0.3 mV max | 0.004, 0.009 mV | 0.006 mV (slow), 0.009 mV (tt) | extracted, clean-clone CI cf1463a | met |
+| `pd_rest`: output legs below VCC while down | 20 mV max | 3.34 mV | 3.58 mV (slow) | extracted, clean-clone CI cf1463a | met |
+| `ppf_signal`: loaded signal at every CML1 input | 90 mV min | 110.9 to 125.4 mV | 109.3 mV (slow, 2.4 GHz) | extracted, clean-clone CI cf1463a | met |
+| `vce_running`, `vbc_running`: HBT levels while running | 1.5 V, 0.2 V max | 1.174 V, 0.134 V | 1.331 V, 0.166 V (slow_cold) | extracted, clean-clone CI cf1463a | met |
+| `levels_vce`, `levels_vbc_full`: CML1 at full correction | 1.5 V, 0.2 V max | 1.074 V, -0.148 V | 1.240 V (slow_cold), -0.104 V (slow) | extracted, clean-clone CI cf1463a | met |
+| `correction_range`: offset each servo nulls | 15 mV min | 20.55 mV | 19.97 mV (slow_cold) | extracted, clean-clone CI cf1463a | met |
+| `edge_drift`, `edge_drift_samples`: sampling-edge drift | 0.05 deg max | 0.029 to 0.038 deg | 0.046 deg (slow_cold, 1.6 GHz); 0.034 deg over 30 samples at tt | extracted, clean-clone CI cf1463a | met |
+| `wake_time_samples`: five mismatch samples at tt | 20 ns max | 5.77 to 5.90 ns | 5.90 ns | extracted, clean-clone CI cf1463a | met |
+| `wake_time_long`: wake after a long power-down, held nodes at their values 600 ns into it | 20 ns max | 5.87 ns | 7.28 ns (slow) | extracted, clean-clone CI cf1463a | met |
+| `wake_error_long`: largest sampling-edge error against the lock 20 ns after that wake | 1 deg max | 0.37 deg | 0.55 deg (slow_cold) | extracted, clean-clone CI cf1463a | met |
+| `wake_drift_long`: edge drift over the last 10 ns of 52 ns after that wake | 0.05 deg max | 0.034 deg | 0.038 deg (fast) | extracted, clean-clone CI cf1463a | met |
+| `model_probe`: model against transistors, change for 10 fF on P1 | 0.1 deg max | 0.045 deg | | model against extracted, clean-clone CI cf1463a | met |
+| `model_amplitude`: model against transistors, signal at every CML1 input, 2 GHz | 1% max | 0.10% | | model against extracted, clean-clone CI cf1463a | met |
+| `model_band`: model against transistors at 1.6 and 2.4 GHz | 0.15 deg max | 0.025, 0.028 deg | | model against extracted, clean-clone CI cf1463a | met |
+| `pd_input_low`, `pd_input_high`: PD levels | 0.7 V min, 1.7 V max | 0.99, 1.33 V | 0.94 V (slow_cold), 1.36 V (fast) | schematic bias cell, clean-clone CI cf1463a | met |
 | `pd_input_capacitance`: PD pin | 150 fF max | 82 to 92 fF | 95 fF (fast) | as above | met |
 | Crossing rows of `signoff/crossings.toml` | as each row | | every figure within its limit | extracted, `signoff run signoff/crossings.toml` in the same clean-clone CI (SIGNOFF PASS) | met |
 
-Every sample of the 300-sample run of commit f674977 keeps its adjacent phase within 88.44 to 91.53 deg, and every sampling edge drifts by at most 0.027 deg.
+The skew of a running die is the skew at each servo's running lock, where the running mean of its output equals the servo's own null. The `quad_lock` bench finds that lock for each sample by setting the integrators with `.ic` and stepping them over short runs, then measures the spacings as `quad` does (design notes, skew at the running lock). The locked `skew_sigma_*` rows read each servo at its static null, the state that the operating point leaves, and read lower than a settled die. Outside CI it reads 0.471 to 0.634 deg over 30 fixed-seed samples at typical, and 0.375 to 0.538 deg at slow_cold and 0.305 to 0.546 deg at fast over 15 fixed-seed samples each (design notes, skew at the running lock).
 
 The jitter figure is an estimate, because ngspice has no periodic noise analysis. The `jitter` testbench integrates noise at the balanced point from 1 MHz to 100 GHz with `.noise` and divides it by the slope at the falling crossing in a short transient, at nodes where the chain is still linear: all noise ahead of CML1 at the CML1 input, then the own noise of CML1, of the middle pair and of CML2 with its load, each at that stage's output. Each output's figure is the root sum of squares of the four terms, without the 50 ohm source's own noise. Three attempts at the design did not bring it under 200 fs at slow or typical (design notes, jitter attempts).
 
@@ -118,7 +119,7 @@ The `model` bench builds the polyphase network from the extracted core's devices
 
 Wake-up time runs from PD falling to the first sampling edge after which every sampling edge of every output stays within 5 degrees of its lock, the phase of the same corner and sample running without a power-down. The `wake` bench takes the lock from four cycles of running before PD rises, and `wake_long` from a run of its own with PD low at the same step limit. A phase still moving by more than 0.5 deg over the last 4 ns of a run counts as not awake. `wake_error_long` holds every sampling edge within 1 deg of its lock 20 ns after a wake from 600 ns down. Phase error is the spacing of every adjacent pair on both edges for every cycle of the window. Skew sigma uses the falling edges. The edge time is taken on P minus N at the load, because the track-and-hold pair switches on the difference.
 
-The servos hold their correction while the macro is powered down, so a wake needs no new lock. The first lock after power-up takes about 1.6 to 1.8 µs from VCC at typical and fast, because every integrator starts at VCC. That is an estimate from runs with the integrators forced across their range (design notes, first lock of the servos). Allow 5 µs after the first power-up before you rely on the phases. The held correction leaks away while down. Whole-macro runs from the states that 1 µs and 1 ms of power-down leave put every edge 1.02 to 1.05 deg off the lock 20 ns after wake at typical, and 1.02 to 1.04 deg and 3.63 to 3.65 deg at fast and 85 C, so a power-down of up to about 1.5 ms keeps the 20 ns wake there, extrapolated from those two runs (datasheet, Longer and repeated power-downs). Twenty power-downs of 10 ns at 25 ns intervals leave every edge within 1.08 deg of the lock at typical and 1.22 deg at fast and 85 C, and the stack levels off, so no spacing between power-downs is needed for the 20 ns wake; bursts of more than twenty were not simulated (design notes, longest power-down and repeated power-downs).
+The servos hold their correction while the macro is powered down, so a wake needs no new lock. The first lock after power-up takes microseconds, because every integrator starts at VCC. It was estimated at about 1.6 to 1.8 µs on an earlier servo whose sense stage ran at four times today's current (design notes, first lock of the servos), and it was not simulated on this one, where it is slower. The held correction leaks away while down. Whole-macro runs from the states that 1 µs and 1 ms of power-down leave put every edge 1.02 to 1.05 deg off the lock 20 ns after wake at typical, and 1.02 to 1.04 deg and 3.63 to 3.65 deg at fast and 85 C, so a power-down of up to about 1.5 ms keeps the 20 ns wake there, extrapolated from those two runs (datasheet, Longer and repeated power-downs). Twenty power-downs of 10 ns at 25 ns intervals leave every edge within 1.08 deg of the lock at typical and 1.22 deg at fast and 85 C, and the stack levels off, so no spacing between power-downs is needed for the 20 ns wake; bursts of more than twenty were not simulated (design notes, longest power-down and repeated power-downs). These power-down runs predate the present sense stage and were not repeated on it.
 
 ## Planted faults
 
@@ -146,21 +147,22 @@ python3 -m quadclk.runtime build/signoff/core build/signoff/crossings build/sign
 
 When a configuration's folder is missing or a run folder cannot be read, it prints the configurations that it could read and no total, and fails, and `make check` fails with it.
 
-The clean-clone CI of commit 5b7ec31 simulated 105.6 run-minutes in 16 minutes 44 seconds on 8 cores, within the budget of 130 for this content. On a 2-core machine that is about 53 minutes of simulation. Most of the fall from the 150.1 run-minutes of the clean-clone CI of commit ac3fe42 comes from the machine: decks that did not change ran about 27% faster (`quad` 49.1 s per run against 67.3 s, `model` 132.3 s against 178.7 s), eight at a time with nothing else on the machine both times. Scaled to the earlier machine, today's content would take about 140 to 145 run-minutes, so the margin under 130 depends on the machine that CI lands on.
+The clean-clone CI of commit cf1463a simulated 543.7 run-minutes in 78 minutes on 8 cores, with other simulations of this work running on the same machine, so every run took longer than it would alone. Its `quad` runs took 131.5 s each against 49.1 s in the clean-clone CI of commit 5b7ec31, whose decks are unchanged. Scaled by that ratio the content takes about 203 run-minutes, about 100 minutes of simulation on 2 cores. That is over the 130 run-minutes of the budget, and `signoff/pending` lists it (`ci_run_minutes`). The new `quad_lock` bench is a third of it, because each of its 30 samples at slow makes a short run and one to three full windows (design notes, skew at the running lock). The other benches are the same decks as before.
 
 | Configuration | Bench | Runs | Mean per run | Run-minutes |
 |---|---|---|---|---|
-| `quadclk` | `quad` | 42 | 49.1 s | 34.4 |
-| `quadclk` | `quad`, the two planted faults | 2 | 51.0 s | 1.7 |
-| `quadclk` | `wake_long` | 4 | 353.2 s | 23.5 |
-| `quadclk` | `wake` | 10 | 98.2 s | 16.4 |
-| `quadclk` | `jitter` | 4 | 114.7 s | 7.6 |
-| `quadclk` | `model` | 3 | 132.3 s | 6.6 |
-| `quadclk` | `servo`, `levels`, `ppf_ac`, `pd_pin` | 24 | | 4.1 |
-| `crossings` | `wake_levels` | 4 | 93.1 s | 6.2 |
-| `crossings` | `quad`, `servo` | 5 | | 4.8 |
-| `core` | `core_ac` | 4 | 2.5 s | 0.2 |
-| All | | 102 | | 105.6 |
+| `quadclk` | `quad_lock` | 30 | 351.9 s | 176.0 |
+| `quadclk` | `wake_long` | 4 | 1623.9 s | 108.3 |
+| `quadclk` | `quad` | 42 | 131.5 s | 92.0 |
+| `quadclk` | `wake` | 10 | 435.5 s | 72.6 |
+| `quadclk` | `model` | 3 | 495.2 s | 24.8 |
+| `quadclk` | `jitter` | 4 | 325.8 s | 21.7 |
+| `quadclk` | `servo`, `levels`, `ppf_ac`, `pd_pin` | 24 | | 13.1 |
+| `quadclk` | `quad`, the two planted faults | 2 | 127.4 s | 4.2 |
+| `crossings` | `wake_levels` | 4 | 239.2 s | 15.9 |
+| `crossings` | `quad`, `servo` | 5 | | 14.7 |
+| `core` | `core_ac` | 4 | 6.5 s | 0.4 |
+| All | | 132 | | 543.7 |
 
 Three deck changes took about 9 run-minutes off at the earlier machine's speed, each compared with the deck before it at typical and at the corners where its rows bind. The crossings' wake runs, whose row reads only the largest Vce, now end 12 ns after wake and leave out the 600 ns power-down (bench `wake_levels`, 25% less). The long wake's wake run, whose operating point has the macro powered down, takes KLU, which gave the same figures and took 15 to 18% less, and it wakes at 1 ns in place of 3 ns (design notes, KLU and the operating point, and time step of the quad testbench). The `wake` deck runs 38 ns at a 10 ps step limit, its hold of 600 ns for the power-down current is bounded by a 10 ns step, and the long wake's wake run keeps 53 ns at 2 ps, because its drift row reads the last 10 ns of 52 ns and a 3 ps step adds 0.007 deg of drift that is not there. The `quad` deck keeps the SPARSE solver and its 2 ps step: KLU loses the operating point of the running macro at slow or slow_cold in every deck where it was tried, and a 2.5 or 3 ps step moves the adjacent phase at fast, 2.4 GHz by 0.013 or 0.023 deg. The design notes (CI run-minutes) count the runs of each bench.
 
@@ -175,8 +177,8 @@ Three deck changes took about 9 run-minutes off at the earlier machine's speed, 
 | `cells/` | Leaf cells as xschem schematics (`ppf3`, `lim_in`, `lim_mid`, `lim_out`, `servo`, `bias`, and the testbench cells `route` and `tha_clk`) and the macro's symbol `quadclk.sym` |
 | `spice/` | Hand-written levels above the leaf cells: the drawn `core`, the top level `quadclk.spice`, and the testbench load `testbench.spice` |
 | `layout/` | The KLayout script that draws the core, and the script for its picture |
-| `benches/` | ngspice decks `quad`, `wake`, `jitter`, `ppf_ac`, `levels`, `servo` and `core_ac`, the three decks of `wake_long` (`wake_long_lock`, `wake_long_hold`, `wake_long`), the model's block decks in `benches/model/`, and decks outside CI that `runs/servo.toml` names (`pd_repeat`, `pd_cycles`, `first_lock`, `servo_leak`, `bias_headroom`) |
-| `quadclk/` | Crossing measurement (`measure.py`), the bench post steps (`post.py`), the long power-down wake (`wake_long.py`), the run-minute table (`runtime.py`), the summary of `make typical` (`typical.py`), the node capacitance reader (`node_caps.py`), and the model of errors and noise: the `model` bench (`model.py`), the polyphase network (`polyphase.py`) and the interleaved converter (`interleave.py`) |
+| `benches/` | ngspice decks `quad`, `quad_lock`, `wake`, `jitter`, `ppf_ac`, `levels`, `servo` and `core_ac`, the three decks of `wake_long` (`wake_long_lock`, `wake_long_hold`, `wake_long`), the model's block decks in `benches/model/`, and decks outside CI that `runs/servo.toml` names (`pd_repeat`, `pd_cycles`, `first_lock`, `servo_leak`, `bias_headroom`) |
+| `quadclk/` | Crossing measurement (`measure.py`), the bench post steps (`post.py`), the long power-down wake (`wake_long.py`), the running lock search (`quad_lock.py`), the run-minute table (`runtime.py`), the summary of `make typical` (`typical.py`), the node capacitance reader (`node_caps.py`), and the model of errors and noise: the `model` bench (`model.py`), the polyphase network (`polyphase.py`) and the interleaved converter (`interleave.py`) |
 | `crossings/` | The corner crossing runs and their configuration |
 | `signoff/` | Configurations, locked limits and the pending list |
 | `tests/` | Python tests, their input cases, the planted faults and the published figures they compare with (`fixtures/`) |
