@@ -46,6 +46,15 @@ def run_folder():
     return folder
 
 
+def simulation_inputs():
+    # the corner's header and the cells' netlist that a command bench includes in its own decks
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise measure.MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    return header, netlist
+
+
 def corner_value(name, default=None):
     text = os.environ.get("SIGNOFF_" + name.upper())
     if text is None:

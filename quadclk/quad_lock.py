@@ -1,5 +1,4 @@
 # Skew at the servos' running lock
-import os
 import sys
 from pathlib import Path
 
@@ -82,11 +81,13 @@ def edges(table, frequency):
     return figures, drift
 
 
-def run(folder, name, header, netlist, levels, stop):
+def run(folder, name, header, netlist, levels, frequency, stop):
+    # The deck's own .param line comes after the header's and would override its fin, so it is set to the corner's.
     (folder / "integrators.ic").write_text(conditions(levels) if levels else "* none\n")
-    body = model.bench("quad_lock.sp").replace(".param fin=2e9 stop=6e-9", f".param fin=2e9 stop={stop:.9g}")
-    if f"stop={stop:.9g}" not in body:
-        raise measure.MeasureError("the lock deck no longer sets stop=6e-9 on its .param line")
+    line = f".param fin={frequency:.9g} stop={stop:.9g}"
+    body = model.bench("quad_lock.sp").replace(".param fin=2e9 stop=6e-9", line)
+    if line not in body:
+        raise measure.MeasureError("the lock deck no longer sets fin=2e9 stop=6e-9 on its .param line")
     model.simulate(folder, name, model.deck_text("quadclk running lock", body, header, netlist))
     (folder / "lock.dat").rename(folder / f"{name}.dat")
     return folder / f"{name}.dat"
@@ -94,15 +95,12 @@ def run(folder, name, header, netlist, levels, stop):
 
 def main():
     folder = Path(post.run_folder())
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise measure.MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    header, netlist = post.simulation_inputs()
     frequency = post.corner_value("fin", post.DECK_FIN)
     stop = post.quad_stop(frequency)
 
     # running means with every servo at its static null
-    first = servo_state(run(folder, "static", header, netlist, None, FIRST_SETTLE + MEAN_CYCLES / frequency),
+    first = servo_state(run(folder, "static", header, netlist, None, frequency, FIRST_SETTLE + MEAN_CYCLES / frequency),
                         frequency, FIRST_SETTLE + MEAN_CYCLES / frequency)
     null = first["null"]
     levels = first["integrator"]
@@ -115,7 +113,7 @@ def main():
     # secant steps on the integrators, each a full run
     for step in range(1, STEPS + 1):
         new_levels = next_levels(levels, errors, slopes)
-        state = servo_state(run(folder, f"step{step}", header, netlist, new_levels, stop), frequency, stop)
+        state = servo_state(run(folder, f"step{step}", header, netlist, new_levels, frequency, stop), frequency, stop)
         new_errors = [mean - own for mean, own in zip(state["mean"], null)]
         slopes = secant_slopes(zip(levels, errors), zip(new_levels, new_errors), slopes)
         levels, errors = new_levels, new_errors

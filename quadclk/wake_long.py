@@ -1,5 +1,4 @@
 # Wake-up after a long power-down
-import os
 import re
 import sys
 from pathlib import Path
@@ -97,10 +96,7 @@ def figures(path, frequency, locked):
 
 def main():
     folder = Path(post.run_folder())
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise measure.MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    header, netlist = post.simulation_inputs()
     frequency = post.corner_value("fin", post.DECK_FIN)
 
     # lock from a run that never powers down, with the wake run's step limit

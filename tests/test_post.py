@@ -5,16 +5,9 @@ import pytest
 
 from quadclk import post
 from quadclk.measure import MeasureError
+from tables import write_table
 
 FREQUENCY = 2e9
-
-
-def write_table(path, time, columns):
-    # a wrdata table with a time column and one column per name
-    names = ["time"] + list(columns)
-    rows = np.column_stack([time] + [columns[name] for name in columns])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def write_quad(folder, time, columns):

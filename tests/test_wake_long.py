@@ -7,17 +7,11 @@ import pytest
 
 from quadclk import post, wake_long
 from quadclk.measure import MeasureError
+from tables import write_table
 
 ROOT = Path(__file__).resolve().parent.parent
 
 FREQUENCY = 2e9
-
-
-def write_table(path, time, columns):
-    names = ["time"] + list(columns)
-    rows = np.column_stack([time] + [columns[name] for name in columns])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 HOLD_TIME = np.linspace(0, wake_long.HOLD_STOP, 101)
