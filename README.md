@@ -84,7 +84,7 @@ Each figure below names its view and its run. "Extracted" is the whole macro as 
 | `skew_sigma_01` to `_30`: 30 fixed-seed samples at tt, each servo at its static null | 0.7 deg max | 0.446 to 0.563 deg | 0.563 deg (CK270 to CK0) | extracted, clean-clone CI cf1463a | met |
 | `skew_lock_01` to `_30`: 30 fixed-seed samples at slow, each servo at its running lock | 0.7 deg max | | 0.525 to 0.672 deg; 0.672 deg (CK270 to CK0) | extracted, clean-clone CI cf1463a | met |
 | `lock_residual`, `lock_drift`: the lock search of those samples | 0.1 mV, 0.05 deg max | | 0.096 mV, 0.042 deg | extracted, clean-clone CI cf1463a | met |
-| `wake_time`: wake-up to within 5 deg of the lock | 20 ns max | 5.77 ns | 7.18 ns (slow) | extracted, clean-clone CI cf1463a | met |
+| `wake_time`: wake-up to within 5 deg of the lock | 20 ns max | 5.77 ns | 7.18 ns (slow) | extracted, clean-clone CI cf1463a | met after 10 ns and 600 ns down; fails after long power-downs (below), pending |
 | `pd_current`: power-down current, fast, 85 C, over the last 100 ns of 600 ns down | 5 µA max | | 0.0719 µA | extracted, clean-clone CI cf1463a | met |
 | `power`: power at typical | 80 mW max | 71.1 mW | | extracted, clean-clone CI cf1463a | met |
 | `vce_max_cold`, `vce_max_hot`: largest HBT Vce | 1.5 V max | | 1.382 V (fast, -40 C) | extracted, clean-clone CI cf1463a | met |
@@ -119,7 +119,7 @@ The `model` bench builds the polyphase network from the extracted core's devices
 
 Wake-up time runs from PD falling to the first sampling edge after which every sampling edge of every output stays within 5 degrees of its lock, the phase of the same corner and sample running without a power-down. The `wake` bench takes the lock from four cycles of running before PD rises, and `wake_long` from a run of its own with PD low at the same step limit. A phase still moving by more than 0.5 deg over the last 4 ns of a run counts as not awake. `wake_error_long` holds every sampling edge within 1 deg of its lock 20 ns after a wake from 600 ns down. Phase error is the spacing of every adjacent pair on both edges for every cycle of the window. Skew sigma uses the falling edges. The edge time is taken on P minus N at the load, because the track-and-hold pair switches on the difference.
 
-The servos hold their correction while the macro is powered down, so a wake needs no new lock. The first lock after power-up takes microseconds, because every integrator starts at VCC. It was estimated at about 1.6 to 1.8 µs on an earlier servo whose sense stage ran at four times today's current (design notes, first lock of the servos), and it was not simulated on this one, where it is slower. The held correction leaks away while down. Whole-macro runs from the states that 1 µs and 1 ms of power-down leave put every edge 1.02 to 1.05 deg off the lock 20 ns after wake at typical, and 1.02 to 1.04 deg and 3.63 to 3.65 deg at fast and 85 C, so a power-down of up to about 1.5 ms keeps the 20 ns wake there, extrapolated from those two runs (datasheet, Longer and repeated power-downs). Twenty power-downs of 10 ns at 25 ns intervals leave every edge within 1.08 deg of the lock at typical and 1.22 deg at fast and 85 C, and the stack levels off, so no spacing between power-downs is needed for the 20 ns wake; bursts of more than twenty were not simulated (design notes, longest power-down and repeated power-downs). These power-down runs predate the present sense stage and were not repeated on it.
+The servos hold their correction through a short power-down, so such a wake needs no new lock. The first lock after power-up was estimated on an earlier servo and was not simulated on this one. It takes microseconds, because every integrator and every held gate starts at VCC. The held correction leaks away while down. Whole-macro runs from the states that 1 µs and 1 ms of power-down leave put every edge 1.02 to 1.05 deg off the lock 20 ns after wake at typical, and 1.02 to 1.04 deg and 3.63 to 3.65 deg at fast and 85 C, so a power-down of up to about 1.5 ms keeps the 20 ns wake there, extrapolated from those two runs (datasheet, Longer and repeated power-downs). Longer power-downs fail the 20 ns wake. After 3 ms down at fast and 85 C, 100 ms at slow and 85 C or 1 s at typical, every edge is still more than 5 deg off the lock 20 ns after wake, and the duty cycle is outside 47 to 53% until the loop has taken the error back. Twenty power-downs of 10 ns at 25 ns intervals leave every edge within 1.08 deg of the lock at typical and 1.22 deg at fast and 85 C, and the stack levels off, so no spacing between power-downs is needed for the 20 ns wake; bursts of more than twenty were not simulated (design notes, longest power-down and repeated power-downs). These power-down runs predate the present sense stage and were not repeated on it.
 
 ## Planted faults
 
