@@ -103,7 +103,7 @@ def plot_histograms(run, lock, source, lock_source):
         axis.set_xlabel("spacing minus its mean (deg)")
         axis.grid(True, alpha=0.3)
     axes[0].set_ylabel("count, four spacings per sample")
-    figure.text(0.01, 0.01, f"Servos at their running lock. Slow {source[:1].lower()}{source[1:]}.\nTypical {lock_source}.\n"
+    figure.text(0.01, 0.01, f"Servos at their running lock. Slow {source}.\nTypical {lock_source}.\n"
                 "Curves are normal densities for the sample count.", fontsize=7, color="gray")
     figure.tight_layout(rect=(0, 0.13, 1, 1))
     figure.savefig(HERE / "skew_histogram.png", dpi=80)
@@ -225,7 +225,7 @@ def main(argv):
     print("plotting clocks, corners, histograms, wake and model", flush=True)
     plot_clocks(args.run, source)
     plot_corners(args.run, source)
-    plot_histograms(args.run, args.lock, source, f"from the {args.lock_name}")
+    plot_histograms(args.run, args.lock, f"from the {args.name}", f"from the {args.lock_name}")
     plot_wake(args.run, source)
     plot_model(args.run, args.run / "spec" / "model" / "tt", source)
     plot_spectrum(args.run / "spec" / "model" / "tt", source)

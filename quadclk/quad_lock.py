@@ -84,10 +84,10 @@ def edges(table, frequency):
 def run(folder, name, header, netlist, levels, frequency, stop):
     # The deck's own .param line comes after the header's and would override its fin, so it is set to the corner's.
     (folder / "integrators.ic").write_text(conditions(levels) if levels else "* none\n")
-    line = f".param fin={frequency:.9g} stop={stop:.9g}"
-    body = model.bench("quad_lock.sp").replace(".param fin=2e9 stop=6e-9", line)
-    if line not in body:
-        raise measure.MeasureError("the lock deck no longer sets fin=2e9 stop=6e-9 on its .param line")
+    body = model.at_frequency(model.bench("quad_lock.sp"), frequency)
+    if body.count(" stop=6e-9") != 1:
+        raise measure.MeasureError("the lock deck no longer sets stop=6e-9 once, on its .param line")
+    body = body.replace(" stop=6e-9", f" stop={stop:.9g}")
     model.simulate(folder, name, model.deck_text("quadclk running lock", body, header, netlist))
     (folder / "lock.dat").rename(folder / f"{name}.dat")
     return folder / f"{name}.dat"
@@ -100,8 +100,8 @@ def main():
     stop = post.quad_stop(frequency)
 
     # running means with every servo at its static null
-    first = servo_state(run(folder, "static", header, netlist, None, frequency, FIRST_SETTLE + MEAN_CYCLES / frequency),
-                        frequency, FIRST_SETTLE + MEAN_CYCLES / frequency)
+    first_stop = FIRST_SETTLE + MEAN_CYCLES / frequency
+    first = servo_state(run(folder, "static", header, netlist, None, frequency, first_stop), frequency, first_stop)
     null = first["null"]
     levels = first["integrator"]
     errors = [mean - own for mean, own in zip(first["mean"], null)]

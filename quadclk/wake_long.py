@@ -99,9 +99,10 @@ def main():
     header, netlist = post.simulation_inputs()
     frequency = post.corner_value("fin", post.DECK_FIN)
 
-    # lock from a run that never powers down, with the wake run's step limit
-    model.simulate(folder, "lock", model.deck_text("quadclk running lock", model.bench("wake_long_lock.sp"),
-                                                   header, netlist))
+    # lock from a run that never powers down, with the wake run's step limit. The lock and wake decks'
+    # own .param lines come after the header's and would override its fin, so both are set to the corner's.
+    body = model.at_frequency(model.bench("wake_long_lock.sp"), frequency)
+    model.simulate(folder, "lock", model.deck_text("quadclk running lock", body, header, netlist))
     locked = lock(folder / "lock.dat", frequency)
     print("lock: " + ", ".join(f"CK{90 * k} {phase:.3f} deg" for k, phase in enumerate(locked)), flush=True)
 
@@ -115,8 +116,8 @@ def main():
     print(conditions, end="", flush=True)
 
     # wake from the powered-down operating point
-    model.simulate(folder, "wake_long", model.deck_text("quadclk wake after a long power-down",
-                                                        model.bench("wake_long.sp"), header, netlist))
+    body = model.at_frequency(model.bench("wake_long.sp"), frequency)
+    model.simulate(folder, "wake_long", model.deck_text("quadclk wake after a long power-down", body, header, netlist))
     result = figures(folder / "wake_long.dat", frequency, locked)
     print(f"error against the lock {ERROR_AT * 1e9:.0f} ns after wake: "
           + ", ".join(f"CK{90 * k} {error:+.3f} deg" for k, error in enumerate(result["errors"])), flush=True)

@@ -88,3 +88,17 @@ def test_garbled_table_fails(tmp_path):
     write_table(tmp_path / "lock.dat", time, {"v(ck0p)": np.ones_like(time)})
     with pytest.raises(MeasureError):
         quad_lock.servo_state(tmp_path / "lock.dat", FREQUENCY, 3.5e-9)
+
+
+def test_deck_runs_at_the_corners_frequency(tmp_path, monkeypatch):
+    print("the lock deck's own .param line takes the corner's fin and the run's stop")
+    decks = []
+
+    def simulate(folder, name, text):
+        decks.append(text)
+        (folder / "lock.dat").write_text("")
+
+    monkeypatch.setattr(quad_lock.model, "simulate", simulate)
+    quad_lock.run(tmp_path, "static", "header.lib", "cells.spice", None, 1.6e9, 3.5e-9)
+    assert ".param fin=1.6e+09 stop=3.5e-09" in decks[0]
+    assert "fin=2e9" not in decks[0]

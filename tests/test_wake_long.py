@@ -166,3 +166,11 @@ def test_hold_deck_rejects():
         wake_long.hold_deck(body + ".param hold_stop=601n\n", 1e-3)
     with pytest.raises(MeasureError):
         wake_long.hold_deck(body, 1.0)
+
+
+def test_lock_and_wake_decks_take_the_corners_frequency():
+    print("the lock and wake decks each set fin once, where the corner's value replaces it")
+    for deck in ("wake_long_lock.sp", "wake_long.sp"):
+        body = wake_long.model.at_frequency(wake_long.model.bench(deck), 1.6e9)
+        assert ".param fin=1.6e+09\n" in body
+        assert "fin=2e9" not in body
