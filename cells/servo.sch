@@ -17,7 +17,7 @@ T {level shift} 1900 -680 0 0 0.3 0.3 {}
 T {gain about 5 and a shift to 0.5 V. The CB side copies the CA side from a static copy of the mirror's diode (XR, half the sense tail), so CA = CB near the integrator's own balance and the loop reaches the steering pair through CA alone.} 1900 -640 0 0 0.2 0.2 {}
 T {about 30 uA per side, 2.5 kohm and 17.4 kohm} 2620 -490 0 0 0.2 0.2 {}
 T {open each leg while NB is down} 1960 -60 0 0 0.2 0.2 {}
-T {steering tail bias, 50 uA mirrored 1 to 5 in lim_in. MNP at 19.5/2 um (39 um2) for about 0.7% of current mismatch: at 4/0.5 um its 3.6% moved the CML1 tail current, and with it the buffer's delay.} 2000 100 0 0 0.2 0.2 {}
+T {steering tail bias, 250 uA: MNP a copy of a tail unit and MPP a copy of MCT in lim_in, so both mirrors are 1 to 1 and track at every corner. The 50 uA of a 4/0.5 um MNP mirrored 1 to 5 carried 3.6% of current mismatch into the CML1 tail, and with it into the buffer's delay. A 19.5/2 um MNP held 50 uA but drifted -26% to +21% against the tail over the corners.} 2000 100 0 0 0.2 0.2 {}
 T {wire estimates to the core} 2640 -190 0 0 0.2 0.2 {}
 N -50 -100 70 -100 {lab=OUTP}
 N 130 -100 560 -100 {lab=SP}
@@ -124,10 +124,10 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2280 -140 0 1 {name=MNR l=32u w=4u ng=1 m=1 model
 C {lab_pin.sym} 2300 -140 2 0 {name=l78 lab=NB}
 C {lab_pin.sym} 2260 -110 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 2260 -140 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 100 0 0 {name=MPP l=0.5u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 100 0 0 {name=MPP l=0.5u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 70 0 0 {name=l57 lab=VCC}
 C {lab_pin.sym} 1920 100 2 0 {name=l60b lab=VCC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 250 0 0 {name=MNP l=2u w=19.5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 250 0 0 {name=MNP l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 280 0 0 {name=l63b lab=VSS}
 C {lab_pin.sym} 1920 250 2 0 {name=l64b lab=VSS}
 C {capa.sym} 2060 -250 0 0 {name=CWA value=10f m=1}
