@@ -11,7 +11,7 @@ T {integrator} 600 -560 0 0 0.3 0.3 {}
 T {1620 um2 each for 0.25 mV of pair offset. At the running lock the servo nulls the output mean against this offset, so it moves the sampling edge by about 0.3 deg per mV. 4.5 um channels keep the transit frequency above crossover.} 880 -10 0 0 0.2 0.2 {}
 T {800 um2 each. At 0.5 uA they hold X1 and XR near 1.58 V at slow, so the input pair's drain sits 0.23 V above its source and stays saturated with the integrator 0.11 V below XR. A wider mirror lifts XR further and takes CA and CB down, which cuts the correction range.} 600 -510 0 0 0.2 0.2 {}
 T {about 1 uA from NB, which keeps crossover well under the sense pole that the input pair's gates set} 560 40 0 0 0.2 0.2 {}
-T {9 pF to VCC, so the held level tracks the mirror's diode through supply steps. Sets crossover at 0.38 to 1.74 MHz.} 1100 -540 0 0 0.2 0.2 {}
+T {9 pF to VCC, so the held level tracks the mirror's diode through supply steps. Sets crossover at 0.37 to 1.68 MHz.} 1100 -540 0 0 0.2 0.2 {}
 T {opens while HOLDB is low, so the correction is held through power-down and the first 5 ns of wake} 1140 -130 0 0 0.2 0.2 {}
 T {level shift} 1900 -680 0 0 0.3 0.3 {}
 T {gain about 5 and a shift to 0.5 V. The CB side copies the CA side from a static copy of the mirror's diode (XR, half the sense tail), so CA = CB near the integrator's own balance and the loop reaches the steering pair through CA alone.} 1900 -640 0 0 0.2 0.2 {}

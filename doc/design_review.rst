@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan added four more cases (S1 to S4). The table keeps each case, what was done about it, and the run or row that covers it. Rows named here are rows of ``signoff/quadclk.toml`` and its locked limits, and runs are ``signoff run`` or ``signoff sim`` runs of that configuration. Cases found while building the first cut are D1 to D3. A review of the first cut added F1 to F3, a review of AC coupling as a fix for F1 added C1 to C4, and a review of the offset servo added V1 to V4. Cases found while building the servo are D4 to D8, those found while drawing the core and closing the crossings are D9 to D12, and the jitter attempts are D13. A review of the drawn core, the model and the first release added L1 to L4, M1 to M4, H1 to H4 and N1. The clean-clone run after those repairs found D14 and D15, the skew at the servos' running lock is D16, and the documents' claims on long power-downs and the first lock are D17. A review of the long power-down repairs added W1 to W5, Q1, Q2 and S1 (its G1 to G4 come with the drawn signal path), and a review of the revised plan added Y1 to Y5, of which Y1 and Y2 are here and Y3 to Y5 come with the trim. These are the last rows of the table.
+The plan was reviewed before design work by readers who had no part in it. They worked concrete cases through it by hand and reported only faults they could show. A second reading of the plan added four more cases (S1 to S4). The table keeps each case, what was done about it, and the run or row that covers it. Rows named here are rows of ``signoff/quadclk.toml`` and its locked limits, and runs are ``signoff run`` or ``signoff sim`` runs of that configuration. Cases found while building the first cut are D1 to D3. A review of the first cut added F1 to F3, a review of AC coupling as a fix for F1 added C1 to C4, and a review of the offset servo added V1 to V4. Cases found while building the servo are D4 to D8, those found while drawing the core and closing the crossings are D9 to D12, and the jitter attempts are D13. A review of the drawn core, the model and the first release added L1 to L4, M1 to M4, H1 to H4 and N1. The clean-clone run after those repairs found D14 and D15, the skew at the servos' running lock is D16, the documents' claims on long power-downs and the first lock are D17, and the running-lock skew at slow_cold is D18. A review of the long power-down repairs added W1 to W5, Q1, Q2 and S1 (its G1 to G4 come with the drawn signal path), and a review of the revised plan added Y1 to Y5, of which Y1 and Y2 are here and Y3 to Y5 come with the trim. These are the last rows of the table.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +292,11 @@ The plan was reviewed before design work by readers who had no part in it. They 
      - costs a requirement
      - Long power-downs stated as failing, first lock as not simulated.
      - ``wake_long_power_down`` in ``signoff/pending``
+   * - D18
+     - Running-lock skew at slow_cold reached 0.670 deg, 0.717 in another search. The 4/0.5 µm steering source's 3.6% mismatch moved every CML1 tail.
+     - costs a requirement
+     - Source copies a tail unit, diode copies MCT (steering source note).
+     - ``skew_lock_*`` at slow_cold
    * - W1
      - The wake benches took the final phase from the end of their own run, which still carries the held nodes' lift, so an edge 1 deg off its lock 20 ns after a long power-down read as settled and no row showed it.
      - costs a requirement

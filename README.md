@@ -46,7 +46,7 @@ Pass the tests, which run the Python tests and then `signoff run` whole on each 
 python3 -m pip install -r requirements.txt && make check
 ```
 
-`.ci/run` runs the second command. The configurations are `signoff/core.toml`, the drawn core alone (DRC, LVS, extraction, its quadrature row and its planted layout fault), `signoff/quadclk.toml`, the whole macro, and `signoff/crossings.toml`, the crossings rows. On a clean clone of commit cf1463a with 8 cores and an empty HOME, `.ci/run` took 78 minutes while other simulations of this work shared the machine, and it simulated 543.7 run-minutes (section Simulation time).
+`.ci/run` runs the second command. The configurations are `signoff/core.toml`, the drawn core alone (DRC, LVS, extraction, its quadrature row and its planted layout fault), `signoff/quadclk.toml`, the whole macro, and `signoff/crossings.toml`, the crossings rows. On a clean clone of commit 9a8f19f with 8 cores and an empty HOME, `.ci/run` took 31.5 minutes with no other simulation on the machine, and it simulated 224.1 run-minutes (section Simulation time).
 
 Other targets:
 
@@ -72,46 +72,46 @@ While PD is high every tail is off, both legs of every output rest at VCC, and I
 
 ## Results
 
-Each figure below names its view and its run. "Extracted" is the whole macro as transistors with the drawn core (polyphase filter, followers and first pairs) extracted from its layout and every other cell from its schematic, and "model" is the `model` bench. "Clean-clone CI cf1463a" is `signoff run signoff/quadclk.toml` inside `.ci/run` on a clean clone of commit cf1463a with an empty HOME, with `signoff/core.toml` and `signoff/crossings.toml` in `SIGNOFF PASS`. It ended in `SIGNOFF FAIL` for one reason: the pending row of `wake_error_long`, which that commit meets, was still listed, and signoff fails a pending row under which nothing fails. The row has since been removed from `signoff/pending`, and every other failure was a pending logic row. Its table is `build/signoff/quadclk/spec/table.md`. Where the specification names no corner, the worst corner is given. The datasheet (`doc/datasheet.rst`) gives the schematic view beside these, from an earlier design.
+Each figure below names its view and its run. "Extracted" is the whole macro as transistors with the drawn core (polyphase filter, followers and first pairs) extracted from its layout and every other cell from its schematic, and "model" is the `model` bench. "Clean-clone CI 9a8f19f" is `signoff run signoff/quadclk.toml` inside `.ci/run` on a clean clone of commit 9a8f19f with an empty HOME, with `signoff/core.toml` and `signoff/crossings.toml` in `SIGNOFF PASS`. It ended in `SIGNOFF OPEN`, and every failure was a pending logic row. Its table is `build/signoff/quadclk/spec/table.md`. Where the specification names no corner, the worst corner is given. The datasheet (`doc/datasheet.rst`) gives the schematic view beside these, from an earlier design.
 
 | Row | Limit | Typical | Worst (corner) | View, run | Status |
 |---|---|---|---|---|---|
-| `function_typical`, `function_corners`: four ordered phases at 2 GHz | 1 | 1 | 1 (every corner) | extracted, clean-clone CI cf1463a | met |
-| `phase_error`: adjacent phase, 1.6 to 2.4 GHz | 87 to 93 deg | 89.56 to 90.47 deg | 89.56 and 90.47 deg (slow, 2 GHz) | extracted, clean-clone CI cf1463a | met |
-| `duty_cycle` | 47 to 53% | 50.03 to 50.08% | 50.09% (slow_cold, 2.4 GHz) | extracted, clean-clone CI cf1463a | met |
-| `edge_time`: 20 to 80% edge at the load | 25 ps max | | 21.4 ps (slow, 1.6 GHz) | extracted, clean-clone CI cf1463a | met |
-| `edge_swing`: single-ended swing at the load | 250 mV min | | 274.8 mV (slow, 1.6 GHz) | extracted, clean-clone CI cf1463a | met |
-| `skew_sigma_01` to `_30`: 30 fixed-seed samples at tt, each servo at its static null | 0.7 deg max | 0.446 to 0.563 deg | 0.563 deg (CK270 to CK0) | extracted, clean-clone CI cf1463a | met |
-| `skew_lock_01` to `_30`: 30 fixed-seed samples at slow, each servo at its running lock | 0.7 deg max | | 0.525 to 0.672 deg; 0.672 deg (CK270 to CK0) | extracted, clean-clone CI cf1463a | met |
-| `lock_residual`, `lock_drift`: the lock search of those samples | 0.1 mV, 0.05 deg max | | 0.096 mV, 0.042 deg | extracted, clean-clone CI cf1463a | met |
-| `wake_time`: wake-up to within 5 deg of the lock | 20 ns max | 5.77 ns | 7.18 ns (slow) | extracted, clean-clone CI cf1463a | met after 10 ns and 600 ns down; fails after long power-downs (below), pending |
-| `pd_current`: power-down current, fast, 85 C, over the last 100 ns of 600 ns down | 5 µA max | | 0.0719 µA | extracted, clean-clone CI cf1463a | met |
-| `power`: power at typical | 80 mW max | 71.1 mW | | extracted, clean-clone CI cf1463a | met |
-| `vce_max_cold`, `vce_max_hot`: largest HBT Vce | 1.5 V max | | 1.382 V (fast, -40 C) | extracted, clean-clone CI cf1463a | met |
-| `servo_stability`: offset servo phase margin | 60 deg min | 76.6 deg | 72.3 deg (fast) | extracted, clean-clone CI cf1463a | met |
-| `model_agreement`: model against transistors, 2 GHz | 0.5 deg max | 0.022 deg | | model against extracted, clean-clone CI cf1463a | met |
-| `sndr`: model SNDR, 1.9 GHz at 8 GS/s, stretch | 40 dB min | 48.8 dB | | model with the extracted phase errors, clean-clone CI cf1463a | met |
-| `jitter`: additive jitter from .noise, stretch | 200 fs max | 287 to 288 fs | 317 fs (slow) | extracted, clean-clone CI cf1463a | unmet, pending |
+| `function_typical`, `function_corners`: four ordered phases at 2 GHz | 1 | 1 | 1 (every corner) | extracted, clean-clone CI 9a8f19f | met |
+| `phase_error`: adjacent phase, 1.6 to 2.4 GHz | 87 to 93 deg | 89.56 to 90.46 deg | 89.56 deg (slow_cold and slow, 2 GHz) and 90.47 deg (slow, 2 GHz) | extracted, clean-clone CI 9a8f19f | met |
+| `duty_cycle` | 47 to 53% | 50.03 to 50.08% | 50.09% (slow_cold, 2.4 GHz) | extracted, clean-clone CI 9a8f19f | met |
+| `edge_time`: 20 to 80% edge at the load | 25 ps max | | 21.4 ps (slow, 1.6 GHz) | extracted, clean-clone CI 9a8f19f | met |
+| `edge_swing`: single-ended swing at the load | 250 mV min | | 274.7 mV (slow, 1.6 GHz) | extracted, clean-clone CI 9a8f19f | met |
+| `skew_sigma_01` to `_30`: 30 fixed-seed samples at tt, each servo at its static null | 0.7 deg max | 0.450 to 0.468 deg | 0.468 deg (CK180 to CK270) | extracted, clean-clone CI 9a8f19f | met |
+| `skew_lock_01` to `_30`: 30 fixed-seed samples at slow and at slow_cold, each servo at its running lock | 0.7 deg max | | 0.490 to 0.635 deg at slow, 0.453 to 0.582 deg at slow_cold; 0.635 deg (CK180 to CK270, slow) | extracted, clean-clone CI 9a8f19f | met |
+| `lock_residual`, `lock_drift`: the lock search of those samples | 0.1 mV, 0.05 deg max | | 0.098 mV, 0.043 deg | extracted, clean-clone CI 9a8f19f | met |
+| `wake_time`: wake-up to within 5 deg of the lock | 20 ns max | 5.77 ns | 7.17 ns (slow) | extracted, clean-clone CI 9a8f19f | met after 10 ns and 600 ns down; fails after long power-downs (below), pending |
+| `pd_current`: power-down current, fast, 85 C, over the last 100 ns of 600 ns down | 5 µA max | | 0.0873 µA | extracted, clean-clone CI 9a8f19f | met |
+| `power`: power at typical | 80 mW max | 73.0 mW | | extracted, clean-clone CI 9a8f19f | met |
+| `vce_max_cold`, `vce_max_hot`: largest HBT Vce | 1.5 V max | | 1.377 V (fast, -40 C) | extracted, clean-clone CI 9a8f19f | met |
+| `servo_stability`: offset servo phase margin | 60 deg min | 76.6 deg | 72.6 deg (fast) | extracted, clean-clone CI 9a8f19f | met |
+| `model_agreement`: model against transistors, 2 GHz | 0.5 deg max | 0.022 deg | | model against extracted, clean-clone CI 9a8f19f | met |
+| `sndr`: model SNDR, 1.9 GHz at 8 GS/s, stretch | 40 dB min | 48.8 dB | | model with the extracted phase errors, clean-clone CI 9a8f19f | met |
+| `jitter`: additive jitter from .noise, stretch | 200 fs max | 287 fs | 316 fs (slow) | extracted, clean-clone CI 9a8f19f | unmet, pending |
 | `core_quadrature`: quadrature at the CML1 inputs, core alone | 88.5 to 91.5 deg | 89.55 to 90.28 deg | 89.55 deg (slow) | extracted, `signoff run signoff/core.toml` in the same clean-clone CI (SIGNOFF PASS) | met |
-| `cml1_offset`, `cml1_offset_wake`: mean at the CML1 inputs | 0.3 mV max | 0.004, 0.009 mV | 0.006 mV (slow), 0.009 mV (tt) | extracted, clean-clone CI cf1463a | met |
-| `pd_rest`: output legs below VCC while down | 20 mV max | 3.34 mV | 3.58 mV (slow) | extracted, clean-clone CI cf1463a | met |
-| `ppf_signal`: loaded signal at every CML1 input | 90 mV min | 110.9 to 125.4 mV | 109.3 mV (slow, 2.4 GHz) | extracted, clean-clone CI cf1463a | met |
-| `vce_running`, `vbc_running`: HBT levels while running | 1.5 V, 0.2 V max | 1.174 V, 0.134 V | 1.331 V, 0.166 V (slow_cold) | extracted, clean-clone CI cf1463a | met |
-| `levels_vce`, `levels_vbc_full`: CML1 at full correction | 1.5 V, 0.2 V max | 1.074 V, -0.148 V | 1.240 V (slow_cold), -0.104 V (slow) | extracted, clean-clone CI cf1463a | met |
-| `correction_range`: offset each servo nulls | 15 mV min | 20.55 mV | 19.97 mV (slow_cold) | extracted, clean-clone CI cf1463a | met |
-| `edge_drift`, `edge_drift_samples`: sampling-edge drift | 0.05 deg max | 0.029 to 0.038 deg | 0.046 deg (slow_cold, 1.6 GHz); 0.034 deg over 30 samples at tt | extracted, clean-clone CI cf1463a | met |
-| `wake_time_samples`: five mismatch samples at tt | 20 ns max | 5.77 to 5.90 ns | 5.90 ns | extracted, clean-clone CI cf1463a | met |
-| `wake_time_long`: wake after a long power-down, held nodes at their values 600 ns into it | 20 ns max | 5.87 ns | 7.28 ns (slow) | extracted, clean-clone CI cf1463a | met |
-| `wake_error_long`: largest sampling-edge error against the lock 20 ns after that wake | 1 deg max | 0.37 deg | 0.55 deg (slow_cold) | extracted, clean-clone CI cf1463a | met |
-| `wake_drift_long`: edge drift over the last 10 ns of 52 ns after that wake | 0.05 deg max | 0.034 deg | 0.038 deg (fast) | extracted, clean-clone CI cf1463a | met |
-| `model_probe`: model against transistors, change for 10 fF on P1 | 0.1 deg max | 0.045 deg | | model against extracted, clean-clone CI cf1463a | met |
-| `model_amplitude`: model against transistors, signal at every CML1 input, 2 GHz | 1% max | 0.10% | | model against extracted, clean-clone CI cf1463a | met |
-| `model_band`: model against transistors at 1.6 and 2.4 GHz | 0.15 deg max | 0.025, 0.028 deg | | model against extracted, clean-clone CI cf1463a | met |
-| `pd_input_low`, `pd_input_high`: PD levels | 0.7 V min, 1.7 V max | 0.99, 1.33 V | 0.94 V (slow_cold), 1.36 V (fast) | schematic bias cell, clean-clone CI cf1463a | met |
+| `cml1_offset`, `cml1_offset_wake`: mean at the CML1 inputs | 0.3 mV max | 0.004, 0.008 mV | 0.006 mV (slow), 0.008 mV (tt) | extracted, clean-clone CI 9a8f19f | met |
+| `pd_rest`: output legs below VCC while down | 20 mV max | 3.34 mV | 3.58 mV (slow) | extracted, clean-clone CI 9a8f19f | met |
+| `ppf_signal`: loaded signal at every CML1 input | 90 mV min | 110.9 to 125.4 mV | 109.4 mV (slow, 2.4 GHz) | extracted, clean-clone CI 9a8f19f | met |
+| `vce_running`, `vbc_running`: HBT levels while running | 1.5 V, 0.2 V max | 1.179 V, 0.131 V | 1.325 V, 0.159 V (slow_cold) | extracted, clean-clone CI 9a8f19f | met |
+| `levels_vce`, `levels_vbc_full`: CML1 at full correction | 1.5 V, 0.2 V max | 1.070 V, -0.142 V | 1.233 V (slow_cold), -0.100 V (slow) | extracted, clean-clone CI 9a8f19f | met |
+| `correction_range`: offset each servo nulls | 15 mV min | 19.95 mV | 18.81 mV (slow_cold) | extracted, clean-clone CI 9a8f19f | met |
+| `edge_drift`, `edge_drift_samples`: sampling-edge drift | 0.05 deg max | 0.030 to 0.039 deg | 0.048 deg (slow, 1.6 GHz); 0.034 deg over 30 samples at tt | extracted, clean-clone CI 9a8f19f | met |
+| `wake_time_samples`: five mismatch samples at tt | 20 ns max | 5.77 to 5.90 ns | 5.90 ns | extracted, clean-clone CI 9a8f19f | met |
+| `wake_time_long`: wake after a long power-down, held nodes at their values 600 ns into it | 20 ns max | 5.87 ns | 7.27 ns (slow) | extracted, clean-clone CI 9a8f19f | met |
+| `wake_error_long`: largest sampling-edge error against the lock 20 ns after that wake | 1 deg max | 0.37 deg | 0.53 deg (slow_cold) | extracted, clean-clone CI 9a8f19f | met |
+| `wake_drift_long`: edge drift over the last 10 ns of 52 ns after that wake | 0.05 deg max | 0.033 deg | 0.036 deg (fast) | extracted, clean-clone CI 9a8f19f | met |
+| `model_probe`: model against transistors, change for 10 fF on P1 | 0.1 deg max | 0.044 deg | | model against extracted, clean-clone CI 9a8f19f | met |
+| `model_amplitude`: model against transistors, signal at every CML1 input, 2 GHz | 1% max | 0.10% | | model against extracted, clean-clone CI 9a8f19f | met |
+| `model_band`: model against transistors at 1.6 and 2.4 GHz | 0.15 deg max | 0.026, 0.028 deg | | model against extracted, clean-clone CI 9a8f19f | met |
+| `pd_input_low`, `pd_input_high`: PD levels | 0.7 V min, 1.7 V max | 0.99, 1.33 V | 0.94 V (slow_cold), 1.36 V (fast) | schematic bias cell, clean-clone CI 9a8f19f | met |
 | `pd_input_capacitance`: PD pin | 150 fF max | 82 to 92 fF | 95 fF (fast) | as above | met |
 | Crossing rows of `signoff/crossings.toml` | as each row | | every figure within its limit | extracted, `signoff run signoff/crossings.toml` in the same clean-clone CI (SIGNOFF PASS) | met |
 
-The skew of a running die is the skew at each servo's running lock, where the running mean of its output equals the servo's own null. The `quad_lock` bench finds that lock for each sample by setting the integrators with `.ic` and stepping them over short runs, then measures the spacings as `quad` does (design notes, skew at the running lock). The locked `skew_sigma_*` rows read each servo at its static null, the state that the operating point leaves, and read lower than a settled die. Outside CI it reads 0.471 to 0.634 deg over 30 fixed-seed samples at typical, and 0.375 to 0.538 deg at slow_cold and 0.305 to 0.546 deg at fast over 15 fixed-seed samples each (design notes, skew at the running lock).
+The skew of a running die is the skew at each servo's running lock, where the running mean of its output equals the servo's own null. The `quad_lock` bench finds that lock for each sample by setting the integrators with `.ic` and stepping them over short runs, then measures the spacings as `quad` does (design notes, skew at the running lock). The locked `skew_sigma_*` rows read each servo at its static null, the state that the operating point leaves, and read lower than a settled die. Outside CI it reads 0.423 to 0.559 deg at typical and 0.406 to 0.524 deg at fast over 30 fixed-seed samples each (`signoff sim signoff/quadclk.toml quad_lock --corner C --at fin=2e9 --samples 30` on commit 9a8f19f). Each servo's steering source is a copy of a tail unit, mirrored 1 to 1 into the first pair, because the current mismatch of a smaller source moved every CML1 tail and with it the buffer's delay (design notes, steering source mismatch).
 
 The jitter figure is an estimate, because ngspice has no periodic noise analysis. The `jitter` testbench integrates noise at the balanced point from 1 MHz to 100 GHz with `.noise` and divides it by the slope at the falling crossing in a short transient, at nodes where the chain is still linear: all noise ahead of CML1 at the CML1 input, then the own noise of CML1, of the middle pair and of CML2 with its load, each at that stage's output. Each output's figure is the root sum of squares of the four terms, without the 50 ohm source's own noise. Three attempts at the design did not bring it under 200 fs at slow or typical (design notes, jitter attempts).
 
@@ -147,22 +147,22 @@ python3 -m quadclk.runtime build/signoff/core build/signoff/crossings build/sign
 
 When a configuration's folder is missing or a run folder cannot be read, it prints the configurations that it could read and no total, and fails, and `make check` fails with it.
 
-The clean-clone CI of commit cf1463a simulated 543.7 run-minutes in 78 minutes on 8 cores, with other simulations of this work running on the same machine, so every run took longer than it would alone. Its `quad` runs took 131.5 s each against 49.1 s in the clean-clone CI of commit 5b7ec31, whose decks are unchanged. Scaled by that ratio the content takes about 203 run-minutes, about 100 minutes of simulation on 2 cores. That is over the 130 run-minutes of the budget, and `signoff/pending` lists it (`ci_run_minutes`). The new `quad_lock` bench is a third of it, because each of its 30 samples at slow makes a short run and one to three full windows (design notes, skew at the running lock). The other benches are the same decks as before.
+The clean-clone CI of commit 9a8f19f simulated 224.1 run-minutes in 31.5 minutes on 8 cores, with no other simulation on the machine. Its `quad` runs took 50.0 s each against 49.1 s in the clean-clone CI of commit 5b7ec31, whose decks are unchanged. That is over the 130 run-minutes of the budget, and `signoff/pending` lists it (`ci_run_minutes`). On 2 cores its simulations alone would take about 112 minutes, inside the 120 minutes that CI must end in, with little margin. The `quad_lock` bench is more than half of it, because each of its 30 samples at slow and at slow_cold makes a short run and one to three full windows (design notes, skew at the running lock). The other benches are the same decks as before.
 
 | Configuration | Bench | Runs | Mean per run | Run-minutes |
 |---|---|---|---|---|
-| `quadclk` | `quad_lock` | 30 | 351.9 s | 176.0 |
-| `quadclk` | `wake_long` | 4 | 1623.9 s | 108.3 |
-| `quadclk` | `quad` | 42 | 131.5 s | 92.0 |
-| `quadclk` | `wake` | 10 | 435.5 s | 72.6 |
-| `quadclk` | `model` | 3 | 495.2 s | 24.8 |
-| `quadclk` | `jitter` | 4 | 325.8 s | 21.7 |
-| `quadclk` | `servo`, `levels`, `ppf_ac`, `pd_pin` | 24 | | 13.1 |
-| `quadclk` | `quad`, the two planted faults | 2 | 127.4 s | 4.2 |
-| `crossings` | `wake_levels` | 4 | 239.2 s | 15.9 |
-| `crossings` | `quad`, `servo` | 5 | | 14.7 |
-| `core` | `core_ac` | 4 | 6.5 s | 0.4 |
-| All | | 132 | | 543.7 |
+| `quadclk` | `quad_lock` | 60 | 117.4 s | 117.4 |
+| `quadclk` | `quad` | 42 | 50.0 s | 35.0 |
+| `quadclk` | `wake_long` | 4 | 350.4 s | 23.4 |
+| `quadclk` | `wake` | 10 | 101.8 s | 17.0 |
+| `quadclk` | `jitter` | 4 | 112.6 s | 7.5 |
+| `quadclk` | `model` | 3 | 139.6 s | 7.0 |
+| `quadclk` | `servo`, `levels`, `ppf_ac`, `pd_pin` | 24 | | 4.7 |
+| `quadclk` | `quad`, the two planted faults | 2 | 40.7 s | 1.3 |
+| `crossings` | `wake_levels` | 4 | 84.8 s | 5.7 |
+| `crossings` | `quad`, `servo` | 5 | | 5.0 |
+| `core` | `core_ac` | 4 | 2.2 s | 0.1 |
+| All | | 162 | | 224.1 |
 
 Three deck changes took about 9 run-minutes off at the earlier machine's speed, each compared with the deck before it at typical and at the corners where its rows bind. The crossings' wake runs, whose row reads only the largest Vce, now end 12 ns after wake and leave out the 600 ns power-down (bench `wake_levels`, 25% less). The long wake's wake run, whose operating point has the macro powered down, takes KLU, which gave the same figures and took 15 to 18% less, and it wakes at 1 ns in place of 3 ns (design notes, KLU and the operating point, and time step of the quad testbench). The `wake` deck runs 38 ns at a 10 ps step limit, its hold of 600 ns for the power-down current is bounded by a 10 ns step, and the long wake's wake run keeps 53 ns at 2 ps, because its drift row reads the last 10 ns of 52 ns and a 3 ps step adds 0.007 deg of drift that is not there. The `quad` deck keeps the SPARSE solver and its 2 ps step: KLU loses the operating point of the running macro at slow or slow_cold in every deck where it was tried, and a 2.5 or 3 ps step moves the adjacent phase at fast, 2.4 GHz by 0.013 or 0.023 deg. The design notes (CI run-minutes) count the runs of each bench.
 

@@ -22,7 +22,7 @@ Each row runs at every corner of its configuration unless it names its own, at e
 | `quadclk` | `ppf_ac` | 12 | 4 corners at 3 frequencies |
 | `quadclk` | `levels`, `servo`, `pd_pin` | 4 each | 4 corners |
 | `quadclk` | `model` | 3 | tt, tt at 1.6 GHz, tt at 2.4 GHz |
-| `quadclk` | `quad_lock` | 31 | nominal and 30 samples at slow, 2 GHz; each is a 3.5 ns run and one to four full `quad` windows (design notes, skew at the running lock) |
+| `quadclk` | `quad_lock` | 60 | 30 samples each at slow and slow_cold, 2 GHz; each is a 3.5 ns run and one to four full `quad` windows (design notes, skew at the running lock) |
 | `quadclk` | `wake`, `wake_long` | 10, 4 | 4 corners, fast at 85 C and 5 samples at tt; 4 corners |
 | `crossings` | `quad` | 4 | three swing crossings and one forward-bias crossing, at 1.6 GHz |
 | `crossings` | `servo` | 1 | `fast_high_rc_cold` |
@@ -121,3 +121,7 @@ Two more levers were tried while the CI of commit 5b7ec31 was prepared, and neit
 ## With the running-lock bench
 
 The clean-clone CI of commit cf1463a printed 543.7 run-minutes in 78 minutes on 8 cores. Other simulations of this work ran on the machine at the same time, so every run was slower than alone. Its `quad` runs took 131.5 s on average against 49.1 s in the clean-clone CI of commit 5b7ec31, with the same deck. Scaled by that ratio, the content takes about 203 run-minutes, of which `quad_lock` is about 66. That is over the budget of 130, and `signoff/pending` lists it as `ci_run_minutes`. On 2 cores the same content would take about 100 minutes of simulation, inside the 120 minutes that CI must end in, but with little margin. The lock search costs a 3.5 ns run and one to three full windows per sample at slow (21 samples took one step, eight two and one three), so each sample costs about 2.5 `quad` runs at slow. The budget needs a design review before the trim benches are added.
+
+## With the running lock at slow_cold
+
+The clean-clone CI of commit 9a8f19f, with the `skew_lock_*` rows at slow and slow_cold, printed 224.1 run-minutes in 31.5 minutes on 8 cores, with no other simulation on the machine. Its `quad` runs took 50.0 s on average against 49.1 s in the clean-clone CI of commit 5b7ec31, so this machine ran at about that speed. `quad_lock` took 117.4 run-minutes over its 60 samples, 117.4 s each, and the rest 106.7. On 2 cores the simulations alone take about 112 minutes, inside the 120 minutes that CI must end in, with little margin. `signoff/pending` keeps `ci_run_minutes` until a design review settles the budget.

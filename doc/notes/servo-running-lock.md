@@ -50,3 +50,5 @@ Outside CI, `signoff sim signoff/quadclk.toml quad_lock --corner C --at fin=2e9 
 The tt run asked for 30 samples and finished. The slow_cold and fast runs asked for 15 samples each to fit the time, so their sigma has a standard error of about 19%. These corners are not CI rows.
 
 The delay-like part, the charge of each device scaled by its area draw, is untouched by any offset servo and is most of what is left.
+
+Commit 9a8f19f made each servo's steering source a copy of a tail unit, and these rows now run at slow_cold as well. The design note on the steering source mismatch gives the skew since.
