@@ -17,7 +17,7 @@ T {level shift} 1900 -680 0 0 0.3 0.3 {}
 T {gain about 5 and a shift to 0.5 V. The CB side copies the CA side from a static copy of the mirror's diode (XR, half the sense tail), so CA = CB near the integrator's own balance and the loop reaches the steering pair through CA alone.} 1900 -640 0 0 0.2 0.2 {}
 T {about 30 uA per side, 2.5 kohm and 17.4 kohm} 2620 -490 0 0 0.2 0.2 {}
 T {open each leg while NB is down} 1960 -60 0 0 0.2 0.2 {}
-T {steering tail bias, 250 uA: MNP a copy of a tail unit and MPP a copy of MCT in lim_in, so both mirrors are 1 to 1 and track at every corner. The 50 uA of a 4/0.5 um MNP mirrored 1 to 5 carried 3.6% of current mismatch into the CML1 tail, and with it into the buffer's delay. A 19.5/2 um MNP held 50 uA but drifted -26% to +21% against the tail over the corners.} 2000 100 0 0 0.2 0.2 {}
+T {steering tail bias, 250 uA: MNP a copy of a tail unit and MPP a copy of MCT in lim_in, so both mirrors are 1 to 1 and track at every corner, and the current mismatch that reaches the CML1 tail, and with it the buffer's delay, stays near 2% (steering source note)} 2000 100 0 0 0.2 0.2 {}
 T {wire estimates to the core} 2640 -190 0 0 0.2 0.2 {}
 N -50 -100 70 -100 {lab=OUTP}
 N 130 -100 560 -100 {lab=SP}
